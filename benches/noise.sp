@@ -1,0 +1,49 @@
+* bogfern-lna noise figure, 100 ohm differential source at 290 K, noiseless load
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/netlist/lna_input.spice
+.include ../build/netlist/lna_gain.spice
+.include ../build/netlist/lna_bias.spice
+.include ../build/netlist/lna_loopback.spice
+.include ../build/netlist/lna_detector.spice
+.include ../build/netlist/lna_comparator.spice
+.include ../build/netlist/lna_ctrl.spice
+.include ../spice/lna_top.spice
+.param vdd=1.2 ibias=100e-6
+
+vdd vdd 0 {vdd}
+iib vdd ibias {ibias}
+rib vdd ibias 1meg noisy=0
+cpad1 rfin_p 0 150f
+cpad2 rfin_n 0 150f
+vlow logic_lo 0 0
+xdut rfin_p rfin_n rfout_p rfout_n tone ibias logic_lo logic_lo logic_lo logic_lo logic_lo cmp level pass done vb_cg vdd 0 lna_top
+
+* differential source, its two 50 ohm halves at 290 K
+* ngspice 45 reads a resistor's temp as an offset from TNOM (27 C), so
+* temp=-10.15 puts the source at 290 K whatever the corner's temperature.
+vin drive 0 dc 0 ac 1
+esrc_p src_p 0 drive 0 0.5
+esrc_n src_n 0 drive 0 -0.5
+rsrc_p src_p feed_p 50 temp=-10.15
+rsrc_n src_n feed_n 50 temp=-10.15
+cblk1 feed_p rfin_p 100p
+cblk2 feed_n rfin_n 100p
+
+* mixer load, noiseless
+cblk3 rfout_p load_p 100p
+cblk4 rfout_n load_n 100p
+rload load_p load_n 100 noisy=0
+rdc1 load_p 0 100k noisy=0
+rdc2 load_n 0 100k noisy=0
+
+.control
+set num_threads=1
+noise v(load_p,load_n) vin lin 5 5.0e9 5.4e9
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,56 @@
+from gen import schematic
+
+DETECTOR_PORTS = 'gd_p gd_n en enb ib_det ib_off det rep vdd vss'.split()
+PAIR = ('18u', '0.25u', 2)
+detector = [
+    ('pmos', 'MB', ['vdd', 'ib_det', 'ib_det', 'vdd'], ('576u', '0.25u', 64), 'bias diode, 32 pair units'),
+    ('pmos', 'MS', ['vdd', 'en', 'ib_det', 'vdd'], ('2u', '0.13u', 1), 'bias off with en low'),
+    ('rppd', 'ROFF', ['ib_det', 'ib_off'], ('2e-6', '9.5e-6'), 'threshold offset at ib_off'),
+    ('cmim', 'C1P', ['gd_p', 'gp'], ('5.8e-6', '5.8e-6'), 'divider top, retune'),
+    ('cmim', 'C2P', ['gp', 'vdd'], ('1.8e-6', '1.8e-6'), 'divider bottom, retune'),
+    ('rppd', 'RGP', ['ib_det', 'gp'], ('0.5e-6', '100e-6'), 'gate bias, 52k'),
+    ('pmos', 'M1', ['vdd', 'gp', 'dsum', 'vdd'], PAIR, 'weak inversion at 0.6 uA'),
+    ('cmim', 'C1N', ['gd_n', 'gn'], ('5.8e-6', '5.8e-6'), 'divider top, retune'),
+    ('cmim', 'C2N', ['gn', 'vdd'], ('1.8e-6', '1.8e-6'), 'divider bottom, retune'),
+    ('rppd', 'RGN', ['ib_det', 'gn'], ('0.5e-6', '100e-6'), 'gate bias, 52k'),
+    ('pmos', 'M2', ['vdd', 'gn', 'dsum', 'vdd'], PAIR, 'weak inversion at 0.6 uA'),
+    ('rppd', 'RL', ['dsum', 'vss'], ('0.5e-6', '150e-6'), 'load, 80k'),
+    ('rppd', 'RF', ['dsum', 'det'], ('0.5e-6', '75e-6'), 'filter, 10 ns with CF'),
+    ('cmim', 'CF', ['det', 'vss'], ('7.5e-6', '7.5e-6'), 'filter, 84 fF'),
+    ('nmos', 'MD', ['det', 'enb', 'vss', 'vss'], ('0.5u', '0.13u', 1), 'det low with en low'),
+    ('cmim', 'C1RP', ['vdd', 'grp'], ('5.8e-6', '5.8e-6'), 'matches C1P'),
+    ('cmim', 'C2RP', ['grp', 'vdd'], ('1.8e-6', '1.8e-6'), 'matches C2P'),
+    ('rppd', 'RGRP', ['ib_off', 'grp'], ('0.5e-6', '100e-6'), 'matches RGP'),
+    ('pmos', 'M3', ['vdd', 'grp', 'rsum', 'vdd'], PAIR, 'matches M1'),
+    ('cmim', 'C1RN', ['vdd', 'grn'], ('5.8e-6', '5.8e-6'), 'matches C1N'),
+    ('cmim', 'C2RN', ['grn', 'vdd'], ('1.8e-6', '1.8e-6'), 'matches C2N'),
+    ('rppd', 'RGRN', ['ib_off', 'grn'], ('0.5e-6', '100e-6'), 'matches RGN'),
+    ('pmos', 'M4', ['vdd', 'grn', 'rsum', 'vdd'], PAIR, 'matches M2'),
+    ('rppd', 'RLR', ['rsum', 'vss'], ('0.5e-6', '150e-6'), 'matches RL'),
+    ('rppd', 'RFR', ['rsum', 'rep'], ('0.5e-6', '75e-6'), 'matches RF'),
+    ('cmim', 'CFR', ['rep', 'vss'], ('7.5e-6', '7.5e-6'), 'matches CF'),
+    ('nmos', 'MDR', ['rep', 'enb', 'vss', 'vss'], ('0.5u', '0.13u', 1), 'matches MD'),
+]
+
+COMPARATOR_PORTS = 'det rep en enb ib_cmp cmp vdd vss'.split()
+comparator = [
+    ('pmos', 'MP0', ['vdd', 'ib_cmp', 'ib_cmp', 'vdd'], ('4u', '1u', 1), 'mirror diode, 10 uA'),
+    ('pmos', 'MPS0', ['vdd', 'en', 'ib_cmp', 'vdd'], ('1u', '0.13u', 1), 'mirror off with en low'),
+    ('pmos', 'MP1', ['vdd', 'ib_cmp', 'tail', 'vdd'], ('8u', '1u', 2), 'tail, 20 uA'),
+    ('pmos', 'MP2', ['tail', 'det', 'na', 'tail'], ('6u', '1u', 2), 'input pair, low common mode'),
+    ('pmos', 'MP3', ['tail', 'rep', 'nb', 'tail'], ('6u', '1u', 2), 'matches MP2'),
+    ('nmos', 'MN1', ['na', 'na', 'vss', 'vss'], ('4u', '4u', 1), 'long load, low gm'),
+    ('nmos', 'MN2', ['nb', 'na', 'vss', 'vss'], ('4u', '4u', 1), 'matches MN1'),
+    ('nmos', 'MNS1', ['nb', 'enb', 'vss', 'vss'], ('1u', '0.13u', 1), 'second stage off with en low'),
+    ('nmos', 'MN3', ['o1', 'nb', 'vss', 'vss'], ('8u', '4u', 2), 'same density as MN1'),
+    ('pmos', 'MP4', ['vdd', 'ib_cmp', 'o1', 'vdd'], ('8u', '1u', 2), 'second stage load, 20 uA'),
+    ('pmos', 'MPS1', ['vdd', 'en', 'o1', 'vdd'], ('1u', '0.13u', 1), 'holds cmp low with en low'),
+    ('pmos', 'MP5', ['vdd', 'o1', 'cmp', 'vdd'], ('2u', '0.13u', 1), 'output inverter'),
+    ('nmos', 'MN5', ['cmp', 'o1', 'vss', 'vss'], ('1u', '0.13u', 1), 'output inverter'),
+]
+
+if __name__ == '__main__':
+    import sys
+    out = sys.argv[1]
+    open(f'{out}/lna_detector.sch', 'w').write(schematic(DETECTOR_PORTS, detector))
+    open(f'{out}/lna_comparator.sch', 'w').write(schematic(COMPARATOR_PORTS, comparator))

@@ -1,0 +1,1 @@
+from lna_measure.table import MeasureError, read_table
