@@ -39,7 +39,7 @@ xdut rfin_p rfin_n rfout_p rfout_n tone ibias test_en rst_n clk level pass done 
 
 .control
 set num_threads=1
-save v(xdut.xtop.det) v(level) v(done) v(pass) v(vdd)
+save v(xdut.xtop.det) v(xdut.xtop.rep) v(level) v(done) v(pass) v(vdd)
 tran 3p 450n 0 3p
 meas tran pass_end find v(pass) at=445n
 meas tran done_end find v(done) at=445n
@@ -48,6 +48,15 @@ let pass_bit = pass_end gt vdd_end/2
 let done_bit = done_end gt vdd_end/2
 echo "pass = $&pass_bit"
 echo "done = $&done_bit"
+
+* comparator margins at the end of each wait
+meas tran det_low avg v(xdut.xtop.det) from=190n to=228n
+meas tran rep_low avg v(xdut.xtop.rep) from=190n to=228n
+meas tran det_high avg v(xdut.xtop.det) from=390n to=428n
+meas tran rep_high avg v(xdut.xtop.rep) from=390n to=428n
+let low_margin_mv = (rep_low - det_low)*1e3
+let high_margin_mv = (det_high - rep_high)*1e3
+print low_margin_mv high_margin_mv
 let det = v(xdut.xtop.det)
 set wr_singlescale
 set wr_vecnames

@@ -37,10 +37,10 @@ save @n.xdut.xcore.xbias.xm1r.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xm3r.nsg13_
 save @n.xdut.xcore.xbias.xmc1.nsg13_lv_nmos[ids] i(vsense)
 tran 1n 4u 0 2n
 
-* design ratios to ibias: M1, M2 12; M3, M4 16; replicas 0.75, 1 and 0.25
+* design ratios to ibias: M1, M2 12.5; M3, M4 16; replicas 0.75, 1 and 0.25
 let ib = i(vsense) + 1e-12
-let e1 = abs(@n.xdut.xcore.xinput.xm1.nsg13_lv_nmos[ids]/(12*ib) - 1)
-let e2 = abs(@n.xdut.xcore.xinput.xm2.nsg13_lv_nmos[ids]/(12*ib) - 1)
+let e1 = abs(@n.xdut.xcore.xinput.xm1.nsg13_lv_nmos[ids]/(12.5*ib) - 1)
+let e2 = abs(@n.xdut.xcore.xinput.xm2.nsg13_lv_nmos[ids]/(12.5*ib) - 1)
 let e3 = abs(@n.xdut.xcore.xgain.xm3.nsg13_lv_nmos[ids]/(16*ib) - 1)
 let e4 = abs(@n.xdut.xcore.xgain.xm4.nsg13_lv_nmos[ids]/(16*ib) - 1)
 let e5 = abs(@n.xdut.xcore.xbias.xm1r.nsg13_lv_nmos[ids]/(0.75*ib) - 1)

@@ -77,12 +77,12 @@ C {devices/lab_pin.sym} 940 10 0 0 {name=p48 lab=r3c}
 C {sg13g2_pr/rppd.sym} 1000 -20 0 0 {name=R3d w=1e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -50 0 0 {name=p49 lab=r3c}
 C {devices/lab_pin.sym} 1000 10 0 0 {name=p50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=Mc1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=Mc1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=p51 lab=vb_c1}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=p52 lab=vb_c1}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=p53 lab=sc1}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=p54 lab=vss}
-C {sg13g2_pr/rppd.sym} 1220 -150 0 0 {name=Rc1 w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -150 0 0 {name=Rc1 w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 -180 0 0 {name=p55 lab=sc1}
 C {devices/lab_pin.sym} 1220 -120 0 0 {name=p56 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=Cd1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}

@@ -12,10 +12,10 @@ T {M3, M4: 1.6 mA, gm about 17 mS} 60 40 0 0 0.2 0.2 {}
 T {Rs: four 380 ohm units in parallel, 95 ohm, sets the gain} 60 240 0 0 0.2 0.2 {}
 T {M5, M6: gates at vdd, same density as the bias replica} 60 -160 0 0 0.2 0.2 {}
 T {Co: series match of 50 ohm up to about 600 ohm} 60 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -150 -400 0 0 {name=Ct1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -150 -400 0 0 {name=Rp1 w=1e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -150 -430 0 0 {name=p1 lab=vdd}
 C {devices/lab_pin.sym} -150 -370 0 0 {name=p2 lab=o1_p}
-C {sg13g2_pr/cap_cmim.sym} 250 -400 0 0 {name=Ct2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 250 -400 0 0 {name=Rp2 w=1e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 -430 0 0 {name=p3 lab=vdd}
 C {devices/lab_pin.sym} 250 -370 0 0 {name=p4 lab=o1_n}
 C {sg13g2_pr/cap_cmim.sym} -150 -200 0 0 {name=Ck1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}

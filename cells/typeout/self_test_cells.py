@@ -1,4 +1,8 @@
-from gen import schematic
+from pathlib import Path
+
+from schematic import schematic
+
+SOURCE = 'cells/typeout/self_test_cells.py'
 
 DETECTOR_PORTS = 'gd_p gd_n en enb ib_det ib_off det rep vdd vss'.split()
 PAIR = ('18u', '0.25u', 2)
@@ -51,6 +55,6 @@ comparator = [
 
 if __name__ == '__main__':
     import sys
-    out = sys.argv[1]
-    open(f'{out}/lna_detector.sch', 'w').write(schematic(DETECTOR_PORTS, detector))
-    open(f'{out}/lna_comparator.sch', 'w').write(schematic(COMPARATOR_PORTS, comparator))
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent
+    (out / 'lna_detector.sch').write_text(schematic(DETECTOR_PORTS, detector, SOURCE))
+    (out / 'lna_comparator.sch').write_text(schematic(COMPARATOR_PORTS, comparator, SOURCE))

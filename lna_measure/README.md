@@ -14,7 +14,7 @@ Every table is written by `wrdata` with `set wr_singlescale` and `set wr_vecname
 
 The sparam deck puts its ports in the order 1 rfin_p, 2 rfin_n, 3 rfout_p, 4 rfout_n, each a vsource with `portnum` and `z0=50`. The sweep must reach from 0.1 to 20 GHz.
 
-The noise deck drives the LNA from one independent source through 100 ohm in total (for example 50 ohm in each leg), and those resistors must be the only noise of the source and sit at 290 K. The load must be noiseless (`noisy=0`). The sweep must include 5.2 GHz. In ngspice 45 an instance `temp=16.85` on a resistor gave noise at 317 K, so set the source resistors to 290 K with `dtemp` against the circuit temperature instead (`dtemp=-10.15` at 27 C). The test decks in `tests/cases/measure` show both points.
+The noise deck drives the LNA from one independent source through 100 ohm in total (for example 50 ohm in each leg), and those resistors must be the only noise of the source and sit at 290 K. The load must be noiseless (`noisy=0`). The sweep must include 5.2 GHz. In ngspice 45 an instance `temp=X` on a resistor gives noise at X plus TNOM (27 C) in kelvin, whatever `.temp` says, so `temp=16.85` gives 317 K. The noise bench therefore sets `temp=-10.15`, which is 290 K at every corner. `dtemp=-10.15` also gives 290 K, but only at a circuit temperature of 27 C. The test decks in `tests/cases/measure` show both points.
 
 The selftest run must start with level low, raise it through half the supply once and raise done after that. The supply is read from `SIGNOFF_VDD`.
 
