@@ -9,7 +9,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl venv test signoff clean
+.PHONY: all netlists rtl venv schematics test signoff long clean
 
 all: netlists rtl venv
 
@@ -37,6 +37,14 @@ test: all
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the detector and comparator are typed out from their tables
+schematics:
+	build/venv/bin/python cells/typeout/self_test_cells.py
+
+# 64 mismatch samples of the self-test at each of its three corners (192 runs)
+long: all
+	signoff sim signoff/bogfern_lna.toml selftest --samples 64 --out build/long
 
 clean:
 	rm -rf build

@@ -27,10 +27,8 @@ cpad1 rfin_p 0 150f
 cpad2 rfin_n 0 150f
 
 * mixer input, 100 ohm differential
-cblk1 rfout_p load_p 10p
-cblk2 rfout_n load_n 10p
-rload load_p load_n 100
-rdc1 load_p 0 100k
+rload rfout_p rfout_n 100
+rdc1 rfout_p 0 100k
 
 * tester pins idle
 vtest test_drive 0 0
@@ -43,9 +41,9 @@ xdut rfin_p rfin_n rfout_p rfout_n tone ibias test_en rst_n clk level pass done 
 
 .control
 set num_threads=1
-save v(load_p) v(load_n) v(emf_p) v(emf_n)
+save v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
 tran 2p 30n 0 3p
-let vout = v(load_p) - v(load_n)
+let vout = v(rfout_p) - v(rfout_n)
 let vemf = v(emf_p) - v(emf_n)
 meas tran out_pp pp vout from=20n to=30n
 meas tran emf_pp pp vemf from=20n to=30n

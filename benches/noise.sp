@@ -32,15 +32,13 @@ cblk1 feed_p rfin_p 100p
 cblk2 feed_n rfin_n 100p
 
 * mixer load, noiseless
-cblk3 rfout_p load_p 100p
-cblk4 rfout_n load_n 100p
-rload load_p load_n 100 noisy=0
-rdc1 load_p 0 100k noisy=0
-rdc2 load_n 0 100k noisy=0
+rload rfout_p rfout_n 100 noisy=0
+rdc1 rfout_p 0 100k noisy=0
+
 
 .control
 set num_threads=1
-noise v(load_p,load_n) vin lin 5 5.0e9 5.4e9
+noise v(rfout_p,rfout_n) vin lin 5 5.0e9 5.4e9
 setplot noise1
 set wr_singlescale
 set wr_vecnames

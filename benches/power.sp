@@ -21,10 +21,8 @@ cpad1 rfin_p 0 150f
 cpad2 rfin_n 0 150f
 rsrc_p rfin_p 0 50
 rsrc_n rfin_n 0 50
-cblk1 rfout_p load_p 10p
-cblk2 rfout_n load_n 10p
-rload load_p load_n 100
-rdc1 load_p 0 100k
+rload rfout_p rfout_n 100
+rdc1 rfout_p 0 100k
 
 * tester pins idle: test_en, rst_n and clk low
 vtest test_drive 0 0

@@ -21,10 +21,8 @@ rib vdd ibias 1meg
 * antenna open on the tester, pads only; mixer 100 ohm differential
 cpad1 rfin_p 0 150f
 cpad2 rfin_n 0 150f
-cblk1 rfout_p load_p 10p
-cblk2 rfout_n load_n 10p
-rload load_p load_n 100
-rdc1 load_p 0 100k
+rload rfout_p rfout_n 100
+rdc1 rfout_p 0 100k
 
 * tester: CW tone whose level follows the level pin, 50 ohm source
 btone tone_emf 0 v = ({tone_low} + ({tone_high} - {tone_low})*(0.5 + 0.5*tanh((v(level) - {vdd}/2)/0.05)))*sin(2*3.14159265*5.2e9*time)

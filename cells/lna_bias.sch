@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 1220 -330 0 1 {name=p51 lab=vb_c1}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=p52 lab=vb_c1}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=p53 lab=sc1}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=p54 lab=vss}
-C {sg13g2_pr/rppd.sym} 1220 -150 0 0 {name=Rc1 w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -150 0 0 {name=Rc1 w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 -180 0 0 {name=p55 lab=sc1}
 C {devices/lab_pin.sym} 1220 -120 0 0 {name=p56 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=Cd1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
