@@ -11,7 +11,7 @@ T {M1r, M1cr: M1 and M1c over 16 at the same density} 460 -340 0 0 0.2 0.2 {}
 T {R1r: 16 x the Ls loss, repeats its 10 mV drop} 460 -60 0 0 0.2 0.2 {}
 T {M3r, M5r, R3: M3, M5 and Rs scaled by 16, cascode gate at vdd like M5} 860 -340 0 0 0.2 0.2 {}
 T {Mc1, Rc1: vb_c1 sits Vgs above a 0.3 V drop, so M1 keeps 0.3 V of Vds} 1260 -340 0 0 0.2 0.2 {}
-T {Mt, Ms: test-mode sinks, off with test_on low} 60 340 0 0 0.2 0.2 {}
+T {Mt, Ms: test-mode sinks of 20 uA (detector) and 10 uA (offset, comparator), off with test_on low} 60 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=Mb0 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 70 0 1 {name=p1 lab=ibias}
 C {devices/lab_pin.sym} -220 100 0 0 {name=p2 lab=ibias}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=p75 lab=ib_off}
 C {devices/lab_pin.sym} 380 400 0 0 {name=p76 lab=test_on}
 C {devices/lab_pin.sym} 420 430 0 1 {name=p77 lab=t2}
 C {devices/lab_pin.sym} 420 400 0 1 {name=p78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=Mt3 l=4u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=Mt3 l=4u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 1 {name=p79 lab=t3}
 C {devices/lab_pin.sym} 780 500 0 0 {name=p80 lab=ibias}
 C {devices/lab_pin.sym} 820 530 0 1 {name=p81 lab=vss}
