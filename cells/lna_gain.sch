@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lna_gain: degenerated cascoded common-source pair with interstage and output match} -480 -520 0 0 0.3 0.3 {}
-T {Ct: tunes Ld to 5.2 GHz with the cascode drain} -300 -390 0 0 0.2 0.2 {}
+T {Rp: 1.2 kohm across Ld, loaded Q near 5 so the MIM corners barely detune it} -300 -390 0 0 0.2 0.2 {}
 T {Ck: about 490 fF, 5 x Cgs of M3} -300 -190 0 0 0.2 0.2 {}
 T {Rb: 10 kohm gate feed} -300 10 0 0 0.2 0.2 {}
 T {M3, M4: 1.6 mA, gm about 17 mS} 60 40 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. The last column says what covers each case at this landing and whether that run exists and passes. Figures are from the schematic, in the ``signoff run`` of this landing unless a note says otherwise.
+The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. The last column says what covers each case at this landing and whether that run exists and passes. Figures are from the schematic, in the ``signoff run`` of commit 07465c9 that the README reports.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,27 @@ The plan was read by reviewers who had only the specification and the plan. They
      - Without a cascode the CG drain swings by the tank gain, Cgd feeds it back, the boost falls from 1.8 to about 1.15 and Rin rises to about 130 ohm a side, so S11 reads about -8 dB and NF 4.9 dB at tt.
      - high
      - M1 and M2 are cascoded (M1c, M2c) and sized for about 13.5 mS with Cc near 3.9 Cgs.
-     - sparam (s11) and noise (nf) run and pass at all four corners. The Cc/Cgs sweep against both equations is not built yet (listed in signoff/pending).
+     - sparam (s11 at most -14.5 dB) and noise (nf at most 4.04 dB) pass at all four corners. The planted fault that wires each Cc to its own side is caught by the s11 row. The Cc/Cgs sweep against both equations is not built yet (listed in signoff/pending).
    * - DR-2
      - At ss_hot every internal source is 358/290 hotter than the 290 K reference, and Gm,eff down to 14 mS gives NF of 4.5 to 4.6 dB before extraction.
      - high
      - Input stage at 2 x 1.25 mA, Gm,eff kept at 18 mS or more at ss_hot. The noise bench has its source at 290 K and a noiseless load.
-     - noise runs and passes at ss_hot (schematic, see the README for the figure). Extraction does not exist yet.
+     - noise runs and passes at ss_hot, 4.04 dB on the schematic. There is no extraction yet (listed).
    * - DR-3
      - Replica diodes at VDS = VGS while the devices they set sit at other VDS, plus the Ls drop, put the branch currents 10 to 38% off their ratio, so start-up can never settle within 10%.
      - high
      - Replica stacks repeat the VDS and the source drop. The input cascodes take their gate from vb_c1 so that the replica can repeat their drain voltage (B-2).
-     - startup runs and passes at all four corners, worst branch 2 to 5% from its ratio.
+     - startup runs and passes at all four corners, worst branch 1.4 to 6.0% from its ratio at the end of the run.
    * - DR-4
      - The rise H moves with LNA gain, detector conversion and injector together, 8 to 12 dB against a 5.3 dB window.
      - high
      - Degenerated gain stage, threshold from a replica detector driven by an rppd offset at its gate, threshold near the window's geometric centre.
-     - selftest runs at all four corners and selftest_mismatch at tt, ss_hot and ff_cold. Results per corner are in the README. The crossing records are not built yet (listed).
+     - selftest passes at all four corners (rise 72 to 389 mV) and selftest_mismatch passes in all 16 samples at tt, ss_hot and ff_cold. The crossing records are not built yet (listed).
    * - DR-5
      - Read at rfout the detector sees about 2 mV of gate-referred rise at ss_hot, so matching would need about 1000 um2 devices.
      - high
      - The detector reads the gain-stage drains through a cap_cmim divider, and offset sigma is held under T/12.
-     - selftest_mismatch runs its 16 samples at tt, ss_hot and ff_cold.
+     - selftest_mismatch passes its 16 samples at tt, ss_hot and ff_cold. The least comparator margin is 18 mV (README).
    * - DR-6
      - A drain-loaded nMOS detector falls as power rises, so pass would never be set.
      - medium
@@ -51,17 +51,17 @@ The plan was read by reviewers who had only the specification and the plan. They
      - A first stage of about 10 into an undegenerated second stage gives 27 to 30 dB, an IIP3 near -25 dBm and a low compression point.
      - medium
      - S21 aimed at about 16 dB with rppd degeneration in the second stage, and the high self-test step 10 dB below the output 1 dB point.
-     - macro gain_db runs at all corners. The model's IIP3 and the compression record are not built yet (listed).
+     - macro gain_db passes at all corners, 14.5 to 17.9 dB. The model's IIP3 and the compression record are not built yet (listed).
    * - DR-9
      - About 56 of some 80 CI runs are 5.2 GHz self-test transients whose CPU time was only assumed.
      - medium
      - N_SETTLE of 8 at 50 MHz, 3 ps steps, the self-test timed at tt first, faults aimed at short benches.
-     - The self-test at tt was timed (its note in doc/notes), and .ci/run prints its wall time.
+     - The self-test at tt took 158 s of CPU on one thread (doc/notes), above the 120 s assumed. The CI run of commit 07465c9 took 1534 s on 8 cores, and .ci/run prints its wall time.
    * - R2-1
      - The threshold carries a copy of ibias while H barely does, and the corners only pair ss_hot with 90 uA and ff_cold with 110 uA, the flattering sides.
      - high
      - Project rows selftest_mismatch_ss_hot_high_bias and selftest_mismatch_ff_cold_low_bias run 8 mismatch samples each at the other bias extreme.
-     - Both rows run in this landing's sign-off (results in the README).
+     - Both rows pass in every sample. They hold the tightest margins of the design, 15.8 mV high at ss_hot and 18.4 mV low at ff_cold.
    * - R2-2
      - clk stops outside test mode, so a sequencer that samples test_en on clk keeps a stale pass into the next test.
      - high
@@ -81,9 +81,9 @@ The plan was read by reviewers who had only the specification and the plan. They
      - The first tank, tuned mostly by MIM, moved its peak from 4.93 to 5.26 GHz with the MIM corners, so S21 spread 6.5 dB and the self-test failed at ss_hot.
      - high
      - Ld of 6.8 nH with no tuning MIM and a 1.2 kohm rppd across each tank (loaded Q near 5).
-     - sparam and selftest at all four corners.
+     - sparam passes at all four corners with S21 from 14.5 to 17.9 dB, and selftest passes at all four corners.
    * - B-2
      - With the input cascode gates at vdd the M1 drain moves with the supply, which no diode replica can follow within 10% at ff_cold.
      - medium
      - Wide-swing cascode bias: M1c, M2c and the replica M1cr share vb_c1.
-     - startup at all four corners.
+     - startup passes at all four corners.
