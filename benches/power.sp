@@ -2,13 +2,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../build/netlist/lna_input.spice
-.include ../build/netlist/lna_gain.spice
-.include ../build/netlist/lna_bias.spice
-.include ../build/netlist/lna_loopback.spice
-.include ../build/netlist/lna_detector.spice
-.include ../build/netlist/lna_comparator.spice
-.include ../build/netlist/lna_ctrl.spice
+.include ../spice/lna_cells.spice
 .include ../spice/lna_macro.spice
 .param vdd=1.2 ibias=100e-6
 
