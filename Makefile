@@ -40,7 +40,7 @@ signoff: all
 
 # the detector and comparator are typed out from their tables
 schematics:
-	build/venv/bin/python cells/typeout/self_test_cells.py
+	$(PYTHON) cells/typeout/self_test_cells.py
 
 # 64 mismatch samples of the self-test at each of its three corners (192 runs)
 long: all

@@ -29,7 +29,6 @@ cblk2 feed_n rfin_n 100p
 rload rfout_p rfout_n 100 noisy=0
 rdc1 rfout_p 0 100k noisy=0
 
-
 .control
 set num_threads=1
 noise v(rfout_p,rfout_n) vin lin 5 5.0e9 5.4e9
