@@ -22,7 +22,7 @@ This is the first cut: every block exists as transistors and the whole macro wor
 
 ## Results
 
-All figures below come from one `signoff run signoff/bogfern_lna.toml`, run by `.ci/run` on a clean clone of commit 07465c9, on the schematic netlists with estimated wire loads (nothing is extracted yet). Later commits change text, and gather the bench includes into one file, which gave the same figures at tt in `signoff sim`. The verdict of that run was SIGNOFF OPEN, with the six rows of the model, the sequencer testbench and its flow on the pending list.
+All figures below come from one `signoff run signoff/bogfern_lna.toml`, run by `.ci/run` on a clean clone of commit 07465c9, on the schematic netlists with estimated wire loads (nothing is extracted yet). Later commits change text, gather the bench includes into one file and share the self-test circuit between its two decks. The same `.ci/run` on a clean clone of commit 8aff933 gave exactly the same figures in every row and sample. The verdict of that run was SIGNOFF OPEN, with the six rows of the model, the sequencer testbench and its flow on the pending list.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
