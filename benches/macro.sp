@@ -5,8 +5,8 @@
 .include ../spice/lna_cells.spice
 .include ../spice/lna_macro.spice
 .param vdd=1.2 ibias=100e-6
-* -30 dBm available from 100 ohm: 20 mV peak differential EMF
-.param vsrc=0.02
+* -30 dBm available from 100 ohm: 28.3 mV peak differential EMF, 14.1 mV a side
+.param vsrc=14.14e-3
 
 vdd vdd 0 {vdd}
 iib vdd ibias {ibias}
@@ -27,11 +27,13 @@ rdc1 rfout_p 0 100k
 * tester pins idle
 vtest test_drive 0 0
 rtest test_drive test_en 50
+vstep step_drive 0 0
+rstep step_drive gain_step 50
 vrst rst_drive 0 0
 rrst rst_drive rst_n 50
 vclk clk_drive 0 0
 rclk clk_drive clk 50
-xdut rfin_p rfin_n rfout_p rfout_n tone ibias test_en rst_n clk level pass done vb_cg vdd 0 lna_macro
+xdut rfin_p rfin_n rfout_p rfout_n tone ibias test_en gain_step rst_n clk level pass done vb_cg vdd 0 lna_macro
 
 .control
 set num_threads=1

@@ -11,8 +11,11 @@ iib vdd ibias {ibias}
 rib vdd ibias 1meg noisy=0
 cpad1 rfin_p 0 150f
 cpad2 rfin_n 0 150f
+* logic inputs held low, gain_step set by low_gain
+.param low_gain=0
 vlow logic_lo 0 0
-xdut rfin_p rfin_n rfout_p rfout_n tone ibias logic_lo logic_lo logic_lo logic_lo logic_lo cmp level pass done vb_cg vdd 0 lna_top
+vstep gain_step 0 {low_gain*vdd}
+xdut rfin_p rfin_n rfout_p rfout_n tone ibias logic_lo logic_lo gain_step logic_lo logic_lo logic_lo cmp level pass done vb_cg vdd 0 lna_top
 
 * differential source, its two 50 ohm halves at 290 K
 * ngspice 45 reads a resistor's temp as an offset from TNOM (27 C), so

@@ -21,11 +21,13 @@ rdc1 rfout_p 0 100k
 * tester pins idle: test_en, rst_n and clk low
 vtest test_drive 0 0
 rtest test_drive test_en 50
+vstep step_drive 0 0
+rstep step_drive gain_step 50
 vrst rst_drive 0 0
 rrst rst_drive rst_n 50
 vclk clk_drive 0 0
 rclk clk_drive clk 50
-xdut rfin_p rfin_n rfout_p rfout_n tone ibias test_en rst_n clk level pass done vb_cg vdd 0 lna_macro
+xdut rfin_p rfin_n rfout_p rfout_n tone ibias test_en gain_step rst_n clk level pass done vb_cg vdd 0 lna_macro
 
 .control
 set num_threads=1

@@ -14,9 +14,11 @@ rib vdd ibias 1meg
 cpad1 rfin_p 0 150f
 cpad2 rfin_n 0 150f
 
-* logic inputs held low through their drivers
+* logic inputs held low, gain_step set by low_gain
+.param low_gain=0
 vlow logic_lo 0 0
-xdut rfin_p rfin_n rfout_p rfout_n tone ibias logic_lo logic_lo logic_lo logic_lo logic_lo cmp level pass done vb_cg vdd 0 lna_top
+vstep gain_step 0 {low_gain*vdd}
+xdut rfin_p rfin_n rfout_p rfout_n tone ibias logic_lo logic_lo gain_step logic_lo logic_lo logic_lo cmp level pass done vb_cg vdd 0 lna_top
 
 * four 50 ohm ports, AC coupled
 v1 port1 0 dc 0 portnum 1 z0 50
@@ -36,5 +38,11 @@ sp lin 800 0.1e9 20e9
 set wr_singlescale
 set wr_vecnames
 wrdata sparam.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+
+* low-gain mode
+alterparam low_gain=1
+reset
+sp lin 800 0.1e9 20e9
+wrdata sparam_low.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end

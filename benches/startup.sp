@@ -19,7 +19,7 @@ rsrc_n rfin_n 0 50
 rload rfout_p rfout_n 100
 rdc1 rfout_p 0 100k
 vlow logic_lo 0 0
-xdut rfin_p rfin_n rfout_p rfout_n tone ibias logic_lo logic_lo logic_lo logic_lo logic_lo cmp level pass done vb_cg vdd 0 lna_top
+xdut rfin_p rfin_n rfout_p rfout_n tone ibias logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo cmp level pass done vb_cg vdd 0 lna_top
 
 .control
 set num_threads=1

@@ -24,6 +24,8 @@ C {devices/iopin.sym} 0 -140 0 0 {name=p111 lab=pass}
 C {devices/iopin.sym} 0 -120 0 0 {name=p112 lab=done}
 C {devices/iopin.sym} 0 -100 0 0 {name=p113 lab=vdd}
 C {devices/iopin.sym} 0 -80 0 0 {name=p114 lab=vss}
+C {devices/iopin.sym} -300 -40 0 0 {name=p115 lab=gain_step}
+C {devices/iopin.sym} -150 -40 0 0 {name=p116 lab=step_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p2 lab=loop_d}
@@ -168,3 +170,47 @@ C {devices/lab_pin.sym} 520 1330 0 1 {name=p95 lab=vss}
 C {devices/lab_pin.sym} 520 1300 0 1 {name=p96 lab=vss}
 T {100 fF tester load, rise under 200 ps at ss} 620 1190 0 0 0.2 0.2 {}
 T {100 fF tester load, fall under 200 ps at ss} 620 1290 0 0 0.2 0.2 {}
+T {gain step} -200 1480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=p201 lab=vdd}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=p202 lab=gain_step}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=p203 lab=gs_b}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=p204 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=p205 lab=gs_b}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=p206 lab=gain_step}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=p207 lab=vss}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=p208 lab=vss}
+T {small, light load on the pin} 120 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1500 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1470 0 1 {name=p209 lab=vdd}
+C {devices/lab_pin.sym} 480 1500 0 0 {name=p210 lab=gs_b}
+C {devices/lab_pin.sym} 520 1530 0 1 {name=p211 lab=gs}
+C {devices/lab_pin.sym} 520 1500 0 1 {name=p212 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1570 0 1 {name=p213 lab=gs}
+C {devices/lab_pin.sym} 480 1600 0 0 {name=p214 lab=gs_b}
+C {devices/lab_pin.sym} 520 1630 0 1 {name=p215 lab=vss}
+C {devices/lab_pin.sym} 520 1600 0 1 {name=p216 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=M29 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1470 0 1 {name=p217 lab=vdd}
+C {devices/lab_pin.sym} 980 1500 0 0 {name=p218 lab=gs}
+C {devices/lab_pin.sym} 1020 1530 0 1 {name=p219 lab=step_b}
+C {devices/lab_pin.sym} 1020 1500 0 1 {name=p220 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=M30 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1470 0 1 {name=p221 lab=vdd}
+C {devices/lab_pin.sym} 1380 1500 0 0 {name=p222 lab=test_off}
+C {devices/lab_pin.sym} 1420 1530 0 1 {name=p223 lab=step_b}
+C {devices/lab_pin.sym} 1420 1500 0 1 {name=p224 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1600 0 0 {name=M31 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1570 0 1 {name=p225 lab=step_mid}
+C {devices/lab_pin.sym} 980 1600 0 0 {name=p226 lab=gs}
+C {devices/lab_pin.sym} 1020 1630 0 1 {name=p227 lab=vss}
+C {devices/lab_pin.sym} 1020 1600 0 1 {name=p228 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=M32 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1570 0 1 {name=p229 lab=step_b}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=p230 lab=test_off}
+C {devices/lab_pin.sym} 1420 1630 0 1 {name=p231 lab=step_mid}
+C {devices/lab_pin.sym} 1420 1600 0 1 {name=p232 lab=vss}
+T {NAND: switch held off while test_en is high} 1100 1440 0 0 0.2 0.2 {}
+T {30 fF switch gate, edges under 200 ps} 1100 1700 0 0 0.2 0.2 {}

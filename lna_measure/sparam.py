@@ -31,6 +31,15 @@ def read_sparam(path):
 
 def differential(network):
     """Differential-mode two-port (100 ohm) of pairs (1, 2) in and (3, 4) out."""
+    return mixed_mode(network).subnetwork([0, 1])
+
+
+def common(network):
+    """Common-mode two-port (25 ohm) of the same pairs."""
+    return mixed_mode(network).subnetwork([2, 3])
+
+
+def mixed_mode(network):
     if network.nports != PORTS:
         raise MeasureError(f"expected a four-port, got {network.nports} ports")
 
@@ -38,7 +47,7 @@ def differential(network):
     # result d0, d1, c0, c1, which matches our bench port order as it is.
     mixed = network.copy()
     mixed.se2gmm(p=2)
-    return mixed.subnetwork([0, 1])
+    return mixed
 
 
 def rollett(two_port):
@@ -87,7 +96,16 @@ def s21_db(two_port, frequency):
 
 def s11_max_db(two_port, low, high):
     """Largest S11 in dB over the band, |S11| at the band edges interpolated."""
+    return reflection_max_db(two_port, 0, low, high)
+
+
+def s22_max_db(two_port, low, high):
+    """Largest S22 in dB over the band, as s11_max_db."""
+    return reflection_max_db(two_port, 1, low, high)
+
+
+def reflection_max_db(two_port, port, low, high):
     inside = in_band(two_port, low, high)
-    s11 = np.abs(two_port.s[:, 0, 0])
-    edges = np.interp([low, high], two_port.f, s11)
-    return to_db(max(np.max(s11[inside]), np.max(edges)))
+    reflection = np.abs(two_port.s[:, port, port])
+    edges = np.interp([low, high], two_port.f, reflection)
+    return to_db(max(np.max(reflection[inside]), np.max(edges)))

@@ -34,11 +34,27 @@ def test_sparam_post():
     result = run_post("sparam", CASES / "sparam_pad")
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["s21_db", "s11_max_db", "k_min", "delta_max"]
+    assert list(printed) == ["s21_db", "s11_max_db", "k_min", "delta_max", "s22_max_db",
+                             "k_cm_min", "delta_cm_max", "s21_low_db", "step_db",
+                             "s11_low_max_db", "k_low_min", "delta_low_max"]
     assert printed["s21_db"] == pytest.approx(-6.1350, abs=1e-3)
     assert printed["s11_max_db"] == pytest.approx(-15.532, abs=1e-3)
     assert printed["k_min"] == pytest.approx(2.125, abs=1e-3)
     assert printed["delta_max"] == pytest.approx(0.25, abs=1e-3)
+    assert printed["k_cm_min"] == pytest.approx(1.0, abs=1e-3)
+    assert printed["delta_cm_max"] == pytest.approx(0.4545, abs=1e-3)
+
+    # low-gain table: the 12.04 dB pad, so the step is near 6 dB and positive
+    assert printed["s21_low_db"] == pytest.approx(printed["s21_db"] - printed["step_db"], abs=1e-4)
+    assert 5.5 < printed["step_db"] < 6.5
+
+
+def test_sparam_post_without_low_gain_table(tmp_path):
+    (tmp_path / "sparam.txt").write_text((CASES / "sparam_pad" / "sparam.txt").read_text())
+    result = run_post("sparam", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "sparam_low.txt: file not found" in result.stderr
 
 
 @pytest.mark.parametrize("case, expected", [("noise_match", 0.0), ("noise_pad", 6.0206)])

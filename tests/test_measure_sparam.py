@@ -74,6 +74,18 @@ def test_common_mode_is_not_returned():
     assert not np.allclose(dd.s[0], SCC)
 
 
+def test_common_of_balanced_network():
+    cc = sparam.common(balanced(SDD, SCC))
+    assert cc.nports == 2
+    np.testing.assert_allclose(cc.z0, 25)
+    np.testing.assert_allclose(cc.s[0], SCC, atol=1e-12)
+
+
+def test_common_needs_four_ports():
+    with pytest.raises(MeasureError, match="four-port"):
+        sparam.common(two_port([1e9], 0, 0.5, 0.5, 0))
+
+
 def test_differential_needs_four_ports():
     with pytest.raises(MeasureError, match="four-port"):
         sparam.differential(two_port([1e9], 0, 0.5, 0.5, 0))
@@ -145,6 +157,15 @@ def test_s11_band_edges_are_interpolated(s11, expected):
     assert sparam.s11_max_db(network_, 5.0e9, 5.4e9) == pytest.approx(20 * np.log10(expected))
 
 
+@pytest.mark.parametrize("worst_index", [1, 3])
+def test_s22_max_at_either_band_end(worst_index):
+    s22 = np.array([0.9, 0.1, 0.1, 0.1, 0.9])
+    s22[worst_index] = 0.5
+    network_ = two_port(S11_BAND, 0.95, 0.1, 4.0, s22)
+    assert sparam.s22_max_db(network_, 5.0e9, 5.4e9) == pytest.approx(-6.0206, abs=1e-4)
+    assert sparam.s11_max_db(network_, 5.0e9, 5.4e9) == pytest.approx(20 * np.log10(0.95))
+
+
 def test_s21_interpolated_between_points():
     network_ = two_port([5.1e9, 5.3e9], 0, 0.1, [3.0, 5.0], 0)
     assert sparam.s21_db(network_, 5.2e9) == pytest.approx(20 * np.log10(4.0))
@@ -171,13 +192,13 @@ def test_s11_band_not_covered():
 
 # ngspice table
 
-def pad_with_input_capacitor(frequency):
+def pad_with_input_capacitor(frequency, shunt=300, series_ohm=75):
     """Differential ABCD cascade of the sparam_pad deck, 100 ohm reference."""
     abcd = []
     for omega in 2 * np.pi * frequency:
         shunt_c = np.array([[1, 0], [1j * omega * 0.1e-12, 1]])
-        shunt_r = np.array([[1, 0], [1 / 300, 1]])
-        series = np.array([[1, 75], [0, 1]])
+        shunt_r = np.array([[1, 0], [1 / shunt, 1]])
+        series = np.array([[1, series_ohm], [0, 1]])
         abcd.append(shunt_c @ shunt_r @ series @ shunt_r)
     a, b, c, d = np.array(abcd).reshape(-1, 4).T
     z0 = 100
@@ -232,6 +253,30 @@ def test_ngspice_pad_figures():
     k, delta = sparam.rollett(analytic)
     assert sparam.k_min(dd, 0.1e9, 20e9) == pytest.approx(np.min(k), rel=1e-5)
     assert sparam.delta_max(dd, 0.1e9, 20e9) == pytest.approx(np.max(delta), rel=1e-5)
+
+
+def test_ngspice_pad_output_match():
+    dd = sparam.differential(sparam.read_sparam(CASE))
+    band = np.linspace(5.0e9, 5.4e9, 41)
+    s22 = np.abs(pad_with_input_capacitor(band)[:, 1, 1])
+    assert sparam.s22_max_db(dd, 5.0e9, 5.4e9) == pytest.approx(20 * np.log10(s22.max()), abs=1e-3)
+    assert sparam.s22_max_db(dd, 5.0e9, 5.4e9) != pytest.approx(
+        sparam.s11_max_db(dd, 5.0e9, 5.4e9), abs=0.1)
+
+
+def test_ngspice_low_pad_matches_analytic():
+    # the deck's second table is a 12.04 dB pad: 166.7 ohm shunts, 187.5 ohm series
+    dd = sparam.differential(sparam.read_sparam(CASE.with_name("sparam_low.txt")))
+    expected = pad_with_input_capacitor(dd.f, shunt=166.6667, series_ohm=187.5)
+    np.testing.assert_allclose(dd.s, expected, atol=1e-5)
+
+
+def test_common_mode_of_ngspice_pad():
+    # series 18.75 ohm between 25 ohm ports: S21 = 50/68.75, K = 1 exactly
+    cc = sparam.common(sparam.read_sparam(CASE))
+    assert abs(cc.s[0, 1, 0]) == pytest.approx(50 / 68.75, abs=1e-6)
+    assert sparam.k_min(cc, 0.1e9, 20e9) == pytest.approx(1.0, abs=1e-6)
+    assert sparam.delta_max(cc, 0.1e9, 20e9) == pytest.approx(0.454545, abs=1e-5)
 
 
 def test_common_mode_of_ngspice_pad_differs():
