@@ -9,9 +9,9 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl venv schematics test signoff long clean
+.PHONY: all netlists rtl venv schematics test signoff long kit-rules layout layout-png extracted gain-step crossings clean
 
-all: netlists rtl venv
+all: netlists rtl venv layout extracted
 
 # xschem wants a .xschem folder in HOME, and memory undo when many runs start at once
 netlists: $(NETLISTS)
@@ -45,6 +45,37 @@ schematics:
 # 64 mismatch samples of the self-test at each of its three corners (192 runs)
 long: all
 	signoff sim signoff/bogfern_lna.toml selftest --samples 64 --out build/long
+
+# our own check of the kit's rules LU.b and the wide-line spaces on the drawn core
+kit-rules:
+	$(PYTHON) layout/kit_rules.py build/layout/lna_core.gds lna_core
+
+# lna_core from the kit's Magic generators; Magic leaves EXTBlock off rppd, so KLayout adds it
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/lna_core.gds
+build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep -q "lna_core bbox" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	klayout -zz -rd gds=$@ -r layout/extblock.py
+
+# signoff's extraction of the core with each transistor's fingers merged into one device
+extracted: build/extracted/lna_core_merged.spice
+build/extracted/lna_core_merged.spice: build/layout/lna_core.gds $(NETLISTS) scripts/merge_fingers.py build/venv/.done
+	signoff extract signoff/bogfern_lna_core.toml lna_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice $@
+
+layout-png: doc/lna_core_layout.png
+doc/lna_core_layout.png: build/layout/lna_core.gds layout/lna_core_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/lna_core_png.py
+
+# records outside CI, written into doc/
+gain-step: all
+	$(PYTHON) scripts/gain_step.py
+
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -8,8 +8,8 @@ xcore rfin_p rfin_n rfout_p rfout_n o1_p o1_n o2_p o2_n ibias test_on step_b vb_
 * inductors, outside the drawn core
 xls1 rfin_p vss lna_inductor l=2.7n
 xls2 rfin_n vss lna_inductor l=2.7n
-xld1 vdd o1_p lna_inductor l=6.4n
-xld2 vdd o1_n lna_inductor l=6.4n
+xld1 vdd o1_p lna_inductor l=5.2n
+xld2 vdd o1_n lna_inductor l=5.2n
 xlo1 vdd o2_p lna_inductor l=4.0n
 xlo2 vdd o2_n lna_inductor l=4.0n
 
