@@ -9,7 +9,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl venv schematics test signoff long kit-rules layout layout-png extracted gain-step crossings clean
+.PHONY: all netlists rtl venv schematics test signoff long kit-rules layout layout-png extracted gain-step crossings noise-parts clean
 
 all: netlists rtl venv layout extracted
 
@@ -63,6 +63,7 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
 # signoff's extraction of the core with each transistor's fingers merged into one device
 extracted: build/extracted/lna_core_merged.spice
 build/extracted/lna_core_merged.spice: build/layout/lna_core.gds $(NETLISTS) scripts/merge_fingers.py build/venv/.done
+	rm -f $@
 	signoff extract signoff/bogfern_lna_core.toml lna_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice $@
 
@@ -76,6 +77,9 @@ gain-step: all
 
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+noise-parts: all
+	$(PYTHON) scripts/noise_parts.py
 
 clean:
 	rm -rf build

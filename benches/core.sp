@@ -17,10 +17,11 @@ iib2 vdd ibias2 {ibias}
 .subckt core_fixture rfin_p rfin_n o1_p o1_n rfout_p rfout_n ibias vdd
 xls1 rfin_p 0 lna_inductor l=2.7n
 xls2 rfin_n 0 lna_inductor l=2.7n
-xld1 vdd o1_p lna_inductor l=6.4n
-xld2 vdd o1_n lna_inductor l=6.4n
-xlo1 vdd o2_p lna_inductor l=4.0n
-xlo2 vdd o2_n lna_inductor l=4.0n
+* inductors as in lna_top
+xld1 vdd o1_p lna_inductor l=5.2n
+xld2 vdd o1_n lna_inductor l=5.2n
+xlo1 vdd o2_p lna_inductor l=3.85n
+xlo2 vdd o2_n lna_inductor l=3.85n
 cpad1 rfin_p 0 150f
 cpad2 rfin_n 0 150f
 rload rfout_p rfout_n 100

@@ -1,13 +1,16 @@
 * bogfern-lna loopback self-test with the input stage unbiased
 .include selftest_setup.spice
 
+* gear damps the 5.2 GHz swing at steps this long, so trap is used
+.options method=trap
+
 * input stage unbiased: vb_cg held at vss
 vhold vb_cg 0 0
 
 .control
 set num_threads=1
 save v(level) v(done) v(pass) v(vdd)
-tran 3p 450n 0 3p
+tran 4p 450n 0 4p
 meas tran pass_end find v(pass) at=445n
 meas tran done_end find v(done) at=445n
 meas tran vdd_end find v(vdd) at=445n

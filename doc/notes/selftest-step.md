@@ -1,0 +1,25 @@
+# Self-test integration step
+
+The self-test decks (selftest and selftest_unbiased) run 450 ns of the whole macro with the 5.2 GHz tone on, so their time step sets most of the CPU time of CI. The step has to be short enough that the detector sees the right RF amplitude, because det goes with the square of the swing at the gain-stage drains, and faster than that at the high tone, where the detector pair leaves the square law. Gear, which the configuration sets for every deck, damps that swing at the steps that are cheap enough to matter.
+
+We compared trap and gear at tt on the final detector, and checked each candidate against a run at a quarter of its step. A candidate passes when the rise and both margins are within 1% of that reference, or within 0.3 mV where 1% is smaller. Every run was one `signoff sim` of a copy of the self-test deck at tt with `--samples 0 -j 1`, on the extracted core with merged fingers, the first tank at 5.2 nH and the second at 3.85 nH. CPU is the user time of that command, Icarus included. Other sign-off runs shared the machine, so the CPU figures may read a few percent high.
+
+| Method | Step (ps) | Rise (mV) | Low margin (mV) | High margin (mV) | CPU (s) |
+|---|---|---|---|---|---|
+| trap | 1 | 570.9 | 134.2 | 436.4 | 688 |
+| trap | 1.5 | 570.9 | 134.3 | 436.2 | 467 |
+| trap | 4 | 569.5 | 134.6 | 434.6 | 179 |
+| trap | 6 | 567.2 | 134.9 | 432.0 | 140 |
+| trap | 12 | 552.5 | 136.9 | 415.2 | 71 |
+| gear | 3 | 563.5 | 135.3 | 427.9 | 251 |
+
+Trap at 4 ps is within 0.41% of trap at 1 ps on every figure. Trap at 6 ps reads the high margin 0.96% under trap at 1.5 ps, which passes only just, and trap at 12 ps reads it 4.9% under. Gear at 3 ps, the step we used before, reads the high margin 1.9% under the trap reference and costs more CPU than trap at 4 ps.
+
+Two earlier series gave the same picture on other states of the tree. With the second tank at 4.0 nH, trap at 4 ps read the high margin 0.58% under trap at 1 ps (442.0 against 444.6 mV). On the schematic core with the first tank at 6.4 nH, trap at 6 ps read the rise 1.2% and the high margin 1.8% under trap at 1.5 ps, so 6 ps fails there.
+
+Choice: both decks run trap at 4 ps (`tran 4p 450n 0 4p`). We did not take 6 ps, because it meets the 1% only on the present tanks and fails on the schematic core. One run takes about 180 s of CPU at tt (205 s with the second tank at 4.0 nH), so the step alone does not halve the CPU of CI.
+
+Two details of the tools were checked on the way.
+
+- A `.options method=trap` line in a deck overrides the `[spice] options = "method=gear"` of the configuration. Signoff writes its own `.option` line at the top of run.sp and the deck's lines after it. On the schematic core, a deck with `.options method=trap` gave exactly the figures of one that set `option method=trap` in its control block (146.54 and 483.46 mV at 6 ps), and not those of gear.
+- Without its fourth argument, `tran 12p 450n` gave exactly the figures of `tran 12p 450n 0 12p`, so the largest internal step is already tstep in these decks. The decks still give it, to make the step plain.
