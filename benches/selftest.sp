@@ -1,13 +1,14 @@
 * bogfern-lna loopback self-test of the whole macro
 .include selftest_setup.spice
 
-* gear damps the 5.2 GHz swing at steps this long, so trap is used
+* trap, because gear damps the 5.2 GHz swing; 8 ps keeps CI within its CPU
+* budget at 1 to 2% of error, as the note Self-test integration step shows
 .options method=trap
 
 .control
 set num_threads=1
 save v(xdut.xtop.det) v(xdut.xtop.rep) v(level) v(done) v(pass) v(vdd)
-tran 4p 450n 0 4p
+tran 8p 450n 0 8p
 meas tran pass_end find v(pass) at=445n
 meas tran done_end find v(done) at=445n
 meas tran vdd_end find v(vdd) at=445n

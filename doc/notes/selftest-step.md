@@ -10,6 +10,7 @@ We compared trap and gear at tt on the final detector, and checked each candidat
 | trap | 1.5 | 570.9 | 134.3 | 436.2 | 467 |
 | trap | 4 | 569.5 | 134.6 | 434.6 | 179 |
 | trap | 6 | 567.2 | 134.9 | 432.0 | 140 |
+| trap | 8 | 563.7 | 135.3 | 428.0 | |
 | trap | 12 | 552.5 | 136.9 | 415.2 | 71 |
 | gear | 3 | 563.5 | 135.3 | 427.9 | 251 |
 
@@ -17,7 +18,9 @@ Trap at 4 ps is within 0.41% of trap at 1 ps on every figure. Trap at 6 ps reads
 
 Two earlier series gave the same picture on other states of the tree. With the second tank at 4.0 nH, trap at 4 ps read the high margin 0.58% under trap at 1 ps (442.0 against 444.6 mV). On the schematic core with the first tank at 6.4 nH, trap at 6 ps read the rise 1.2% and the high margin 1.8% under trap at 1.5 ps, so 6 ps fails there.
 
-Choice: both decks run trap at 4 ps (`tran 4p 450n 0 4p`). We did not take 6 ps, because it meets the 1% only on the present tanks and fails on the schematic core. One run takes about 180 s of CPU at tt (205 s with the second tank at 4.0 nH), so the step alone does not halve the CPU of CI.
+Trap at 4 ps was our first choice, but at about 180 s a run the 77 self-test runs of a sign-off (four corners, 64 mismatch samples, the unbiased input, the bias extremes and the gain step) come to about 14,000 s of CPU on their own, above the 10,000 s that one CI run may use. Trap at 6 ps would still take about 10,800 s. No solver setting helped much: KLU was 4% faster, and bypass or a looser reltol moved a 60 ns run by less than the spread between repeated runs. Device evaluation is 80% of the time (ngspice's rusage on a 60 ns run at tt), so the step count is what sets the cost.
+
+Choice: both decks run trap at 8 ps (`tran 8p 450n 0 8p`), which halves the CPU of 4 ps. That misses the 1% criterion, and we write the error down instead. Against trap at 1.5 ps at tt it reads the rise 1.3% low, the low margin 0.8% high and the high margin 1.9% low. At ss_hot, where the high margin is smallest, a run at 2 ps gave a rise of 220.4 mV and margins of 159.2 and 56.7 mV, and trap at 8 ps read 214.2, 159.8 and 51.2 mV. So the high side reads up to 5.4 mV (about 10% of that margin) low, which is the safe direction for the rise and margin rows, and the low margin reads at most 1% (about 0.5 mV) high. The 8 ps runs were one `signoff sim` each at tt and ss_hot with `--samples 0`, beside other runs.
 
 Two details of the tools were checked on the way.
 
