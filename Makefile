@@ -44,7 +44,7 @@ schematics:
 
 # 64 mismatch samples of the self-test at each of its three corners (192 runs)
 long: all
-	signoff sim signoff/bogfern_lna.toml selftest --samples 64 --out build/long
+	signoff sim records/long.toml selftest --corner tt,ss_hot,ff_cold --samples 64 --out build/long
 
 # our own check of the kit's rules LU.b and the wide-line spaces on the drawn core
 kit-rules:

@@ -21,23 +21,39 @@ rdc1 rfout_p 0 100k
 vlow logic_lo 0 0
 xdut rfin_p rfin_n rfout_p rfout_n tone ibias logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo cmp level pass done vb_cg vdd 0 lna_top
 
+* The replicas inside the drawn core are read through the drop on their
+* source resistors. Each reference below is the same rppd as that resistor in
+* lna_bias, fed with the replica's design share of the bias current, so the
+* two drops are equal when the replica is at its ratio. The nets carry the
+* extraction's flat names (xbias_s1r), so the bench runs on the drawn core only.
+bref1 0 ref1 i = 0.75*i(vsense)
+xref1 ref1 0 0 rppd w=2e-6 l=0.82e-6 b=0
+bref3 0 ref3 i = i(vsense)
+xref3a ref3 ref3a 0 rppd w=1e-6 l=1.2e-6 b=0
+xref3b ref3a ref3b 0 rppd w=1e-6 l=1.2e-6 b=0
+xref3c ref3b ref3c 0 rppd w=1e-6 l=1.2e-6 b=0
+xref3d ref3c 0 0 rppd w=1e-6 l=1.2e-6 b=0
+brefc 0 refc i = 0.25*i(vsense)
+xrefc refc 0 0 rppd w=0.5e-6 l=18e-6 b=0
+
 .control
 set num_threads=1
-save @n.xdut.xcore.xinput.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xinput.xm2.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xgain.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xgain.xm4.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xbias.xm1r.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xm3r.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xbias.xmc1.nsg13_lv_nmos[ids] i(vsense)
+* M1 to M4 through the inductors outside the core; the balun's 50 ohm takes
+* part of the M1 and M2 current in parallel with Ls
+save @l.xdut.xls1.l1[i] @l.xdut.xls2.l1[i] @l.xdut.xlo1.l1[i] @l.xdut.xlo2.l1[i] i(vsense)
+save v(rfin_p) v(rfin_n)
+save v(xdut.xcore.xbias_s1r) v(xdut.xcore.xbias_s3r) v(xdut.xcore.xbias_sc1) v(ref1) v(ref3) v(refc)
 tran 1n 4u 0 2n
 
 * design ratios to ibias: M1, M2 12.5; M3, M4 16; replicas 0.75, 1 and 0.25
 let ib = i(vsense) + 1e-12
-let e1 = abs(@n.xdut.xcore.xinput.xm1.nsg13_lv_nmos[ids]/(12.5*ib) - 1)
-let e2 = abs(@n.xdut.xcore.xinput.xm2.nsg13_lv_nmos[ids]/(12.5*ib) - 1)
-let e3 = abs(@n.xdut.xcore.xgain.xm3.nsg13_lv_nmos[ids]/(16*ib) - 1)
-let e4 = abs(@n.xdut.xcore.xgain.xm4.nsg13_lv_nmos[ids]/(16*ib) - 1)
-let e5 = abs(@n.xdut.xcore.xbias.xm1r.nsg13_lv_nmos[ids]/(0.75*ib) - 1)
-let e6 = abs(@n.xdut.xcore.xbias.xm3r.nsg13_lv_nmos[ids]/ib - 1)
-let e7 = abs(@n.xdut.xcore.xbias.xmc1.nsg13_lv_nmos[ids]/(0.25*ib) - 1)
+let e1 = abs((@l.xdut.xls1.l1[i] + v(rfin_p)/50)/(12.5*ib) - 1)
+let e2 = abs((@l.xdut.xls2.l1[i] + v(rfin_n)/50)/(12.5*ib) - 1)
+let e3 = abs(@l.xdut.xlo1.l1[i]/(16*ib) - 1)
+let e4 = abs(@l.xdut.xlo2.l1[i]/(16*ib) - 1)
+let e5 = abs(v(xdut.xcore.xbias_s1r)/(v(ref1) + 1e-12) - 1)
+let e6 = abs(v(xdut.xcore.xbias_s3r)/(v(ref3) + 1e-12) - 1)
+let e7 = abs(v(xdut.xcore.xbias_sc1)/(v(refc) + 1e-12) - 1)
 let m12 = (e1 + e2 + abs(e1 - e2))/2
 let m34 = (e3 + e4 + abs(e3 - e4))/2
 let m56 = (e5 + e6 + abs(e5 - e6))/2

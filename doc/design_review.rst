@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. The last column says what covers each case at this landing and whether that run exists and passes. Figures are from the schematic, in the ``signoff run`` of commit 07465c9 that the README reports.
+The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. A review of the first cut added C-1 to C-5, the review of the gain step, the CPU budget and the drawn core added GS-1 to GS-5, and drawing the core added L-1 to L-3.
+
+The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the later rows quote the CI run that the README reports (CIRUN), on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +89,69 @@ The plan was read by reviewers who had only the specification and the plan. They
      - medium
      - Wide-swing cascode bias: M1c, M2c and the replica M1cr share vb_c1.
      - startup passes at all four corners.
+   * - C-1
+     - The self-test margins at the bias extremes held 3.3 sigma (low margin at ff_cold, ibias 90 uA) and 3.7 sigma (high margin at ss_hot, ibias 110 uA) over 8 samples, and the printed margins left out the comparator's own offset. The threshold came from ROFF carrying ib_off, so it moved twice as much as ibias.
+     - high
+     - The replica pair is 16 units of the detector pair with RLR = RL/7.5, so the threshold is 1.18 times det and neither ibias nor temperature moves it. The detector gates see 0.9 of the drain swing, and the comparator pair and loads have twice the area. A bench without RF (offset) measures the trip of the comparator against det, mismatch included, 64 samples at tt, ss_hot, ff_cold and the two bias extremes. Its sigma is held under B = 7 mV, and every nominal margin of the self-test transient at those five cases at 4.5 B (31.5 mV).
+     - CIOFFSET
+   * - C-2
+     - The first cut's CI used 12,400 s of CPU on 8 cores, 95% of it in 72 self-test transients, so a two-core machine would need about 105 of CI's 120 minutes before any extraction.
+     - high
+     - A convergence study of the self-test step (trap against gear, each step against a quarter of it). Trap at 6 ps met the 1% criterion at tt but still needed about 10,800 s for the self-tests. The decks run trap at 8 ps, whose error is recorded (rise 1.3% low, low margin at most 1% high, high margin up to 10% low at ss_hot). The extraction's fingers are merged (L-2). ``.ci/run`` prints the CPU seconds of the whole run.
+     - CICPU
+   * - C-3
+     - The macro bench drove 20 mV on each side, -27 dBm available from 100 ohm, while its comment and the README said -30 dBm.
+     - low
+     - 14.14 mV a side, 28.3 mV of differential peak EMF, which is -30 dBm.
+     - macro at every corner (function rows). CIMACRO
+   * - C-4
+     - Output match and common-mode stability were not printed. Sdd22 was -7.2 dB at ss_hot and -7.1 dB at ss_cold.
+     - medium
+     - The sparam post prints s22_max_db, k_cm_min and delta_cm_max. The output match was recentred (Co 10.2 um square, Lo 3.85 nH), which lifts the worst corner, but -10 dB at every corner is out of reach because cap_cmim moves the series reactance by about 40 ohm between ss and ff (note on the output match). S22 is not gated.
+     - CIS22
+   * - C-5
+     - Resized detector and comparator devices were labelled "retune" instead of giving their reason.
+     - low
+     - Each size in the detector and comparator table now gives its reason (divider ratio, replica ratio, the sigma that an area buys).
+     - The table in the detector and comparator type-out script, read in full.
+   * - GS-1
+     - With gain_step high during the self-test, S21 falls 8 to 12 dB and the rise 6 to 16 times while the threshold stays, so the test fails.
+     - high
+     - lna_ctrl drives the step switch from a NAND of the buffered gain_step and test_off, so the switch is off whenever test_en is high.
+     - Row selftest_gain_step (self-test at ss_hot with gain_step held high). CIGS1
+   * - GS-2
+     - The CPU cap was broken by the plan's own figures, and an extraction that keeps each finger as its own device multiplies device evaluations.
+     - high
+     - As C-2, and the models configuration takes signoff's extraction with the fingers merged through its ``extracted`` key (L-2).
+     - CICPU
+   * - GS-3
+     - A sigma over mean from 8 or 16 samples scatters too widely to hold a 4.5 sigma budget.
+     - high
+     - As C-1: the sigma comes from 64 samples of the offset bench at each of the five cases, and the nominal margins from the full transient.
+     - CIOFFSET
+   * - GS-4
+     - Drawing the three leaves apart leaves the o1 route in no layout, while its estimated load is removed.
+     - medium
+     - lna_core is drawn as one cell by one Magic Tcl script, o1 and the gain-step leg included. lna_core.spice has no wire capacitors, and the estimated loads of the wires outside the core are in lna_top.
+     - The analog configuration passes DRC, LVS, pex and its two rows on lna_core, and its planted layout fault is caught by LVS. Every row of the models configuration simulates the extraction. CICORE
+   * - GS-5
+     - A step set by a switch's on-resistance spreads 2.5 to 2.8 times over the corners.
+     - medium
+     - The step is set by Rst1 and Rst2 (rppd, like Rp) across the first tank, switched by the 44 um pMOS Mst, whose 65 ohm at ss_hot is 14% of the leg.
+     - Rows gain_step_drop, gain_step_s11, gain_step_k and gain_step_delta at every corner. CIGS5
+   * - L-1
+     - On the first extraction S21 fell from 17.3 to 9.6 dB at tt and K went below 1 above 17.5 GHz. The cascodes M5 and M6 had 12 fF from drain to source in their own metal, which with the source node's capacitance gives a negative output conductance, and the p and n halves of the RF nets were coupled by parallel tracks.
+     - high
+     - The finger strips stay on Metal1 inside each device, with drains and sources taken out on combs at opposite ends, the p and n tracks are 2.4 um apart with vss shields between p and n devices, and Rst1, Mst, Rst2 sit together beside o1. Ld went to 5.2 nH to recentre the first tank on the extracted capacitance.
+     - sparam rows at every corner on the extraction. CIL1
+   * - L-2
+     - Magic writes each finger as its own device. Simulated that way, one self-test ran for over 8 minutes, and S21 read 4 dB lower than with the fingers merged, because each finger carries the edge terms of a whole device.
+     - medium
+     - ``make extracted`` merges the fingers of signoff's extraction into one device each (widths, areas and perimeters summed, ng the count) and keeps every capacitor. The models configuration takes that netlist, which signoff checks against the schematic.
+     - The merge script's tests, and every row of the models configuration. CICPU
+   * - L-3
+     - The off gain-step switch hangs its junction capacitance on the first tank through Rst, which cost 1.1 dB of S21 at every corner.
+     - medium
+     - Rp went from 1.2 to 1.8 kohm and the switch is no wider than the 15% rule needs (44 um).
+     - sparam rows at every corner (note on the gain-step load).
+
