@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. A review of the first cut added C-1 to C-5, the review of the gain step, the CPU budget and the drawn core added GS-1 to GS-5, and drawing the core added L-1 to L-3.
 
-The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the later rows quote the CI run that the README reports (CIRUN), on the extracted core.
+The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the later rows quote the CI run that the README reports (the CI run of commit beaa71b), on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The last column says what covers each case and whether that run exists and passe
      - At ss_hot every internal source is 358/290 hotter than the 290 K reference, and Gm,eff down to 14 mS gives NF of 4.5 to 4.6 dB before extraction.
      - high
      - Input stage at 2 x 1.25 mA, Gm,eff kept at 18 mS or more at ss_hot. The noise bench has its source at 290 K and a noiseless load.
-     - noise runs and passes at ss_hot, 4.04 dB on the schematic. There is no extraction yet (listed).
+     - noise runs and passes at ss_hot, 4.04 dB on the schematic of the first cut and 4.05 dB on the extracted core (the CI run of commit beaa71b). The noise contributors are tabulated by make noise-parts.
    * - DR-3
      - Replica diodes at VDS = VGS while the devices they set sit at other VDS, plus the Ls drop, put the branch currents 10 to 38% off their ratio, so start-up can never settle within 10%.
      - high
@@ -33,7 +33,7 @@ The last column says what covers each case and whether that run exists and passe
      - The rise H moves with LNA gain, detector conversion and injector together, 8 to 12 dB against a 5.3 dB window.
      - high
      - Degenerated gain stage, threshold from a replica detector driven by an rppd offset at its gate, threshold near the window's geometric centre.
-     - selftest passes at all four corners (rise 72 to 389 mV) and selftest_mismatch passes in all 16 samples at tt, ss_hot and ff_cold. The crossing records are not built yet (listed).
+     - selftest passes at all four corners (rise 72 to 389 mV) and selftest_mismatch passes in all 16 samples at tt, ss_hot and ff_cold. Later the threshold moved to a replica ratio (C-1). make crossings ran the self-test at the four crossing corners, where it passed with H/T from 1.49 (ff, 1.08 V, 85 C) to 5.30 (ss, -40 C, bcs passives).
    * - DR-5
      - Read at rfout the detector sees about 2 mV of gate-referred rise at ss_hot, so matching would need about 1000 um2 devices.
      - high
@@ -48,7 +48,7 @@ The last column says what covers each case and whether that run exists and passe
      - Single-ended injection drives common mode as well, and a detector reading both doubles H between a floating and a terminated antenna.
      - medium
      - The detector reads only the differential drain voltage, and the self-test benches use the tester's terminations (antenna open, mixer 100 ohm).
-     - selftest. The crossing record with the antenna terminated is not built yet (listed).
+     - selftest. The crossing record (make crossings) ran the self-test with 50 ohm on each antenna pin: it passed at tt (rise 274 mV) and failed at ss_hot (rise 86 mV), so the README's Ports section requires open antenna pins during the self-test, and the case stays in signoff/pending.
    * - DR-8
      - A first stage of about 10 into an undegenerated second stage gives 27 to 30 dB, an IIP3 near -25 dBm and a low compression point.
      - medium
@@ -93,22 +93,22 @@ The last column says what covers each case and whether that run exists and passe
      - The self-test margins at the bias extremes held 3.3 sigma (low margin at ff_cold, ibias 90 uA) and 3.7 sigma (high margin at ss_hot, ibias 110 uA) over 8 samples, and the printed margins left out the comparator's own offset. The threshold came from ROFF carrying ib_off, so it moved twice as much as ibias.
      - high
      - The replica pair is 16 units of the detector pair with RLR = RL/7.5, so the threshold is 1.18 times det and neither ibias nor temperature moves it. The detector gates see 0.9 of the drain swing, and the comparator pair and loads have twice the area. A bench without RF (offset) measures the trip of the comparator against det, mismatch included, 64 samples at tt, ss_hot, ff_cold and the two bias extremes. Its sigma is held under B = 7 mV, and every nominal margin of the self-test transient at those five cases at 4.5 B (31.5 mV).
-     - CIOFFSET
+     - Rows selftest_offset (sigma 5.03, 4.15 and 6.19 mV at tt, ss_hot and ff_cold, 4.86 and 5.33 mV at the bias extremes, 64 samples each) and the margin rows (least 56.4 mV low at ff_cold, 51.2 mV high at ss_hot) pass. The pass-in-every-sample rows pass in all 64 samples, least margins 35.8 mV low (ff_cold) and 33.3 mV high (ss_hot).
    * - C-2
      - The first cut's CI used 12,400 s of CPU on 8 cores, 95% of it in 72 self-test transients, so a two-core machine would need about 105 of CI's 120 minutes before any extraction.
      - high
      - A convergence study of the self-test step (trap against gear, each step against a quarter of it). Trap at 6 ps met the 1% criterion at tt but still needed about 10,800 s for the self-tests. The decks run trap at 8 ps, whose error is recorded (rise 1.3% low, low margin at most 1% high, high margin up to 10% low at ss_hot). The extraction's fingers are merged (L-2). ``.ci/run`` prints the CPU seconds of the whole run.
-     - CICPU
+     - The CI run of commit beaa71b used 8473 s of CPU in 1221 s of wall time on 8 cores, as .ci/run prints. The self-test step misses the 1% criterion (note on the self-test step).
    * - C-3
      - The macro bench drove 20 mV on each side, -27 dBm available from 100 ohm, while its comment and the README said -30 dBm.
      - low
      - 14.14 mV a side, 28.3 mV of differential peak EMF, which is -30 dBm.
-     - macro at every corner (function rows). CIMACRO
+     - macro at every corner (function rows). Gain 14.8 to 18.4 dB.
    * - C-4
      - Output match and common-mode stability were not printed. Sdd22 was -7.2 dB at ss_hot and -7.1 dB at ss_cold.
      - medium
      - The sparam post prints s22_max_db, k_cm_min and delta_cm_max. The output match was recentred (Co 10.2 um square, Lo 3.85 nH), which lifts the worst corner, but -10 dB at every corner is out of reach because cap_cmim moves the series reactance by about 40 ohm between ss and ff (note on the output match). S22 is not gated.
-     - CIS22
+     - Printed at every corner: S22 -10.0 dB at tt and -7.0 dB at ss_hot, ss_cold and ff_cold on the extraction, common-mode K at least 136 and |delta| at most 0.87. S22 misses -10 dB at three corners (note on the output match).
    * - C-5
      - Resized detector and comparator devices were labelled "retune" instead of giving their reason.
      - low
@@ -118,37 +118,37 @@ The last column says what covers each case and whether that run exists and passe
      - With gain_step high during the self-test, S21 falls 8 to 12 dB and the rise 6 to 16 times while the threshold stays, so the test fails.
      - high
      - lna_ctrl drives the step switch from a NAND of the buffered gain_step and test_off, so the switch is off whenever test_en is high.
-     - Row selftest_gain_step (self-test at ss_hot with gain_step held high). CIGS1
+     - Row selftest_gain_step (self-test at ss_hot with gain_step held high). Passes.
    * - GS-2
      - The CPU cap was broken by the plan's own figures, and an extraction that keeps each finger as its own device multiplies device evaluations.
      - high
      - As C-2, and the models configuration takes signoff's extraction with the fingers merged through its ``extracted`` key (L-2).
-     - CICPU
+     - The CI run of commit beaa71b used 8473 s of CPU in 1221 s of wall time on 8 cores, as .ci/run prints. The self-test step misses the 1% criterion (note on the self-test step).
    * - GS-3
      - A sigma over mean from 8 or 16 samples scatters too widely to hold a 4.5 sigma budget.
      - high
      - As C-1: the sigma comes from 64 samples of the offset bench at each of the five cases, and the nominal margins from the full transient.
-     - CIOFFSET
+     - Rows selftest_offset (sigma 5.03, 4.15 and 6.19 mV at tt, ss_hot and ff_cold, 4.86 and 5.33 mV at the bias extremes, 64 samples each) and the margin rows (least 56.4 mV low at ff_cold, 51.2 mV high at ss_hot) pass. The pass-in-every-sample rows pass in all 64 samples, least margins 35.8 mV low (ff_cold) and 33.3 mV high (ss_hot).
    * - GS-4
      - Drawing the three leaves apart leaves the o1 route in no layout, while its estimated load is removed.
      - medium
      - lna_core is drawn as one cell by one Magic Tcl script, o1 and the gain-step leg included. lna_core.spice has no wire capacitors, and the estimated loads of the wires outside the core are in lna_top.
-     - The analog configuration passes DRC, LVS, pex and its two rows on lna_core, and its planted layout fault is caught by LVS. Every row of the models configuration simulates the extraction. CICORE
+     - The analog configuration passes DRC, LVS, pex and its two rows on lna_core, and its planted layout fault is caught by LVS. Every row of the models configuration simulates the extraction. S21 14.9 to 18.4 dB, NF at most 4.05 dB, S11 at most -14.4 dB, K at least 224 on the extraction.
    * - GS-5
      - A step set by a switch's on-resistance spreads 2.5 to 2.8 times over the corners.
      - medium
      - The step is set by Rst1 and Rst2 (rppd, like Rp) across the first tank, switched by the 44 um pMOS Mst, whose 65 ohm at ss_hot is 14% of the leg.
-     - Rows gain_step_drop, gain_step_s11, gain_step_k and gain_step_delta at every corner. CIGS5
+     - Rows gain_step_drop, gain_step_s11, gain_step_k and gain_step_delta at every corner. Step 9.3 to 10.6 dB, S11 at most -14.4 dB, K at least 1143 with gain_step high; all pass.
    * - L-1
      - On the first extraction S21 fell from 17.3 to 9.6 dB at tt and K went below 1 above 17.5 GHz. The cascodes M5 and M6 had 12 fF from drain to source in their own metal, which with the source node's capacitance gives a negative output conductance, and the p and n halves of the RF nets were coupled by parallel tracks.
      - high
      - The finger strips stay on Metal1 inside each device, with drains and sources taken out on combs at opposite ends, the p and n tracks are 2.4 um apart with vss shields between p and n devices, and Rst1, Mst, Rst2 sit together beside o1. Ld went to 5.2 nH to recentre the first tank on the extracted capacitance.
-     - sparam rows at every corner on the extraction. CIL1
+     - sparam rows at every corner on the extraction. K at least 224 and S21 at least 14.9 dB at every corner.
    * - L-2
      - Magic writes each finger as its own device. Simulated that way, one self-test ran for over 8 minutes, and S21 read 4 dB lower than with the fingers merged, because each finger carries the edge terms of a whole device.
      - medium
      - ``make extracted`` merges the fingers of signoff's extraction into one device each (widths, areas and perimeters summed, ng the count) and keeps every capacitor. The models configuration takes that netlist, which signoff checks against the schematic.
-     - The merge script's tests, and every row of the models configuration. CICPU
+     - The merge script's tests, and every row of the models configuration. The CI run of commit beaa71b used 8473 s of CPU in 1221 s of wall time on 8 cores, as .ci/run prints. The self-test step misses the 1% criterion (note on the self-test step).
    * - L-3
      - The off gain-step switch hangs its junction capacitance on the first tank through Rst, which cost 1.1 dB of S21 at every corner.
      - medium

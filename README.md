@@ -1,63 +1,86 @@
 # bogfern-lna
 
-bogfern-lna is a 5.2 GHz differential low-noise amplifier hard macro for the 5 GHz WLAN receiver of a wireless microcontroller, on IHP SG13G2 with sg13_lv MOS, cap_cmim and rppd only. Its input is a capacitor cross-coupled common-gate (CCC-CG) pair, followed by a degenerated cascoded common-source stage that drives the 100 ohm mixer input. A loopback path, a square-law detector, a comparator and a small sequencer let a production tester check the RF path with a CW tone on a test pin and read a pass bit, with no RF probing.
+bogfern-lna is a 5.2 GHz differential low-noise amplifier hard macro for the 5 GHz WLAN receiver of a wireless microcontroller, on IHP SG13G2 with sg13_lv MOS, cap_cmim and rppd only. Its input is a capacitor cross-coupled common-gate (CCC-CG) pair, followed by a degenerated cascoded common-source stage that drives the 100 ohm mixer input. A gain_step pin lowers the gain by about 10 dB for strong signals. A loopback path, a square-law detector, a comparator and a small sequencer let a production tester check the RF path with a CW tone on a test pin and read a pass bit, with no RF probing.
 
-This is the first cut: every block exists as transistors and the whole macro works in ngspice, judged on the schematic. Nothing is drawn yet.
+The core (input stage, gain stage and bias) is drawn in Magic and every RF row is judged on its extraction. The loopback, the detector, the comparator and the buffers are simulated from their schematics, and the sequencer is co-simulated from its RTL.
 
 ```
             tone ──► lna_loopback ──┐ (test mode only)
                                     ▼
  rfin_p/n ──► Ls ──► lna_input ──► Ld, Rp ──► lna_gain ──► Lo, Co ──► rfout_p/n
   100 ohm    to vss  CCC-CG pair,  to vdd     degenerated   series     100 ohm
-  150 fF pads        cascoded                 cascoded CS   match
-                        ▲                        ▲    │ gain-stage drains
+  150 fF pads        cascoded      Rst, Mst   cascoded CS   match
+                        ▲          (gain step)   ▲    │ gain-stage drains
  ibias ──► lna_bias ────┴────────────────────────┘    ▼
               │ test-mode sinks            lna_detector (signal pair and replica)
               ▼                                       │ det, rep
  clk, rst_n, test_en ──► lna_sequencer ◄── lna_comparator
                           (Icarus)  │ loop_en, level, pass, done
-                                    ▼
+ gain_step ──────────────────────┐  ▼
                                  lna_ctrl ──► switches, enables, output pins
 ```
 
 ## Results
 
-All figures below come from one `signoff run signoff/bogfern_lna.toml`, run by `.ci/run` on a clean clone of commit 07465c9, on the schematic netlists with estimated wire loads (nothing is extracted yet). Later commits change text, gather the bench includes into one file and share the self-test circuit between its two decks. The same `.ci/run` on a clean clone of commit 8aff933 gave exactly the same figures in every row and sample. The verdict of that run was SIGNOFF OPEN, with the six rows of the model, the sequencer testbench and its flow on the pending list.
+The extracted figures come from the `signoff run` of `.ci/run` on a clean clone of commit beaa71b with an empty HOME (1221 s of wall time and 8473 s of CPU on 8 cores). That run passed every row but the start-up one, whose bench still read device currents by their schematic names; the start-up figures below come from `signoff sim signoff/bogfern_lna.toml startup` at the four corners after the fix (note on the start-up bench). Its benches simulate the extraction of lna_core (capacitance only, fingers merged) with the schematics of the other blocks, which is why signoff marks each row "met on the schematic". Apart from the start-up row, the models configuration failed only the six rows of the model, the sequencer testbench and its flow, which are on the pending list, and the core's analog configuration ended SIGNOFF PASS. The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same circuits. Note that both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+| Row | Limit | tt sch. | tt ext. | ss_hot sch. | ss_hot ext. | ss_cold sch. | ss_cold ext. | ff_cold sch. | ff_cold ext. |
+|---|---|---|---|---|---|---|---|---|---|
+| S21 at 5.2 GHz (dB) | at least 12 | 15.60 | 16.97 | 13.85 | 14.90 | 15.25 | 16.47 | 16.60 | 18.37 |
+| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5 | 3.42 | 3.19 | 4.29 | 4.05 | 2.86 | 2.66 | 2.60 | 2.39 |
+| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 | -16.0 | -16.1 | -16.6 | -17.7 | -15.8 | -16.2 | -14.7 | -14.4 |
+| Least K, 0.1 to 20 GHz | above 1 | 188 | 224 | 209 | 250 | 321 | 355 | 210 | 244 |
+| Largest \|delta\|, 0.1 to 20 GHz | below 1 | 0.740 | 0.741 | 0.746 | 0.737 | 0.745 | 0.741 | 0.743 | 0.745 |
+| Worst S22, 5.0 to 5.4 GHz (dB) | not a row | -8.8 | -10.0 | -7.9 | -7.0 | -7.9 | -6.9 | -5.3 | -7.0 |
+| Least common-mode K, 0.1 to 20 GHz | not a row | 127 | 145 | 148 | 173 | 200 | 215 | 125 | 136 |
+| Largest common-mode \|delta\| | not a row | 0.843 | 0.858 | 0.858 | 0.872 | 0.858 | 0.873 | 0.829 | 0.844 |
+
+| Row (extracted core) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 5.2 GHz (dB) | at least 12 | 16.5 | 14.5 | 16.0 | 17.9 |
-| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5 | 3.24 | 4.04 | 2.68 | 2.49 |
-| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 | -15.7 | -16.3 | -15.5 | -14.5 |
-| Least K, 0.1 to 20 GHz | above 1 | 183 | 193 | 301 | 214 |
-| Largest \|delta\|, 0.1 to 20 GHz | below 1 | 0.740 | 0.744 | 0.744 | 0.743 |
 | Supply power, test mode off (mW) | at most 8.5 at tt | 7.38 | | | |
-| Whole-macro transient gain (dB) | at least 12 | 16.4 | 14.5 | 15.8 | 17.9 |
+| Whole-macro transient gain, -30 dBm (dB) | at least 12 | 16.96 | 14.82 | 16.35 | 18.42 |
 | Bias settling after the ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
-| Worst bias branch at the end of the run (from its ratio) | within 10% | 1.4% | 4.7% | 6.0% | 4.4% |
-| Detector rise, -25 to -15 dBm (mV) | at least 40 | 177 | 72 | 211 | 389 |
+| Worst bias branch at the end of the run | within 10% | 1.4% | 4.7% | 6.0% | 4.4% |
+| Detector rise, -25 to -15 dBm (mV) | at least 40 | 564 | 214 | 581 | 935 |
 | Self-test pass and done | 1 and 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | Self-test pass, unbiased input (done) | 0 (1) | 0 (1) | 0 (1) | 0 (1) | 0 (1) |
-| NF, stretch (dB) | at most 3.5 at tt | 3.24 | | | |
+| S21 step with gain_step high (dB) | 8 to 12 | 9.93 | 9.28 | 9.49 | 10.58 |
+| Worst S11 with gain_step high (dB) | at most -8 | -16.5 | -18.6 | -16.5 | -14.4 |
+| Least K, \|delta\| with gain_step high | above 1, below 1 | 1143, 0.741 | 1198, 0.737 | 1621, 0.741 | 1263, 0.745 |
+| NF, stretch (dB) | at most 3.5 at tt | 3.19 | | | |
 
-A zero settling time means that every branch was already within 10% of its ratio when the 1 us supply ramp ended. The mismatch rows passed in every sample: 16 each at tt, ss_hot and ff_cold, and 8 each at ss_hot with ibias 10% high and ff_cold with ibias 10% low. The comparator margins of those runs are the closest calls of the design:
+In the same run the self-test with gain_step held high passed at ss_hot, and the planted fault of the models configuration (both Cc on their own side, in the schematic and the layout alike) was caught by the s11 row.
 
-| Case | Samples | Least low margin (mV) | Least high margin (mV) |
-|---|---|---|---|
-| tt | 16 and nominal | 37.5 | 114.6 |
-| ss_hot | 16 and nominal | 35.5 | 18.0 |
-| ss_hot, ibias 110 uA | 8 | 55.7 | 15.8 |
-| ss_cold | nominal | 48.3 | 161.9 |
-| ff_cold | 16 and nominal | 32.4 | 317.8 |
-| ff_cold, ibias 90 uA | 8 | 18.4 | 248.0 |
+### Self-test margins
 
-The low margin is the threshold less the detector output at the low step, and the high margin is the detector output at the high step less the threshold, both averaged over the last 38 ns of each wait. The high margin at ss_hot is the tightest, because S21 there is 1.9 dB under typical and the rise goes with its square.
+The threshold T is where rep sits above det with no tone, and the comparator trips when the tone lifts det past it. The offset bench measures that trip without RF, mismatch included, and its sigma over 64 samples is held under B = 7 mV. Each nominal margin of the self-test transient must be at least 4.5 B (31.5 mV). The mismatch samples of the full transient must all pass.
+
+| Case | Trip sigma, 64 samples (mV) | Low margin (mV) | High margin (mV) | Samples passed | Least low margin in samples (mV) | Least high margin in samples (mV) |
+|---|---|---|---|---|---|---|
+| tt | 5.03 | 135.3 | 428.0 | 16 of 16 | 122.4 | 383.4 |
+| ss_hot | 4.15 | 159.8 | 51.2 | 16 of 16 | 149.8 | 33.3 |
+| ss_hot, ibias 110 uA | 4.86 | 190.6 | 78.5 | 8 of 8 | 182.7 | 55.4 |
+| ss_cold | not run | 114.3 | 465.2 | | | |
+| ff_cold | 6.19 | 56.4 | 878.2 | 16 of 16 | 35.8 | 865.3 |
+| ff_cold, ibias 90 uA | 5.33 | 62.9 | 844.8 | 8 of 8 | 47.3 | 794.2 |
+
+The margins are averages over the last 38 ns of each wait, from the CI run above. The transient runs trap at 8 ps, which reads the high margin up to 5 mV low at ss_hot and the low margin at most 1% high (note on the self-test step). The spread of the mismatch samples is wider than the offset bench alone predicts (18 mV under nominal at ss_hot, 21 mV at ff_cold), because mismatch in the RF path also moves the detector's reading, which the offset bench does not see. The tightest cases are the corners themselves, because the threshold now follows the detector and not ibias: the high margin is least at ss_hot, where S21 is lowest, and the low margin at ff_cold, where it is highest.
+
+### Noise contributors
+
+The noise figure at ss_hot has 0.45 dB of margin on the extraction. doc/noise_parts.md lists each device group's share of the noise factor at tt and ss_hot, on the schematic and the extraction (`make noise-parts`). On the extraction at ss_hot, F is 2.54: the input pair takes 0.50, the first tanks 0.31, the input cascodes 0.28, the gain stage with its degeneration and cascodes 0.26, and the source inductors 0.07. The input cascodes weigh more than the plan assumed, because the capacitance at their sources (d1, about 20 fF of wiring and the junctions) lets their channel noise through at 5.2 GHz.
+
+### Layout
+
+![lna_core](doc/lna_core_layout.png)
+
+lna_core is 76,911 um² (about 340 by 230 um, `make layout`). M1, M2 and M3, M4 are each split into two 8-finger halves in A B B A order with one-finger dummies at the ends, Cc2 is the mirror image of Cc1 with gate tracks of equal length, and every group has substrate ties beside it. The finger strips stay on Metal1 inside each transistor, with drains and sources taken out on combs at opposite ends, because the cascodes' own drain-to-source metal made the output unstable above 17 GHz (design review, L-1). The p and n tracks run 2.4 um apart with vss shields between p and n transistors. `signoff run signoff/bogfern_lna_core.toml` passes DRC, LVS, extraction (946 fF of wiring) and the core's two rows on its own extraction with each finger apart (Gm,eff 18.6 to 24.2 mS a side against the input stage's budget of 18 to 28 mS, and a differential input resistance of 73 to 88 ohm, over tt, ss_hot and ff_cold), and its planted fault (Cc1 on its own side in the layout) is caught by LVS. `make kit-rules` runs our own check of LU.b and the wide-metal spacing rules on the GDS, which found no violation.
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, which is installed on the chip machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with the XSPICE d_cosim shim for Icarus, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with venv. `make` builds the xschem netlists, the sequencer for co-simulation and a Python venv with numpy, scikit-rf and pytest.
+The project needs the sign-off command `signoff`, which is installed on the chip machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with the XSPICE d_cosim shim for Icarus, xschem, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with venv. `make` builds the xschem netlists, the sequencer for co-simulation, the layout of lna_core, its extraction with merged fingers and a Python venv with numpy, scikit-rf, klayout and pytest.
 
-Run the sign-off (about 30 minutes on 8 cores):
+Run the sign-off (about 20 minutes on 8 cores, about 8,500 s of CPU):
 
     make signoff
 
@@ -65,7 +88,15 @@ Run the tests:
 
     make test
 
-`make long` runs 64 mismatch samples of the self-test at each of its three corners. While designing, one bench at one corner is quicker, for example `signoff sim signoff/bogfern_lna.toml sparam --corner tt`.
+While designing, one bench at one corner is quicker, for example `signoff sim signoff/bogfern_lna.toml sparam --corner tt`. Longer records are make targets, each writing a generated page into doc/:
+
+| Target | Writes | What it runs |
+|---|---|---|
+| `make gain-step` | doc/gain_step.md | S21, NF, S11 and the output 1 dB point in both gain modes at every corner |
+| `make crossings` | doc/crossings.md | each block's shortest bench at the crossing corners, and the self-test with the balun left on the antenna pins |
+| `make noise-parts` | doc/noise_parts.md | the noise factor by device group |
+| `make long` | build/long | 64 mismatch samples of the self-test at tt, ss_hot and ff_cold (195 runs) |
+| `make kit-rules` | | LU.b and the wide-metal spacing rules on the GDS of lna_core |
 
 ## Ports
 
@@ -75,6 +106,7 @@ Run the tests:
 | rfout_p, rfout_n | output | 100 ohm differential into the mixer, AC coupled |
 | tone | input | 5.2 GHz tester CW tone from 50 ohm, -25 and -15 dBm, terminated on chip by 50 ohm |
 | ibias | input | 100 uA within 10%, sunk into the macro |
+| gain_step | input | low gain when high, 1.2 V CMOS; ignored while test_en is high |
 | test_en | input | self-test enable, 1.2 V CMOS |
 | rst_n | input | asynchronous reset, active low |
 | clk | input | tester clock, at most 50 MHz, running in test mode only |
@@ -83,35 +115,42 @@ Run the tests:
 | vb_cg | analog test | the CG gate bias, for probing only; the self-test bench pulls it to vss to check that an unbiased input stage fails |
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground |
 
-The tester must apply the level that `level` asks for within six clk periods less 120 ns, because the comparator is sampled N_SETTLE (8) periods after level changes and the detector and synchronizer need the rest. At 50 MHz that leaves no time for the generator, so a generator that needs 1 us to settle needs clk of 5.3 MHz or slower.
+The tester must apply the level that `level` asks for within six clk periods less 120 ns, because the comparator is sampled N_SETTLE (8) periods after level changes and the detector and synchronizer need the rest. At 50 MHz that leaves no time for the generator, so a generator that needs 1 us to settle needs clk of 5.3 MHz or slower. The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun, and in `make crossings` the rise at ss_hot fell from 214 to 86 mV and the self-test failed (high margin -86 mV). At tt it still passed, with a rise of 274 mV against 564 mV open.
 
 ## How it works
 
-**Input.** Each CG device M1 (M2) has its source on rfin_p (rfin_n) and its gate driven from the opposite input through Cc, so the gate swings against the source. With Cc about 3.9 times Cgs the inverting gain is A = Cc/(Cc + Cgs), about 0.8, and Gm,eff = ((Cgs + 2Cc)/(Cgs + Cc)) gm, about 1.8 gm. M1 runs at 1.25 mA with gm near 13.5 mS, which gives the 20 mS that matches 50 ohm a side. The cascodes M1c and M2c keep the drain still, so Cgd does not eat the boost. Their gates sit on vb_c1 rather than vdd, so that the bias replica can repeat the M1 drain voltage at every supply. The sources return to vss through the lumped Ls of 2.7 nH, which resonates the pin capacitance.
+**Input.** Each CG device M1 (M2) has its source on rfin_p (rfin_n) and its gate driven from the opposite input through Cc, so the gate swings against the source. With Cc about 3.9 times Cgs the inverting gain is A = Cc/(Cc + Cgs), about 0.8, and Gm,eff = ((Cgs + 2Cc)/(Cgs + Cc)) gm, about 1.8 gm. M1 runs at 1.25 mA with gm near 13.5 mS, which gives the 20 mS that matches 50 ohm a side (21.4 mS at tt on signoff's own extraction of the core). The cascodes M1c and M2c keep the drain still, so Cgd does not eat the boost. Their gates sit on vb_c1 rather than vdd, so that the bias replica can repeat the M1 drain voltage at every supply. The sources return to vss through the lumped Ls of 2.7 nH, which resonates the pin capacitance.
 
-**Gain stage.** The first tank is 6.8 nH with a 1.2 kohm rppd across it. The resistor lowers the loaded Q to about 5, so that the 10% MIM corners barely detune the tank, and it sets the first-stage gain. The second stage is an AC-coupled cascoded CS pair at 1.6 mA a side with 95 ohm of rppd degeneration, and its drains feed 3.9 nH tanks with a series cap_cmim that matches 50 ohm up to about 600 ohm. The detector reads these drains, where the swing is about three times that at rfout.
+**Gain stage.** The first tank is 5.2 nH with a 1.8 kohm rppd (Rp) across it, which keeps the loaded Q near 6 so that the corners barely detune it. The second stage is an AC-coupled cascoded CS pair at 1.6 mA a side with 95 ohm of rppd degeneration, and its drains feed 3.85 nH tanks with a series cap_cmim (Co) that matches 50 ohm. The detector reads these drains, where the swing is about three times that at rfout. The output match cannot reach -10 dB at every corner, because the kit moves cap_cmim by 10% and Co carries most of the match's reactance (note on the output match).
+
+**Gain step.** With gain_step high, lna_ctrl turns on the pMOS Mst between two 0.7 um rppd legs (Rst1, Rst2) across the first tank, which lowers S21 by about 10 dB. The legs are the same rppd as Rp, so the step tracks it over the corners, and Mst's on-resistance is 14% of the legs at ss_hot. A NAND of gain_step and test_off drives Mst, so the step is off whenever test_en is high and the self-test always runs at full gain. Switched off, the leg still loads the first tank, which is why Rp is 1.8 kohm (note on the gain-step load).
 
 **Bias.** ibias feeds an nMOS diode and a pMOS mirror of 25 uA units. Each RF device is set by a one-finger replica at 1/16 of its width and the same current density, with a scaled rppd that repeats its source drop (the Ls loss for M1, the degeneration for M3). The test-mode sinks for the detector (20 uA), the threshold offset (10 uA) and the comparator (10 uA) are switched off with test_en low.
 
-**Self-test.** With test_en high the sequencer closes the loopback switch, which injects the tone into rfin_p through a 105 ohm rppd while the antenna is open on the tester. The detector is a pMOS pair in weak inversion, driven from the gain-stage drains through a cap_cmim divider, and its drain current into an rppd load rises with power. An identical replica has its gates offset by an rppd drop that carries a copy of ibias, so the threshold T follows the detector's conversion gain. The comparator compares det with rep directly. The sequencer asks for the low tone, waits eight clocks, samples, asks for the high tone, waits again, samples, and sets done. pass is set only if the low sample read below the threshold and the high sample above it. test_en or rst_n low clears pass and done at once, even with clk stopped, and the release is synchronized to clk.
+**Self-test.** With test_en high the sequencer closes the loopback switch, which injects the tone into rfin_p through a 105 ohm rppd while the antenna is open on the tester. The detector is a pMOS pair in weak inversion, driven from the gain-stage drains through a cap_cmim divider that passes 0.9 of the swing, and its drain current into an rppd load rises with power. The replica is 16 units of that pair into a load 7.5 times smaller, so with no tone rep sits at 2.18 times det and the threshold T at 1.18 times det, whatever ibias and temperature do. The comparator compares det with rep directly. The sequencer asks for the low tone, waits eight clocks, samples, asks for the high tone, waits again, samples, and sets done. pass is set only if the low sample read below the threshold and the high sample above it. test_en or rst_n low clears pass and done at once, even with clk stopped, and the release is synchronized to clk.
+
+**Layout and extraction.** `make layout` runs layout/lna_core.tcl in Magic, which places the kit's device generators on a fixed track plan and wires them by hand. `make extracted` takes signoff's own extraction of that GDS and merges each transistor's fingers into one device, because Magic writes every finger on its own, which made the self-test transient many times slower and read S21 4 dB low (note on the extracted fingers). The models configuration gives the merged netlist to every row through its `extracted` key, and signoff checks it against the schematic. The estimated wire loads outside the core (to the pads, the inductors and the detector) are in lna_top.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| sparam | `.sp` on four 50 ohm ports, 0.1 to 20 GHz, test mode off; Python post converts to mixed mode | s21_db, s11_max_db, k_min, delta_max |
+| sparam | `.sp` on four 50 ohm ports, 0.1 to 20 GHz, test mode off, in both gain modes; Python post converts to mixed mode | s21_db, s11_max_db, k_min, delta_max, s22_max_db, k_cm_min, delta_cm_max, and in low gain s21_low_db, step_db, s11_low_max_db, k_low_min, delta_low_max |
 | noise | `.noise` with a 100 ohm differential source at 290 K and a noiseless 100 ohm load | nf_db |
 | power | whole macro, test_en low, 200 ns transient | p_mw |
-| startup | 1 us supply ramp with ibias applied, currents of M1 to M4 and the replica branches against their ratio of ibias | settle_us |
+| startup | 1 us supply ramp with ibias applied, currents of M1 to M4 through the off-core inductors and of the replicas through their source resistors, against their ratio of ibias | settle_us |
 | macro | whole macro with the co-simulated sequencer, -30 dBm antenna tone, test mode off | gain_db |
-| selftest | whole macro, antenna open, tester tone stepped by level, 3 ps steps; Python post for the rise | pass, done, det_rise_mv, low_margin_mv, high_margin_mv |
+| selftest | whole macro, antenna open, tester tone stepped by level, trap at 8 ps; Python post for the rise | pass, done, det_rise_mv, low_margin_mv, high_margin_mv |
 | selftest_unbiased | as selftest with vb_cg held at vss | pass, done |
+| offset | detector, replica, comparator and bias in test mode with no tone, a DC sweep of a source between det and the comparator | trip_mv, threshold_mv, cmp_offset_mv |
+| core | lna_core alone with the off-core inductors and pads as fixtures, in the analog configuration | rin_ohm, gm_eff_ms, core_gain_db, input_gain_db, gain_stage_db |
+| compression, noise_parts | for make gain-step and make noise-parts only | pout_dbm, the noise of every device |
 
 The measurement code is in `lna_measure/`, with its tests in `tests/`. Design failures met on the way, with their causes and fixes, are in `doc/notes/`, and the design review table is `doc/design_review.rst`.
 
 ## Open items
 
-Everything that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints. The main ones are the drawn core and its extraction (every RF row above is met on the schematic only), the Verilog-A model, the sequencer's own testbench and flow, three of the four planted faults, the datasheet, the Cc/Cgs sweep and the crossing runs.
+Everything that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints. The main ones are the Verilog-A model, the sequencer's own testbench and flow, two of the four planted faults, the datasheet, the Cc/Cgs sweep and the extracted two-tone IIP3. The self-test's integration step misses the 1% convergence criterion that we set for it (note on the self-test step), the output match misses -10 dB at ss_hot, ss_cold and ff_cold, and the self-test needs the antenna pins open (Ports).
 
 ## Source
 
