@@ -93,7 +93,7 @@ The last column says what covers each case and whether that run exists and passe
      - The self-test margins at the bias extremes held 3.3 sigma (low margin at ff_cold, ibias 90 uA) and 3.7 sigma (high margin at ss_hot, ibias 110 uA) over 8 samples, and the printed margins left out the comparator's own offset. The threshold came from ROFF carrying ib_off, so it moved twice as much as ibias.
      - high
      - The replica pair is 16 units of the detector pair with RLR = RL/7.5, so the threshold is 1.18 times det and neither ibias nor temperature moves it. The detector gates see 0.9 of the drain swing, and the comparator pair and loads have twice the area. A bench without RF (offset) measures the trip of the comparator against det, mismatch included, 64 samples at tt, ss_hot, ff_cold and the two bias extremes. Its sigma is held under B = 7 mV, and every nominal margin of the self-test transient at those five cases at 4.5 B (31.5 mV).
-     - Rows selftest_offset (sigma 5.03, 4.15 and 6.19 mV at tt, ss_hot and ff_cold, 4.86 and 5.33 mV at the bias extremes, 64 samples each) and the margin rows (least 56.4 mV low at ff_cold, 51.2 mV high at ss_hot) pass. The pass-in-every-sample rows pass in all 64 samples, least margins 35.8 mV low (ff_cold) and 33.3 mV high (ss_hot).
+     - Rows selftest_offset (sigma 5.03, 4.15 and 6.19 mV at tt, ss_hot and ff_cold, 4.86 and 5.33 mV at the bias extremes, 64 samples each) and the margin rows (least 56.4 mV low at ff_cold, 51.2 mV high at ss_hot) pass. The pass-in-every-sample rows pass in all 64 samples, least margins 35.8 mV low (ff_cold) and 33.3 mV high (ss_hot). make long (64 samples at tt, ss_hot and ff_cold) passed all 192, with the high margin at ss_hot at 4.7 of its own sigmas (mean 47.0, sigma 10.0 mV), because RF-path mismatch adds to the offset.
    * - C-2
      - The first cut's CI used 12,400 s of CPU on 8 cores, 95% of it in 72 self-test transients, so a two-core machine would need about 105 of CI's 120 minutes before any extraction.
      - high
@@ -128,7 +128,7 @@ The last column says what covers each case and whether that run exists and passe
      - A sigma over mean from 8 or 16 samples scatters too widely to hold a 4.5 sigma budget.
      - high
      - As C-1: the sigma comes from 64 samples of the offset bench at each of the five cases, and the nominal margins from the full transient.
-     - Rows selftest_offset (sigma 5.03, 4.15 and 6.19 mV at tt, ss_hot and ff_cold, 4.86 and 5.33 mV at the bias extremes, 64 samples each) and the margin rows (least 56.4 mV low at ff_cold, 51.2 mV high at ss_hot) pass. The pass-in-every-sample rows pass in all 64 samples, least margins 35.8 mV low (ff_cold) and 33.3 mV high (ss_hot).
+     - Rows selftest_offset (sigma 5.03, 4.15 and 6.19 mV at tt, ss_hot and ff_cold, 4.86 and 5.33 mV at the bias extremes, 64 samples each) and the margin rows (least 56.4 mV low at ff_cold, 51.2 mV high at ss_hot) pass. The pass-in-every-sample rows pass in all 64 samples, least margins 35.8 mV low (ff_cold) and 33.3 mV high (ss_hot). make long (64 samples at tt, ss_hot and ff_cold) passed all 192, with the high margin at ss_hot at 4.7 of its own sigmas (mean 47.0, sigma 10.0 mV), because RF-path mismatch adds to the offset.
    * - GS-4
      - Drawing the three leaves apart leaves the o1 route in no layout, while its estimated load is removed.
      - medium

@@ -66,6 +66,16 @@ The threshold T is where rep sits above det with no tone, and the comparator tri
 
 The margins are averages over the last 38 ns of each wait, from the CI run above. The transient runs trap at 8 ps, which reads the high margin up to 5 mV low at ss_hot and the low margin at most 1% high (note on the self-test step). The spread of the mismatch samples is wider than the offset bench alone predicts (18 mV under nominal at ss_hot, 21 mV at ff_cold), because mismatch in the RF path also moves the detector's reading, which the offset bench does not see. The tightest cases are the corners themselves, because the threshold now follows the detector and not ibias: the high margin is least at ss_hot, where S21 is lowest, and the low margin at ff_cold, where it is highest.
 
+`make long` on commit e824894 ran 64 mismatch samples of the full self-test transient at each of tt, ss_hot and ff_cold (`signoff sim records/long.toml selftest --corner tt,ss_hot,ff_cold --samples 64`, extracted core, trap at 8 ps), and every one of the 192 samples set pass and done. Over those samples the margins spread more than the offset bench says, because they include mismatch in the RF path:
+
+| Corner | Low margin, mean and sigma (mV) | Least low margin (mV) | High margin, mean and sigma (mV) | Least high margin (mV) |
+|---|---|---|---|---|
+| tt | 136.7, 5.9 | 122.4 | 419.3, 21.2 | 382.8 |
+| ss_hot | 160.6, 4.4 | 149.8 | 47.0, 10.0 | 25.9 |
+| ff_cold | 59.3, 9.5 | 35.8 | 876.4, 6.5 | 857.1 |
+
+The high margin at ss_hot holds 4.7 of its own sigmas and the low margin at ff_cold 6.2, against the 4.5 that the plan budgets.
+
 ### Noise contributors
 
 The noise figure at ss_hot has 0.45 dB of margin on the extraction. doc/noise_parts.md lists each device group's share of the noise factor at tt and ss_hot, on the schematic and the extraction (`make noise-parts`). On the extraction at ss_hot, F is 2.54: the input pair takes 0.50, the first tanks 0.31, the input cascodes 0.28, the gain stage with its degeneration and cascodes 0.26, and the source inductors 0.07. The input cascodes weigh more than the plan assumed, because the capacitance at their sources (d1, about 20 fF of wiring and the junctions) lets their channel noise through at 5.2 GHz.
