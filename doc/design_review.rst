@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. A review of the first cut added C-1 to C-5, the review of the gain step, the CPU budget and the drawn core added GS-1 to GS-5, and drawing the core added L-1 to L-3.
 
-The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the later rows quote the CI run that the README reports (the CI run of commit beaa71b), on the extracted core.
+The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the later rows quote the CI run that the README reports (the CI run of commit c8a042f), on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The last column says what covers each case and whether that run exists and passe
      - At ss_hot every internal source is 358/290 hotter than the 290 K reference, and Gm,eff down to 14 mS gives NF of 4.5 to 4.6 dB before extraction.
      - high
      - Input stage at 2 x 1.25 mA, Gm,eff kept at 18 mS or more at ss_hot. The noise bench has its source at 290 K and a noiseless load.
-     - noise runs and passes at ss_hot, 4.04 dB on the schematic of the first cut and 4.05 dB on the extracted core (the CI run of commit beaa71b). The noise contributors are tabulated by make noise-parts.
+     - noise runs and passes at ss_hot, 4.04 dB on the schematic of the first cut and 4.05 dB on the extracted core (the CI run of commit c8a042f). The noise contributors are tabulated by make noise-parts.
    * - DR-3
      - Replica diodes at VDS = VGS while the devices they set sit at other VDS, plus the Ls drop, put the branch currents 10 to 38% off their ratio, so start-up can never settle within 10%.
      - high
@@ -98,7 +98,7 @@ The last column says what covers each case and whether that run exists and passe
      - The first cut's CI used 12,400 s of CPU on 8 cores, 95% of it in 72 self-test transients, so a two-core machine would need about 105 of CI's 120 minutes before any extraction.
      - high
      - A convergence study of the self-test step (trap against gear, each step against a quarter of it). Trap at 6 ps met the 1% criterion at tt but still needed about 10,800 s for the self-tests. The decks run trap at 8 ps, whose error is recorded (rise 1.3% low, low margin at most 1% high, high margin up to 10% low at ss_hot). The extraction's fingers are merged (L-2). ``.ci/run`` prints the CPU seconds of the whole run.
-     - The CI run of commit beaa71b used 8473 s of CPU in 1221 s of wall time on 8 cores, as .ci/run prints. The self-test step misses the 1% criterion (note on the self-test step).
+     - The CI run of commit c8a042f used 6942 s of CPU in 1032 s of wall time on 8 cores, as .ci/run prints. The self-test step misses the 1% criterion (note on the self-test step).
    * - C-3
      - The macro bench drove 20 mV on each side, -27 dBm available from 100 ohm, while its comment and the README said -30 dBm.
      - low
@@ -123,7 +123,7 @@ The last column says what covers each case and whether that run exists and passe
      - The CPU cap was broken by the plan's own figures, and an extraction that keeps each finger as its own device multiplies device evaluations.
      - high
      - As C-2, and the models configuration takes signoff's extraction with the fingers merged through its ``extracted`` key (L-2).
-     - The CI run of commit beaa71b used 8473 s of CPU in 1221 s of wall time on 8 cores, as .ci/run prints. The self-test step misses the 1% criterion (note on the self-test step).
+     - The CI run of commit c8a042f used 6942 s of CPU in 1032 s of wall time on 8 cores, as .ci/run prints. The self-test step misses the 1% criterion (note on the self-test step).
    * - GS-3
      - A sigma over mean from 8 or 16 samples scatters too widely to hold a 4.5 sigma budget.
      - high
@@ -148,7 +148,7 @@ The last column says what covers each case and whether that run exists and passe
      - Magic writes each finger as its own device. Simulated that way, one self-test ran for over 8 minutes, and S21 read 4 dB lower than with the fingers merged, because each finger carries the edge terms of a whole device.
      - medium
      - ``make extracted`` merges the fingers of signoff's extraction into one device each (widths, areas and perimeters summed, ng the count) and keeps every capacitor. The models configuration takes that netlist, which signoff checks against the schematic.
-     - The merge script's tests, and every row of the models configuration. The CI run of commit beaa71b used 8473 s of CPU in 1221 s of wall time on 8 cores, as .ci/run prints. The self-test step misses the 1% criterion (note on the self-test step).
+     - The merge script's tests, and every row of the models configuration. The CI run of commit c8a042f used 6942 s of CPU in 1032 s of wall time on 8 cores, as .ci/run prints. The self-test step misses the 1% criterion (note on the self-test step).
    * - L-3
      - The off gain-step switch hangs its junction capacitance on the first tank through Rst, which cost 1.1 dB of S21 at every corner.
      - medium

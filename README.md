@@ -22,7 +22,7 @@ The core (input stage, gain stage and bias) is drawn in Magic and every RF row i
 
 ## Results
 
-The extracted figures come from the `signoff run` of `.ci/run` on a clean clone of commit beaa71b with an empty HOME (1221 s of wall time and 8473 s of CPU on 8 cores). That run passed every row but the start-up one, whose bench still read device currents by their schematic names; the start-up figures below come from `signoff sim signoff/bogfern_lna.toml startup` at the four corners after the fix (note on the start-up bench). Its benches simulate the extraction of lna_core (capacitance only, fingers merged) with the schematics of the other blocks, which is why signoff marks each row "met on the schematic". Apart from the start-up row, the models configuration failed only the six rows of the model, the sequencer testbench and its flow, which are on the pending list, and the core's analog configuration ended SIGNOFF PASS. The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same circuits. Note that both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
+The extracted figures come from the `signoff run` of `.ci/run` on a clean clone of commit c8a042f with an empty HOME (1032 s of wall time and 6942 s of CPU on 8 cores). Its benches simulate the extraction of lna_core (capacitance only, fingers merged) with the schematics of the other blocks, which is why signoff marks each row "met on the schematic". The verdict was SIGNOFF OPEN for the models configuration, with the six rows of the model, the sequencer testbench and its flow on the pending list, and SIGNOFF PASS for the core's analog configuration. The earlier CI run of commit beaa71b gave the same figures in every row but start-up, whose bench then still read device currents by their schematic names (note on the start-up bench). The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same circuits. Note that both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
 
 | Row | Limit | tt sch. | tt ext. | ss_hot sch. | ss_hot ext. | ss_cold sch. | ss_cold ext. | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ lna_core is 76,911 um² (about 340 by 230 um, `make layout`). M1, M2 and M3, M4 
 
 The project needs the sign-off command `signoff`, which is installed on the chip machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with the XSPICE d_cosim shim for Icarus, xschem, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with venv. `make` builds the xschem netlists, the sequencer for co-simulation, the layout of lna_core, its extraction with merged fingers and a Python venv with numpy, scikit-rf, klayout and pytest.
 
-Run the sign-off (about 20 minutes on 8 cores, about 8,500 s of CPU):
+Run the sign-off (about 17 minutes on 8 cores, about 7,000 s of CPU):
 
     make signoff
 
