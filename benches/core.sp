@@ -11,10 +11,17 @@ vdd vdd 0 {vdd}
 iib1 vdd ibias1 {ibias}
 iib2 vdd ibias2 {ibias}
 
-* Two copies of the core. The first works into its tanks and the 100 ohm
-* mixer load. The second has o1 shorted to vdd for AC through 0 V sensors,
-* so their currents are the input stage's drain currents.
-.subckt core_fixture rfin_p rfin_n o1_p o1_n rfout_p rfout_n ibias vdd
+* Two copies of the core, each driven differentially from 100 ohm. The first
+* works into its tanks and the 100 ohm mixer load. The second has o1 shorted
+* to vdd for AC through 0 V sensors, so their currents are the input stage's
+* drain currents.
+.subckt core_fixture src_p in_p rfin_p rfin_n o1_p o1_n rfout_p rfout_n ibias vdd
+vin_p src_p 0 dc 0 ac 0.5
+vin_n src_n 0 dc 0 ac -0.5
+rsrc_p src_p in_p 50
+rsrc_n src_n in_n 50
+cblk_p in_p rfin_p 10n
+cblk_n in_n rfin_n 10n
 xls1 rfin_p 0 lna_inductor l=2.7n
 xls2 rfin_n 0 lna_inductor l=2.7n
 * inductors as in lna_top
@@ -29,26 +36,13 @@ rdc1 rfout_p 0 100k
 xcore rfin_p rfin_n rfout_p rfout_n o1_p o1_n o2_p o2_n ibias 0 vdd vb_cg vdd vdd vdd vdd 0 lna_core
 .ends
 
-* differential drive from 100 ohm
-vin_p src_p 0 dc 0 ac 0.5
-vin_n src_n 0 dc 0 ac -0.5
-rsrc_p src_p in_p 50
-rsrc_n src_n in_n 50
-cblk_p in_p rfin_p 10n
-cblk_n in_n rfin_n 10n
-xtank rfin_p rfin_n o1_p o1_n rfout_p rfout_n ibias1 vdd core_fixture
+xtank src_p in_p rfin_p rfin_n o1_p o1_n rfout_p rfout_n ibias1 vdd core_fixture
 
-vin2_p src2_p 0 dc 0 ac 0.5
-vin2_n src2_n 0 dc 0 ac -0.5
-rsrc2_p src2_p in2_p 50
-rsrc2_n src2_n in2_n 50
-cblk2_p in2_p rfin2_p 10n
-cblk2_n in2_n rfin2_n 10n
 vsense_p o1s_p sink_p 0
 vsense_n o1s_n sink_n 0
 csink_p sink_p vdd 1
 csink_n sink_n vdd 1
-xshort rfin2_p rfin2_n o1s_p o1s_n rfout2_p rfout2_n ibias2 vdd core_fixture
+xshort src2_p in2_p rfin2_p rfin2_n o1s_p o1s_n rfout2_p rfout2_n ibias2 vdd core_fixture
 
 .control
 set num_threads=1

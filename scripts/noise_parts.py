@@ -27,6 +27,14 @@ GROUPS = [
     "Detector, comparator and buffers",
     "Other",
 ]
+OFF_CORE = {
+    "xls1": "Source inductors Ls", "xls2": "Source inductors Ls",
+    "xld1": "First tanks Ld and Rp", "xld2": "First tanks Ld and Rp",
+    "xlo1": "Output inductors Lo", "xlo2": "Output inductors Lo",
+    "xloop": "Loopback switches and injector",
+    "xdet": "Detector, comparator and buffers", "xcmp": "Detector, comparator and buffers",
+    "xctrl": "Detector, comparator and buffers",
+}
 SUFFIX = re.compile(r"\.(n?sg13_lv_[np]mos|nr1|r1|rrppd|n\w+)$")
 
 
@@ -105,16 +113,8 @@ def group_of(name, table):
     parts = path.split(".")
     if parts[0] != "xdut":
         return None
-    if len(parts) >= 2 and parts[1] in ("xls1", "xls2"):
-        return "Source inductors Ls"
-    if len(parts) >= 2 and parts[1] in ("xld1", "xld2"):
-        return "First tanks Ld and Rp"
-    if len(parts) >= 2 and parts[1] in ("xlo1", "xlo2"):
-        return "Output inductors Lo"
-    if len(parts) >= 2 and parts[1] == "xloop":
-        return "Loopback switches and injector"
-    if len(parts) >= 2 and parts[1] in ("xdet", "xcmp", "xctrl"):
-        return "Detector, comparator and buffers"
+    if len(parts) >= 2 and parts[1] in OFF_CORE:
+        return OFF_CORE[parts[1]]
     if len(parts) >= 3 and parts[1] == "xcore":
         level = CORE_LEVELS.get(parts[-2])
         device = table.get(level, {}).get(parts[-1]) if level else None
