@@ -9,9 +9,9 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl venv schematics test signoff long kit-rules layout layout-png extracted gain-step crossings noise-parts clean
+.PHONY: all netlists rtl model venv schematics test signoff long kit-rules layout layout-png extracted gain-step crossings noise-parts iip3 clean
 
-all: netlists rtl venv layout extracted
+all: netlists rtl model venv layout extracted
 
 # xschem wants a .xschem folder in HOME, and memory undo when many runs start at once
 netlists: $(NETLISTS)
@@ -25,6 +25,11 @@ rtl: build/rtl/lna_sequencer.vvp
 build/rtl/lna_sequencer.vvp: rtl/lna_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s lna_sequencer -o $@ $<
+
+model: build/model/lna.osdi
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 venv: build/venv/.done
 build/venv/.done: requirements.txt
@@ -45,6 +50,11 @@ schematics:
 # 64 mismatch samples of the self-test at each of its three corners (192 runs)
 long: all
 	signoff sim records/long.toml selftest --corner tt,ss_hot,ff_cold --samples 64 --out build/long
+
+# the sequencer through ORFS to detailed routing, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	SIGNOFF_DIR= python3 flow/run.py
 
 # our own check of the kit's rules LU.b and the wide-line spaces on the drawn core
 kit-rules:
@@ -80,6 +90,17 @@ crossings: all
 
 noise-parts: all
 	$(PYTHON) scripts/noise_parts.py
+
+.PHONY: datasheet
+datasheet: all
+	$(PYTHON) scripts/datasheet.py
+
+iip3: all
+	$(PYTHON) scripts/iip3.py
+
+.PHONY: cc-sweep
+cc-sweep: all
+	$(PYTHON) scripts/cc_sweep.py
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-save v(xdut.xtop.det) v(xdut.xtop.rep) v(level) v(done) v(pass) v(vdd)
+save v(xdut.xtop.det) v(xdut.xtop.rep) v(level) v(done) v(pass) v(vdd) v(rfout_p) v(rfout_n)
 tran 8p 450n 0 8p
 meas tran pass_end find v(pass) at=445n
 meas tran done_end find v(done) at=445n
@@ -25,6 +25,12 @@ meas tran rep_high avg v(xdut.xtop.rep) from=390n to=428n
 let low_margin_mv = (rep_low - det_low)*1e3
 let high_margin_mv = (det_high - rep_high)*1e3
 print low_margin_mv high_margin_mv
+
+* output level in the high wait, half the peak to peak into 100 ohm
+let rfout = v(rfout_p) - v(rfout_n)
+meas tran rfout_high_pp pp rfout from=390n to=428n
+let rfout_high_dbm = 10*log10((rfout_high_pp/2)^2/2/100/1e-3)
+print rfout_high_dbm
 let det = v(xdut.xtop.det)
 set wr_singlescale
 set wr_vecnames

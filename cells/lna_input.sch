@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {lna_input: capacitor cross-coupled common-gate pair with cascodes} -480 -420 0 0 0.3 0.3 {}
-T {M1, M2: gm 13.5 mS at 1.25 mA, Cgs about 100 fF} 60 40 0 0 0.2 0.2 {}
+T {M1, M2: gm 14 mS at 1.25 mA, Cgs 63 fF, Cgg 102 fF} 60 40 0 0 0.2 0.2 {}
 T {M1c, M2c: same density as the bias replica} 60 -160 0 0 0.2 0.2 {}
-T {Cc: about 390 fF, 3.9 x Cgs, boost 1.8} -300 160 0 0 0.2 0.2 {}
+T {Cc: about 390 fF, 6.1 x Cgs, Gm,eff about 1.6 gm} -300 160 0 0 0.2 0.2 {}
 T {Rb: 10 kohm, kept well above the source so its noise stays small} -300 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p1 lab=d1_p}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. A review of the first cut added C-1 to C-5, the review of the gain step, the CPU budget and the drawn core added GS-1 to GS-5, and drawing the core added L-1 to L-3.
+The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. A review of the first cut added C-1 to C-5, the review of the gain step, the CPU budget and the drawn core added GS-1 to GS-5, and drawing the core added L-1 to L-3. Building the model, the sequencer's testbench and flow, the Cc/Cgs sweep and the IIP3 record added M-1 to M-5.
 
 The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the later rows quote the CI run that the README reports (the CI run of commit c8a042f), on the extracted core.
 
@@ -18,7 +18,7 @@ The last column says what covers each case and whether that run exists and passe
      - Without a cascode the CG drain swings by the tank gain, Cgd feeds it back, the boost falls from 1.8 to about 1.15 and Rin rises to about 130 ohm a side, so S11 reads about -8 dB and NF 4.9 dB at tt.
      - high
      - M1 and M2 are cascoded (M1c, M2c) and sized for about 13.5 mS with Cc near 3.9 Cgs.
-     - sparam (s11 at most -14.5 dB) and noise (nf at most 4.04 dB) pass at all four corners. The planted fault that wires each Cc to its own side is caught by the s11 row. The Cc/Cgs sweep against both equations is not built yet (listed in signoff/pending).
+     - sparam (s11 at most -14.5 dB) and noise (nf at most 4.04 dB) pass at all four corners. The planted fault that wires each Cc to its own side is caught by the s11 row. The Cc/Cgs sweep (make cc-sweep) shows that the cascode does not hold d1 fully still (M-1).
    * - DR-2
      - At ss_hot every internal source is 358/290 hotter than the 290 K reference, and Gm,eff down to 14 mS gives NF of 4.5 to 4.6 dB before extraction.
      - high
@@ -53,7 +53,7 @@ The last column says what covers each case and whether that run exists and passe
      - A first stage of about 10 into an undegenerated second stage gives 27 to 30 dB, an IIP3 near -25 dBm and a low compression point.
      - medium
      - S21 aimed at about 16 dB with rppd degeneration in the second stage, and the high self-test step 10 dB below the output 1 dB point.
-     - macro gain_db passes at all corners, 14.5 to 17.9 dB. The model's IIP3 and the compression record are not built yet (listed).
+     - macro gain_db passes at all corners, 14.5 to 17.9 dB. The model's IIP3 at tt is -9.2 dBm and the extracted two-tone IIP3 -9.1 to -13.5 dBm over the corners (make iip3). The high self-test step puts the output 10.7 to 14.4 dB under the model's 1 dB point (make iip3).
    * - DR-9
      - About 56 of some 80 CI runs are 5.2 GHz self-test transients whose CPU time was only assumed.
      - medium
@@ -68,12 +68,12 @@ The last column says what covers each case and whether that run exists and passe
      - clk stops outside test mode, so a sequencer that samples test_en on clk keeps a stale pass into the next test.
      - high
      - test_en low clears the sequencer asynchronously like rst_n, and the release of both is synchronized to clk.
-     - In the RTL. The logic bench that repeats the test with clk stopped is not built yet (listed). A hand-run co-simulation deck in tests/cases/cosim shows the clear.
+     - Row logic_bench: the sequencer testbench repeats the test with clk stopped while test_en is low and restarts it without rst_n, with the detector switched between good and bad, and checks that every repeat measures afresh. It also drops rst_n and test_en in every state with clk running and stopped. The planted fault that takes pass from the high sample alone is caught by this row.
    * - R2-3
      - The tester steps its tone only after it sees level change, and an RF generator may need microseconds, so the high sample still sees -25 dBm.
      - medium
      - The Ports table of the README states that six clk periods must cover the tester's level settling plus 120 ns, so a slow generator needs a slower clk.
-     - The rule is in the README. The logic bench with a delayed tone is not built yet (listed).
+     - Row logic_bench: the testbench's late tone holds pass up to six periods less 122 ns at 50 and 190 ns clk and with a 1 us tester at 190 ns, and the true limit is eight periods less 120 ns (M-2).
    * - R2-4
      - The block table applied the offset as a drop above the replica output while the budget put it at the replica gate. Taken at the output, T does not follow mobility and H/T spreads by about 5.7.
      - medium
@@ -154,4 +154,28 @@ The last column says what covers each case and whether that run exists and passe
      - medium
      - Rp went from 1.2 to 1.8 kohm and the switch is no wider than the 15% rule needs (44 um).
      - sparam rows at every corner (note on the gain-step load).
-
+   * - M-1
+     - The plan and the README took Cc as 3.9 Cgs with A of about 0.8 and Gm,eff of about 1.8 gm. The Cc/Cgs sweep gives A = 0.55 and Gm,eff = 1.57 gm at the design point, because 3.9 was Cc over the whole gate capacitance, Cgs ends on M1's own swinging source, and d1 still swings 1.5 times the source through Cgd.
+     - low
+     - No circuit change, since the stage meets its budget on the extraction (Gm,eff 21.4 mS against 18 to 28 mS, S11 at most -14.4 dB). The README and the schematic's notes give the simulated figures (note on the input boost).
+     - make cc-sweep (doc/cc_sweep.md), where a charge balance with Cgd and the whole gate capacitance matches the simulated A within 0.002, and the core's rows in the analog configuration.
+   * - M-2
+     - The README said that the detector and the synchronizer need the two clk periods between six and eight. The sequencer captures cmp on the eighth edge after level changes, and the synchronizer stages come after that edge, so the true limit is eight periods less 120 ns.
+     - low
+     - The README keeps six periods less 120 ns as the tester rule and says that it holds two periods in hand.
+     - Row logic_bench (late-tone group), whose boundary search found 39.9 ns at 20 ns clk, 280.0 ns at 50 ns and 1399.9 ns at 190 ns.
+   * - M-3
+     - Yosys's FSM recoding turns the state register one-hot with one flop set at reset, and the kit's only flop with a set is a scan cell.
+     - medium
+     - The flow keeps the RTL's binary encoding (SYNTH_ARGS = -nofsm), so every flop resets to 0.
+     - Rows flow_violations, flow_setup and flow_hold (0 violations, setup slack 11.5 ns at the slow corner, hold slack 0.099 ns at the fast corner, 5% derate).
+   * - M-4
+     - With the sequencer's pins on the left and right edges, clk sat 0.3 um from a via stack of the ring, and one Metal3 spacing violation took about 165 s of CPU in the detailed router.
+     - low
+     - The pins are placed on the top and bottom edges only (PLACE_PINS_ARGS), and the tracks and layer adjustment follow the cells' grid. A flow run takes about 46 s of CPU.
+     - Row flow_violations.
+   * - M-5
+     - Two-tone runs at -30 and -25 dBm a tone (model) and -35 and -30 dBm a tone (extracted core) gave intercepts that moved with level, up to 2.2 dB at ff_cold, because higher orders join in.
+     - low
+     - The model bench runs -40 and -35 dBm and fails if the two intercepts differ by more than 0.5 dB. make iip3 runs -40 dBm with -45 dBm as its check (note on the two-tone levels).
+     - The model bench at every corner, and make iip3 (doc/iip3.md).

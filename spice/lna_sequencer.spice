@@ -1,6 +1,6 @@
 * lna_sequencer as an XSPICE d_cosim instance running the Icarus build of rtl/lna_sequencer.sv
 
-.subckt lna_sequencer_cosim clk rst_n test_en cmp loop_d level_d pass_d done_d
+.subckt lna_sequencer_cosim clk rst_n test_en cmp loop_d level_d pass_d done_d vss
 
 * input bridges
 * Both thresholds sit at mid-supply, so a slow cmp edge never reaches the
@@ -10,6 +10,15 @@ arst     [rst_n]   [rst_n_q]   seq_in
 atest    [test_en] [test_en_q] seq_in
 acmp     [cmp]     [cmp_q]     seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=30p fall_delay=30p
+
+* input pin loads
+* Each pin drives one input buffer in the routed sequencer of make flow, and
+* the values are that buffer's pin capacitance in the kit's typical Liberty
+* (sg13g2_stdcell_typ_1p20V_25C): sg13g2_buf_2 on clk, sg13g2_buf_1 on the others.
+cclk     clk       vss  2.6f
+crst     rst_n     vss  2.3f
+ctest    test_en   vss  2.3f
+ccmp     cmp       vss  2.3f
 
 * sequencer
 * d_cosim port order is the module's: inputs first, then outputs. delay is

@@ -18,7 +18,7 @@ rtest test_s test_en 1k
 vcmp  cmp_s  0 pwl(0 0 300n 0 300.2n {vdd})
 rcmp  cmp_s  cmp     1k
 
-xseq clk rst_n test_en cmp loop_d level_d pass_d done_d lna_sequencer_cosim
+xseq clk rst_n test_en cmp loop_d level_d pass_d done_d 0 lna_sequencer_cosim
 
 .tran 20p 560n
 

@@ -107,6 +107,10 @@ While designing, one bench at one corner is quicker, for example `signoff sim si
 | `make noise-parts` | doc/noise_parts.md | the noise factor by device group |
 | `make long` | build/long | 64 mismatch samples of the self-test at tt, ss_hot and ff_cold (195 runs) |
 | `make kit-rules` | | LU.b and the wide-metal spacing rules on the GDS of lna_core |
+| `make iip3` | doc/iip3.md | two-tone IIP3 of the extracted core at every corner beside the model's, the output 1 dB point at tt, and the output level of the self-test's high step |
+| `make cc-sweep` | doc/cc_sweep.md, doc/cc_sweep.png | A and Gm,eff of lna_input against Cc/Cgs and both equations |
+| `make datasheet` | doc/datasheet.md and its plots | every bench at every corner on the extracted core, S-parameters and NF on the schematic, the model, and the offset sigma over 64 samples |
+| `make flow` | build/flow | the sequencer through the kit's OpenROAD flow to detailed routing |
 
 ## Ports
 
@@ -125,11 +129,11 @@ While designing, one bench at one corner is quicker, for example `signoff sim si
 | vb_cg | analog test | the CG gate bias, for probing only; the self-test bench pulls it to vss to check that an unbiased input stage fails |
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground |
 
-The tester must apply the level that `level` asks for within six clk periods less 120 ns, because the comparator is sampled N_SETTLE (8) periods after level changes and the detector and synchronizer need the rest. At 50 MHz that leaves no time for the generator, so a generator that needs 1 us to settle needs clk of 5.3 MHz or slower. The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun, and in `make crossings` the rise at ss_hot fell from 214 to 86 mV and the self-test failed (high margin -86 mV). At tt it still passed, with a rise of 274 mV against 564 mV open.
+The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer captures the comparator on the eighth clk edge after level changes and the detector needs 120 ns, so the sequencer testbench finds the true limit at eight periods less 120 ns, and the rule keeps two periods in hand. At 50 MHz the rule leaves no time for the generator, so a generator that needs 1 us to settle needs clk of 5.3 MHz or slower. The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun, and in `make crossings` the rise at ss_hot fell from 214 to 86 mV and the self-test failed (high margin -86 mV). At tt it still passed, with a rise of 274 mV against 564 mV open.
 
 ## How it works
 
-**Input.** Each CG device M1 (M2) has its source on rfin_p (rfin_n) and its gate driven from the opposite input through Cc, so the gate swings against the source. With Cc about 3.9 times Cgs the inverting gain is A = Cc/(Cc + Cgs), about 0.8, and Gm,eff = ((Cgs + 2Cc)/(Cgs + Cc)) gm, about 1.8 gm. M1 runs at 1.25 mA with gm near 13.5 mS, which gives the 20 mS that matches 50 ohm a side (21.4 mS at tt on signoff's own extraction of the core). The cascodes M1c and M2c keep the drain still, so Cgd does not eat the boost. Their gates sit on vb_c1 rather than vdd, so that the bias replica can repeat the M1 drain voltage at every supply. The sources return to vss through the lumped Ls of 2.7 nH, which resonates the pin capacitance.
+**Input.** Each CG device M1 (M2) has its source on rfin_p (rfin_n) and its gate driven from the opposite input through Cc, so the gate swings against the source. The textbook equations give the inverting gain A = Cc/(Cc + Cgs) and Gm,eff = ((Cgs + 2Cc)/(Cgs + Cc)) gm. With Cc of 390 fF and a Cgs of 63 fF (6.1 times) they predict A = 0.86 and Gm,eff = 1.86 gm, but the schematic gives A = 0.55 and Gm,eff = 22.1 mS, or 1.57 gm (`make cc-sweep`). The equations take the far end of Cgs as ground, while it is M1's own source, which swings against the opposite pin, and the cascode does not hold the drain still: d1 swings 1.5 times the source, so Cgd pulls the gate the same way as Cgs. A charge balance at the gate with Cgd and the whole gate capacitance (102 fF) gives the simulated A within 0.002 (doc/cc_sweep.md). M1 runs at 1.25 mA with gm near 14 mS, and the Gm,eff of 21.4 mS on signoff's own extraction of the core matches 50 ohm a side. The cascodes M1c and M2c keep the drain swing down to 1.5 times the source's instead of the tank's, which would lose most of the boost (design review, DR-1). Their gates sit on vb_c1 rather than vdd, so that the bias replica can repeat the M1 drain voltage at every supply. The sources return to vss through the lumped Ls of 2.7 nH, which resonates the pin capacitance.
 
 **Gain stage.** The first tank is 5.2 nH with a 1.8 kohm rppd (Rp) across it, which keeps the loaded Q near 6 so that the corners barely detune it. The second stage is an AC-coupled cascoded CS pair at 1.6 mA a side with 95 ohm of rppd degeneration, and its drains feed 3.85 nH tanks with a series cap_cmim (Co) that matches 50 ohm. The detector reads these drains, where the swing is about three times that at rfout. The output match cannot reach -10 dB at every corner, because the kit moves cap_cmim by 10% and Co carries most of the match's reactance (note on the output match).
 
@@ -138,6 +142,10 @@ The tester must apply the level that `level` asks for within six clk periods les
 **Bias.** ibias feeds an nMOS diode and a pMOS mirror of 25 uA units. Each RF device is set by a one-finger replica at 1/16 of its width and the same current density, with a scaled rppd that repeats its source drop (the Ls loss for M1, the degeneration for M3). The test-mode sinks for the detector (20 uA), the threshold offset (10 uA) and the comparator (10 uA) are switched off with test_en low.
 
 **Self-test.** With test_en high the sequencer closes the loopback switch, which injects the tone into rfin_p through a 105 ohm rppd while the antenna is open on the tester. The detector is a pMOS pair in weak inversion, driven from the gain-stage drains through a cap_cmim divider that passes 0.9 of the swing, and its drain current into an rppd load rises with power. The replica is 16 units of that pair into a load 7.5 times smaller, so with no tone rep sits at 2.18 times det and the threshold T at 1.18 times det, whatever ibias and temperature do. The comparator compares det with rep directly. The sequencer asks for the low tone, waits eight clocks, samples, asks for the high tone, waits again, samples, and sets done. pass is set only if the low sample read below the threshold and the high sample above it. test_en or rst_n low clears pass and done at once, even with clk stopped, and the release is synchronized to clk.
+
+**Model.** model/lna.va is a differential two-port in Verilog-A, compiled by OpenVAF (`make model`). Its input is a noiseless resistor rin behind a noise voltage vn that carries all of the amplifier's noise, referred to the pins. The input stage is v1 = a1 vsat1 tanh(vin/vsat1), and the gain stage draws g2 vsat2 tanh(v1/vsat2) from the output, which has rout across it. The model bench (benches/model.py) fits these parameters at each corner from block benches on the extracted core: an AC run at 5.2 GHz gives rin and rout (the real parts of the input and output impedance, pads included), a1 (the pins to o1) and a2 (o1 to the 100 ohm load, from which g2 follows with rout), a .noise run gives vn, and one tone at -20 dBm in transient gives the compression of each stage, read at o1 and at the output, from which a tanh describing function sets vsat1 and vsat2. It then simulates the model for S21, NF, the output 1 dB point and a two-tone IIP3 at -40 and -35 dBm a tone, and compares its S21 with the transistors'. The model is meant for system simulation and the linearity records near 5.2 GHz, and it has no reactance, so it says nothing about the band edges or stability.
+
+**Sequencer.** rtl/lna_sequencer.sv is one SystemVerilog module, co-simulated in Icarus through d_cosim in the macro and self-test benches, with the input buffers' pin capacitance of the routed sequencer on its inputs. Its own testbench (benches/sequencer_tb.sv) models the tester and the analog path, with a tone that settles a set time after level changes and 120 ns for the detector, and checks every output on every edge and change: the four combinations of the two samples, a comparator that changes during a wait, rst_n and test_en dropped in every state with clk running or stopped, the test repeated with clk stopped while test_en is low and restarted without rst_n (a fresh measurement, never the stale pass), and the late tone. The reset test (benches/sequencer_reset_tb.sv) holds rst_n low with the other inputs at 0, 1 and X in turn and counts any unknown output. `make flow` takes the sequencer through the kit's stock OpenROAD flow scripts for ihp-sg13g2 to detailed routing at 50 MHz, with the binary state encoding of the RTL kept (Yosys with -nofsm, because the kit's only flop with a set is a scan cell), setup and hold repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% early and late derate, and both corners timed again on the extracted wires. LVS of the sequencer is not part of its rows, because the flow's `make lvs` fails as installed.
 
 **Layout and extraction.** `make layout` runs layout/lna_core.tcl in Magic, which places the kit's device generators on a fixed track plan and wires them by hand. `make extracted` takes signoff's own extraction of that GDS and merges each transistor's fingers into one device, because Magic writes every finger on its own, which made the self-test transient many times slower and read S21 4 dB low (note on the extracted fingers). The models configuration gives the merged netlist to every row through its `extracted` key, and signoff checks it against the schematic. The estimated wire loads outside the core (to the pads, the inductors and the detector) are in lna_top.
 
@@ -150,11 +158,15 @@ The tester must apply the level that `level` asks for within six clk periods les
 | power | whole macro, test_en low, 200 ns transient | p_mw |
 | startup | 1 us supply ramp with ibias applied, currents of M1 to M4 through the off-core inductors and of the replicas through their source resistors, against their ratio of ibias | settle_us |
 | macro | whole macro with the co-simulated sequencer, -30 dBm antenna tone, test mode off | gain_db |
-| selftest | whole macro, antenna open, tester tone stepped by level, trap at 8 ps; Python post for the rise | pass, done, det_rise_mv, low_margin_mv, high_margin_mv |
+| selftest | whole macro, antenna open, tester tone stepped by level, trap at 8 ps; Python post for the rise | pass, done, det_rise_mv, low_margin_mv, high_margin_mv, rfout_high_dbm |
 | selftest_unbiased | as selftest with vb_cg held at vss | pass, done |
 | offset | detector, replica, comparator and bias in test mode with no tone, a DC sweep of a source between det and the comparator | trip_mv, threshold_mv, cmp_offset_mv |
 | core | lna_core alone with the off-core inductors and pads as fixtures, in the analog configuration | rin_ohm, gm_eff_ms, core_gain_db, input_gain_db, gain_stage_db |
-| compression, noise_parts | for make gain-step and make noise-parts only | pout_dbm, the noise of every device |
+| model | command (benches/model.py): AC, .noise and a one-tone transient on the extracted core to fit model/lna.va, then the model's own runs | s21_error_db, iip3_dbm, s21_model_db, s21_db, nf_model_db, nf_db, p1db_out_model_dbm and the fitted parameters |
+| sequencer | command (benches/sequencer.py): the self-checking testbench and the reset test in Icarus | failures, unknown_outputs |
+| flow | command (flow/run.py): ORFS to detailed routing, then both corners timed on the extracted wires | route_violations, setup_slack_ns, hold_slack_ns |
+| compression, noise_parts, two_tone | for make gain-step, make noise-parts and make iip3 only | pout_dbm, the noise of every device, iip3_dbm |
+| noise_sweep, selftest_trace | for make datasheet only | the noise from 3 to 8 GHz, the self-test waveforms |
 
 The measurement code is in `lna_measure/`, with its tests in `tests/`. Design failures met on the way, with their causes and fixes, are in `doc/notes/`, and the design review table is `doc/design_review.rst`.
 

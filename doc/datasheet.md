@@ -1,0 +1,174 @@
+# bogfern-lna datasheet
+
+Generated from doc/datasheet.template.md by scripts/datasheet.py (`make datasheet`). Do not edit by hand.
+
+bogfern-lna is our 5.2 GHz differential low-noise amplifier, a hard macro on IHP SG13G2 for the 5 GHz WLAN receiver of a wireless microcontroller. It takes the antenna from a 100 ohm off-chip balun and drives the 100 ohm mixer input. The input is a capacitor cross-coupled common-gate (CCC-CG) pair, whose gates are driven from the opposite inputs so that each device's transconductance is boosted, and it is followed by a degenerated cascoded common-source stage. A gain_step pin lowers the gain by about 10 dB for strong signals. For production test the macro has its own loopback self-test. The tester applies a CW tone to the tone pin, and a detector, a comparator and a small sequencer check the RF path and report a pass bit, so no RF probing is needed.
+
+```
+            tone ──► lna_loopback ──┐ (test mode only)
+                                    ▼
+ rfin_p/n ──► Ls ──► lna_input ──► Ld, Rp ──► lna_gain ──► Lo, Co ──► rfout_p/n
+  100 ohm    to vss  CCC-CG pair,  to vdd     degenerated   series     100 ohm
+  150 fF pads        cascoded      Rst, Mst   cascoded CS   match
+                        ▲          (gain step)   ▲    │ gain-stage drains
+ ibias ──► lna_bias ────┴────────────────────────┘    ▼
+              │ test-mode sinks            lna_detector (signal pair and replica)
+              ▼                                       │ det, rep
+ clk, rst_n, test_en ──► lna_sequencer ◄── lna_comparator
+                          (Icarus)  │ loop_en, level, pass, done
+ gain_step ──────────────────────┐  ▼
+                                 lna_ctrl ──► switches, enables, output pins
+```
+
+Ls (2.7 nH), Ld (5.2 nH) and Lo (3.85 nH) are placed outside lna_core, which holds the input stage, the gain stage and the bias.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfin_p, rfin_n | input | antenna, 100 ohm differential from an off-chip balun, with 150 fF of pad and ESD on each pin |
+| rfout_p, rfout_n | output | 100 ohm differential into the mixer, AC coupled |
+| tone | input | 5.2 GHz CW tone of the tester from 50 ohm, at -25 and -15 dBm, terminated on chip in 50 ohm |
+| ibias | input | bias current, sunk into the macro |
+| gain_step | input | low gain when high, 1.2 V CMOS |
+| test_en | input | self-test enable, 1.2 V CMOS |
+| rst_n | input | asynchronous reset, active low |
+| clk | input | tester clock, in test mode only |
+| level | output | tone level that the tester must apply, 0 for -25 dBm and 1 for -15 dBm |
+| pass, done | output | self-test result and completion |
+| vb_cg | analog test | gate bias of the CG pair, for probing only |
+| vdd, vss | supply | 1.2 V supply and ground |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Bias current into ibias | 90 | 100 | 110 | uA |
+| clk, test mode only | | | 50 | MHz |
+| Tester tone at the tone pin, available from 50 ohm | -25 | | -15 | dBm |
+
+The figures below are simulated at the four corners of the specification. The bias current comes from the chip and moves with the corner, so each corner also sets ibias.
+
+| Corner | MOS | vdd (V) | Temperature (C) | rppd and cap_cmim | ibias (uA) |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical | 100 |
+| ss_hot | ss | 1.08 | 85 | wcs | 90 |
+| ss_cold | ss | 1.08 | -40 | wcs | 90 |
+| ff_cold | ff | 1.32 | -40 | bcs | 110 |
+
+## Figures at every corner
+
+| Row | Limit | tt model | tt sch. | tt ext. | ss_hot model | ss_hot sch. | ss_hot ext. | ss_cold model | ss_cold sch. | ss_cold ext. | ff_cold model | ff_cold sch. | ff_cold ext. |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| S21 at 5.2 GHz (dB) | at least 12 | 16.89 | 15.60 | 16.98 | 14.79 | 13.85 | 14.90 | 16.39 | 15.25 | 16.47 | 18.30 | 16.59 | 18.37 |
+| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5, at most 3.5 at tt (stretch) | 3.19 | 3.42 | 3.19 | 4.05 | 4.29 | 4.05 | 2.66 | 2.86 | 2.66 | 2.39 | 2.60 | 2.39 |
+| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 |  | -16.0 | -16.1 |  | -16.6 | -17.7 |  | -15.8 | -16.2 |  | -14.7 | -14.4 |
+| Least K, 0.1 to 20 GHz | at least 1 |  | 188 | 224 |  | 209 | 250 |  | 321 | 355 |  | 210 | 244 |
+| Largest \|delta\|, 0.1 to 20 GHz | at most 1 |  | 0.740 | 0.741 |  | 0.746 | 0.737 |  | 0.745 | 0.741 |  | 0.743 | 0.745 |
+| Worst S22, 5.0 to 5.4 GHz (dB) | not a row |  | -8.8 | -10.0 |  | -7.9 | -7.0 |  | -7.9 | -6.9 |  | -5.3 | -7.0 |
+| Supply power, test mode off (mW) | at most 8.5 at tt |  |  | 7.38 |  |  |  |  |  |  |  |  |  |
+| Whole-macro transient gain, -30 dBm (dB) | at least 12 |  |  | 16.96 |  |  | 14.82 |  |  | 16.35 |  |  | 18.42 |
+| Start-up settling after the ramp (us) | at most 2 |  |  | 0.00 |  |  | 0.00 |  |  | 0.00 |  |  | 0.00 |
+| Detector rise, -25 to -15 dBm (mV) | at least 40 |  |  | 564 |  |  | 214 |  |  | 581 |  |  | 935 |
+| Self-test pass, done | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |
+| Self-test pass, done, input unbiased | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |
+| S21 step with gain_step high (dB) | 8 to 12 |  | 9.09 | 9.93 |  | 8.57 | 9.28 |  | 8.69 | 9.49 |  | 9.61 | 10.58 |
+| Worst S11 with gain_step high (dB) | at most -8 |  | -16.0 | -16.5 |  | -17.1 | -18.6 |  | -15.9 | -16.5 |  | -14.5 | -14.4 |
+| Least K, largest \|delta\|, gain_step high | at least 1, at most 1 |  | 1007, 0.740 | 1143, 0.741 |  | 1027, 0.745 | 1198, 0.737 |  | 1535, 0.744 | 1622, 0.741 |  | 1187, 0.743 | 1263, 0.745 |
+| Model S21 error against the extracted core (dB) | at most 1 | 0.09 |  |  | 0.11 |  |  | 0.09 |  |  | 0.08 |  |  |
+| Model output 1 dB point (dBm) | not a row | -2.2 |  |  | -5.9 |  |  | -6.7 |  |  | -0.3 |  |  |
+| Model IIP3 (dBm) | at least -10 at tt (stretch) | -9.2 |  |  | -10.7 |  |  | -13.1 |  |  | -8.7 |  |  |
+
+Runs of `signoff sim` on commit 7be7ed5 (with any uncommitted changes of the work tree), all made by `make datasheet` into build/records/datasheet. The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl, lna_bias; runs in build/records/datasheet/extracted/spec" for the extracted core, "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/typical/spec" for the power and the self-test trace at tt, "Not a sign-off. Schematic of lna_core, lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/schematic/spec" for the schematic (`--schematic`) and "Not a sign-off. Schematic of lna_bias, lna_detector, lna_comparator; runs in build/records/datasheet/offset/spec" for the 64 offset samples. lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
+
+In each corner the ext. column simulates lna_core from its extraction with merged fingers and the sch. column from its schematic (spice/lna_core.spice). The model column simulates model/lna.va with the parameters that the model bench fitted at that corner to the extracted core. Every other block is simulated from its schematic and the sequencer from its RTL in Icarus, in every column. The quote for the extracted core lists lna_bias because the offset bench holds that block on its own, while the other benches use the bias inside the extracted core. A blank cell was not run, and "failed" marks a run that gave no figure.
+
+## Frequency response
+
+The plot shows the differential S21, S11 and S22 of the extracted core at the four corners from the sparam runs of the table, with S21 in the gain-step mode at tt dashed.
+
+![Differential S21, S11 and S22 of the extracted core](datasheet_sparam.png)
+
+The band from 5.0 to 5.4 GHz is shaded. On the extracted core S21 peaks at 5.21 GHz at tt and between 5.13 and 5.31 GHz over the corners that ran.
+
+The noise figure of the extracted core from 3 to 8 GHz comes from the noise_sweep bench in the same runs.
+
+![NF of the extracted core from 3 to 8 GHz](datasheet_nf.png)
+
+The noise_sweep bench runs the noise bench's circuit from 3 to 8 GHz in 51 points, in the same run as the table. The least NF over 3 to 8 GHz is 3.18 dB at 5.3 GHz (tt), 4.05 dB at 5.2 GHz (ss_hot), 2.65 dB at 5.3 GHz (ss_cold), 2.38 dB at 5.3 GHz (ff_cold).
+
+## Input stage and the Cc/Cgs ratio
+
+Each CG device has its gate driven from the opposite input through Cc, so the gate swings against the source and Gm,eff rises above gm. doc/cc_sweep.md sweeps Cc/Cgs and compares the simulated inverting gain A and Gm,eff with the design equations of the source paper (plot in doc/cc_sweep.png, `make cc-sweep`).
+
+At the design point (Cc plates of 16 um, 386.6 fF) Cc/Cgs is 6.13, and the simulated A is 0.549 against 0.860 from the equation, with Gm,eff 22.14 mS against 26.16 mS. The curves part because the far end of Cgs is M1's own source, which swings against the opposite pin, so the simulated A stays below the equation everywhere and turns negative below Cc/Cgs = 1.60. These figures are from the schematic of lna_input at tt, in the runs of `make cc-sweep` on commit 7be7ed5 that doc/cc_sweep.md names.
+
+![A and Gm,eff/gm against Cc/Cgs](cc_sweep.png)
+
+## Self-test
+
+With test_en high the sequencer closes the loopback, which injects the tone into rfin_p, and asks the tester for the low tone (level low). Eight clk periods later it samples the comparator, asks for the high tone, waits eight periods again and samples once more. It then sets done, and sets pass only if the low sample read below the threshold and the high sample above it. The comparator compares det, the detector output, with rep, the output of a scaled replica of the detector. With no tone rep sits at 2.18 times det, so the threshold is 1.18 times the no-tone det whatever ibias and temperature do.
+
+The selftest bench on the extracted core takes the low margin as rep less det and the high margin as det less rep, each averaged over the last 38 ns before the sample. Each must be at least 31.5 mV, which is 4.5 times the bound of 7 mV on the trip sigma. The threshold is the rise of det over its no-tone level at which the comparator trips (trip_mv of the offset bench, nominal devices). The sigma is that of the same trip over 64 mismatch samples (`signoff sim signoff/bogfern_lna.toml offset --samples 64`), as the sign-off judges it. The offset bench holds only lna_bias, lna_detector and lna_comparator, from their schematics. All of these come from the runs named under the table of figures.
+
+| Case | Threshold (mV) | Trip sigma (mV) | Low margin (mV) | Low margin (sigma) | High margin (mV) | High margin (sigma) | Pass |
+|---|---|---|---|---|---|---|---|
+| tt | 189.3 | 5.03 | 135.3 | 26.9 | 428.0 | 85.1 | 1 |
+| ss_hot | 177.9 | 4.15 | 159.8 | 38.5 | 51.2 | 12.3 | 1 |
+| ss_cold | 174.2 | not run | 114.3 |  | 465.2 |  | 1 |
+| ff_cold | 202.7 | 6.19 | 56.4 | 9.1 | 878.2 | 141.8 | 1 |
+| ss_hot, ibias 110 uA |  | 4.86 | 190.6 | 39.2 | 78.5 | 16.2 | 1 |
+| ff_cold, ibias 90 uA |  | 5.33 | 62.9 | 11.8 | 844.8 | 158.5 | 1 |
+
+The plot shows the transient at tt from the selftest_trace bench of the same run, on the extracted core. The shaded windows (190 to 228 ns and 390 to 428 ns) are where the selftest bench averages det and rep for the margins, just before each sample.
+
+![Self-test transient at tt](datasheet_selftest.png)
+
+## Linearity
+
+The behavioural model (model/lna.va) stands in for the LNA in system simulations. It is a tanh input stage followed by a tanh gain stage, and the model bench fits its parameters at each corner to the extracted core. Its two-tone IIP3 and output 1 dB point are in the table. doc/iip3.md (`make iip3`) gives the two-tone IIP3 of the extracted core at every corner.
+
+The plot sweeps the model card that the model bench fitted at tt (build/records/datasheet/extracted/spec/model/tt/lna_model.txt), with ngspice on the decks that scripts/datasheet.py writes into build/records/datasheet/linearity. Its lines, taken at -40 dBm a tone, meet at an IIP3 of -9.2 dBm, and the output 1 dB point is -2.2 dBm. The model bench itself reads -9.2 dBm and -2.2 dBm at tt.
+
+![Model linearity at tt](datasheet_linearity.png)
+
+## Gain step
+
+With gain_step high, lna_ctrl switches an rppd leg across the first tank, which lowers S21 by about 10 dB and leaves the input match almost as it is.
+
+On the extracted core the step is 9.28 to 10.58 dB over the four corners, the worst S11 from 5.0 to 5.4 GHz in low gain is -14.4 dB and the least K is 1143 (sparam bench of the run above).
+
+doc/gain_step.md (`make gain-step`) lists S21, NF, S11 and the output 1 dB point in both modes at every corner.
+
+## Layout
+
+lna_core is 76,911 um² (about 340 by 230 um), as the sign-off of the core measures it on the GDS (`signoff run signoff/bogfern_lna_core.toml`). The inductors, the pads and the self-test blocks are outside this area.
+
+![lna_core layout](lna_core_layout.png)
+
+## Integration and tester conditions
+
+- The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun. In `make crossings` on the extracted core (doc/crossings.md) the rise at ss_hot then fell from 214 to 86 mV and the self-test failed with a high margin of -86 mV.
+- The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer samples the comparator eight periods after level changes, and the detector and the synchronizer need the remaining 120 ns, so the real limit is eight periods less 120 ns, which the late-tone checks of the sequencer testbench (benches/sequencer_tb.sv) find. The two periods are our margin. At 50 MHz the budget is 180 ns, and a generator that needs 1 us to settle needs clk of 5.3 MHz or slower.
+- ibias takes 100 uA within 10%, which the macro sinks to vss, so the chip's bias generator must source it from vdd. The corners already cover both ends of that range.
+- gain_step is ignored while test_en is high, so the self-test always runs at full gain.
+- Pulling test_en or rst_n low clears pass and done at once, even with clk stopped. The release is synchronized to clk.
+- vb_cg is for probing only and must be left unconnected in the application. Our selftest_unbiased bench pulls it to vss to check that the self-test fails with an unbiased input stage.
+- The output match misses -10 dB at ss_hot, ss_cold and ff_cold (worst S22 in the table), because the kit moves cap_cmim by 10% and the series Co carries most of the match.
+
+## Comparison with the source paper
+
+The design starts from "Design of a Low Power Capacitor Cross-Coupled Common-Gate Low Noise Amplifier (5.2 GHz band)" by Jae-Min Shim and Ji-Chai Jeong (Korea University), section II. Its figures below are from its section III (Table 2), which are simulations of its own design. Ours are at tt from the runs of the table, each column on the netlist that it names.
+
+| Figure | Paper | Ours, extracted core | Ours, schematic | Ours, model |
+|---|---|---|---|---|
+| Process | TSMC 0.18 um CMOS | IHP SG13G2, sg13_lv MOS | IHP SG13G2, sg13_lv MOS | Verilog-A |
+| Supply (V) | 1.8 | 1.2 | 1.2 |  |
+| Gain, S21 at 5.2 GHz (dB) | 17.4 | 16.98 | 15.60 | 16.89 |
+| NF at 5.2 GHz (dB) | 2.7 | 3.19 | 3.42 | 3.19 |
+| S11 at 5.2 GHz (dB) | -13.9 | -17.3 | -17.4 | -18.9 |
+| Supply power (mW) | 5.2 | 7.38 |  |  |
+
+The paper stacks its CS stage on the CG stage to reuse one current (section II, part 2-4) at 1.8 V, while our two stages draw their own currents from 1.2 V, so our supply power is higher. Our schematic column uses the off-core inductors tuned for the extracted core, so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.

@@ -1,0 +1,124 @@
+# bogfern-lna datasheet
+
+Template of doc/datasheet.md. Edit the prose here, and `make datasheet` runs scripts/datasheet.py, which puts the tables and plots in place of the marker lines.
+
+bogfern-lna is our 5.2 GHz differential low-noise amplifier, a hard macro on IHP SG13G2 for the 5 GHz WLAN receiver of a wireless microcontroller. It takes the antenna from a 100 ohm off-chip balun and drives the 100 ohm mixer input. The input is a capacitor cross-coupled common-gate (CCC-CG) pair, whose gates are driven from the opposite inputs so that each device's transconductance is boosted, and it is followed by a degenerated cascoded common-source stage. A gain_step pin lowers the gain by about 10 dB for strong signals. For production test the macro has its own loopback self-test. The tester applies a CW tone to the tone pin, and a detector, a comparator and a small sequencer check the RF path and report a pass bit, so no RF probing is needed.
+
+```
+            tone ──► lna_loopback ──┐ (test mode only)
+                                    ▼
+ rfin_p/n ──► Ls ──► lna_input ──► Ld, Rp ──► lna_gain ──► Lo, Co ──► rfout_p/n
+  100 ohm    to vss  CCC-CG pair,  to vdd     degenerated   series     100 ohm
+  150 fF pads        cascoded      Rst, Mst   cascoded CS   match
+                        ▲          (gain step)   ▲    │ gain-stage drains
+ ibias ──► lna_bias ────┴────────────────────────┘    ▼
+              │ test-mode sinks            lna_detector (signal pair and replica)
+              ▼                                       │ det, rep
+ clk, rst_n, test_en ──► lna_sequencer ◄── lna_comparator
+                          (Icarus)  │ loop_en, level, pass, done
+ gain_step ──────────────────────┐  ▼
+                                 lna_ctrl ──► switches, enables, output pins
+```
+
+Ls (2.7 nH), Ld (5.2 nH) and Lo (3.85 nH) are placed outside lna_core, which holds the input stage, the gain stage and the bias.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfin_p, rfin_n | input | antenna, 100 ohm differential from an off-chip balun, with 150 fF of pad and ESD on each pin |
+| rfout_p, rfout_n | output | 100 ohm differential into the mixer, AC coupled |
+| tone | input | 5.2 GHz CW tone of the tester from 50 ohm, at -25 and -15 dBm, terminated on chip in 50 ohm |
+| ibias | input | bias current, sunk into the macro |
+| gain_step | input | low gain when high, 1.2 V CMOS |
+| test_en | input | self-test enable, 1.2 V CMOS |
+| rst_n | input | asynchronous reset, active low |
+| clk | input | tester clock, in test mode only |
+| level | output | tone level that the tester must apply, 0 for -25 dBm and 1 for -15 dBm |
+| pass, done | output | self-test result and completion |
+| vb_cg | analog test | gate bias of the CG pair, for probing only |
+| vdd, vss | supply | 1.2 V supply and ground |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Bias current into ibias | 90 | 100 | 110 | uA |
+| clk, test mode only | | | 50 | MHz |
+| Tester tone at the tone pin, available from 50 ohm | -25 | | -15 | dBm |
+
+The figures below are simulated at the four corners of the specification. The bias current comes from the chip and moves with the corner, so each corner also sets ibias.
+
+@corners@
+
+## Figures at every corner
+
+@figures@
+
+## Frequency response
+
+The plot shows the differential S21, S11 and S22 of the extracted core at the four corners from the sparam runs of the table, with S21 in the gain-step mode at tt dashed.
+
+@sparam_plot@
+
+The noise figure of the extracted core from 3 to 8 GHz comes from the noise_sweep bench in the same runs.
+
+@nf_plot@
+
+## Input stage and the Cc/Cgs ratio
+
+Each CG device has its gate driven from the opposite input through Cc, so the gate swings against the source and Gm,eff rises above gm. doc/cc_sweep.md sweeps Cc/Cgs and compares the simulated inverting gain A and Gm,eff with the design equations of the source paper (plot in doc/cc_sweep.png, `make cc-sweep`).
+
+@cc_sweep@
+
+![A and Gm,eff/gm against Cc/Cgs](cc_sweep.png)
+
+## Self-test
+
+With test_en high the sequencer closes the loopback, which injects the tone into rfin_p, and asks the tester for the low tone (level low). Eight clk periods later it samples the comparator, asks for the high tone, waits eight periods again and samples once more. It then sets done, and sets pass only if the low sample read below the threshold and the high sample above it. The comparator compares det, the detector output, with rep, the output of a scaled replica of the detector. With no tone rep sits at 2.18 times det, so the threshold is 1.18 times the no-tone det whatever ibias and temperature do.
+
+@selftest@
+
+The plot shows the transient at tt from the selftest_trace bench of the same run, on the extracted core. The shaded windows (190 to 228 ns and 390 to 428 ns) are where the selftest bench averages det and rep for the margins, just before each sample.
+
+@selftest_plot@
+
+## Linearity
+
+The behavioural model (model/lna.va) stands in for the LNA in system simulations. It is a tanh input stage followed by a tanh gain stage, and the model bench fits its parameters at each corner to the extracted core. Its two-tone IIP3 and output 1 dB point are in the table. doc/iip3.md (`make iip3`) gives the two-tone IIP3 of the extracted core at every corner.
+
+@linearity@
+
+## Gain step
+
+With gain_step high, lna_ctrl switches an rppd leg across the first tank, which lowers S21 by about 10 dB and leaves the input match almost as it is.
+
+@gain_step@
+
+doc/gain_step.md (`make gain-step`) lists S21, NF, S11 and the output 1 dB point in both modes at every corner.
+
+## Layout
+
+lna_core is 76,911 um² (about 340 by 230 um), as the sign-off of the core measures it on the GDS (`signoff run signoff/bogfern_lna_core.toml`). The inductors, the pads and the self-test blocks are outside this area.
+
+![lna_core layout](lna_core_layout.png)
+
+## Integration and tester conditions
+
+- The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun. In `make crossings` on the extracted core (doc/crossings.md) the rise at ss_hot then fell from 214 to 86 mV and the self-test failed with a high margin of -86 mV.
+- The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer captures the comparator on the eighth clk edge after level changes and the detector needs 120 ns, so the real limit is eight periods less 120 ns, which the late-tone checks of the sequencer testbench (benches/sequencer_tb.sv) find. The two periods are our margin. At 50 MHz the rule leaves the generator no time (the true limit is 40 ns), and a generator that needs 1 us to settle needs clk of 5.3 MHz or slower.
+- ibias takes 100 uA within 10%, which the macro sinks to vss, so the chip's bias generator must source it from vdd. The corners already cover both ends of that range.
+- gain_step is ignored while test_en is high, so the self-test always runs at full gain.
+- Pulling test_en or rst_n low clears pass and done at once, even with clk stopped. The release is synchronized to clk.
+- vb_cg is for probing only and must be left unconnected in the application. Our selftest_unbiased bench pulls it to vss to check that the self-test fails with an unbiased input stage.
+- The output match misses -10 dB at ss_hot, ss_cold and ff_cold (worst S22 in the table), because the kit moves cap_cmim by 10% and the series Co carries most of the match.
+
+## Comparison with the source paper
+
+The design starts from "Design of a Low Power Capacitor Cross-Coupled Common-Gate Low Noise Amplifier (5.2 GHz band)" by Jae-Min Shim and Ji-Chai Jeong (Korea University), section II. Its figures below are from its section III (Table 2), which are simulations of its own design. Ours are at tt from the runs of the table, each column on the netlist that it names.
+
+@comparison@
+
+The paper stacks its CS stage on the CG stage to reuse one current (section II, part 2-4) at 1.8 V, while our two stages draw their own currents from 1.2 V, so our supply power is higher. Our schematic column uses the off-core inductors tuned for the extracted core, so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
