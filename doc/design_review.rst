@@ -53,7 +53,7 @@ The last column says what covers each case and whether that run exists and passe
      - A first stage of about 10 into an undegenerated second stage gives 27 to 30 dB, an IIP3 near -25 dBm and a low compression point.
      - medium
      - S21 aimed at about 16 dB with rppd degeneration in the second stage, and the high self-test step 10 dB below the output 1 dB point.
-     - macro gain_db passes at all corners, 14.5 to 17.9 dB. The model's IIP3 at tt is -9.2 dBm and the extracted two-tone IIP3 -9.1 to -13.5 dBm over the corners (make iip3). The high self-test step puts the output 10.7 to 14.4 dB under the model's 1 dB point (make iip3).
+     - macro gain_db passes at all corners, 14.5 to 17.9 dB. The model's IIP3 at tt is -9.2 dBm and the extracted two-tone IIP3 -9.5 to -13.3 dBm over the corners (make iip3). The high self-test step puts the output 10.7 to 14.4 dB under the model's 1 dB point (make iip3).
    * - DR-9
      - About 56 of some 80 CI runs are 5.2 GHz self-test transients whose CPU time was only assumed.
      - medium

@@ -172,7 +172,7 @@ The measurement code is in `lna_measure/`, with its tests in `tests/`. Design fa
 
 ## Open items
 
-Everything that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints. The main ones are the Verilog-A model, the sequencer's own testbench and flow, two of the four planted faults, the datasheet, the Cc/Cgs sweep and the extracted two-tone IIP3. The self-test's integration step misses the 1% convergence criterion that we set for it (note on the self-test step), the output match misses -10 dB at ss_hot, ss_cold and ff_cold, and the self-test needs the antenna pins open (Ports).
+Everything that is not met is listed with its reason in `signoff/pending`, which CI prints. Every row of the specification is built and met. The self-test fails at ss_hot with the board's balun left on the antenna pins, so the tester must leave them open (Ports), and that case stays on the list. The self-test's integration step misses the 1% convergence criterion that we set for it (note on the self-test step), and the output match misses -10 dB at ss_hot, ss_cold and ff_cold (note on the output match), neither of which is a row.
 
 ## Source
 

@@ -33,4 +33,4 @@ The simulated A lies below the equation over the whole sweep and is negative bel
 
 The gate resistance of the model (1.25 ohm) is too small to matter, and the pin load and Ls drop out because both figures are referred to the pin voltage. The kit's cap_cmim model carries no plate parasitic, which the kit leaves to the extraction, so the schematic sweep has none. The extracted gate net has 19.8 fF of wiring, 11.3 fF of it to vss, and d1 swings 1.55 times the source there. The same charge balance with these gives 0.630 against 0.633 simulated on the merged extraction. M1's own drain current reads 22.31 mS over the pin voltage at the design point, against 22.14 mS at the cascode drain.
 
-Runs of ngspice on commit 7be7ed5 (with any uncommitted changes of the work tree) on the decks that this script writes into build/records/cc_sweep, from the schematics of lna_input and lna_bias, the extraction of lna_core with merged fingers and signoff's own extraction with the fingers apart, and of `signoff sim signoff/bogfern_lna_core.toml core --corner tt`, which said of its netlists: "Not a sign-off. Extracted netlists; runs in build/records/cc_sweep/core/spec".
+Runs of ngspice on commit 8d5e6e4 (with any uncommitted changes of the work tree) on the decks that this script writes into build/records/cc_sweep, from the schematics of lna_input and lna_bias, the extraction of lna_core with merged fingers and signoff's own extraction with the fingers apart, and of `signoff sim signoff/bogfern_lna_core.toml core --corner tt`, which said of its netlists: "Not a sign-off. Extracted netlists; runs in build/records/cc_sweep/core/spec".

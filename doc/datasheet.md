@@ -81,7 +81,7 @@ The figures below are simulated at the four corners of the specification. The bi
 | Model output 1 dB point (dBm) | not a row | -2.2 |  |  | -5.9 |  |  | -6.7 |  |  | -0.3 |  |  |
 | Model IIP3 (dBm) | at least -10 at tt (stretch) | -9.2 |  |  | -10.7 |  |  | -13.1 |  |  | -8.7 |  |  |
 
-Runs of `signoff sim` on commit 7be7ed5 (with any uncommitted changes of the work tree), all made by `make datasheet` into build/records/datasheet. The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl, lna_bias; runs in build/records/datasheet/extracted/spec" for the extracted core, "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/typical/spec" for the power and the self-test trace at tt, "Not a sign-off. Schematic of lna_core, lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/schematic/spec" for the schematic (`--schematic`) and "Not a sign-off. Schematic of lna_bias, lna_detector, lna_comparator; runs in build/records/datasheet/offset/spec" for the 64 offset samples. lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
+Runs of `signoff sim` on commit 8d5e6e4 (with any uncommitted changes of the work tree), all made by `make datasheet` into build/records/datasheet. The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl, lna_bias; runs in build/records/datasheet/extracted/spec" for the extracted core, "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/typical/spec" for the power and the self-test trace at tt, "Not a sign-off. Schematic of lna_core, lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/schematic/spec" for the schematic (`--schematic`) and "Not a sign-off. Schematic of lna_bias, lna_detector, lna_comparator; runs in build/records/datasheet/offset/spec" for the 64 offset samples. lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
 
 In each corner the ext. column simulates lna_core from its extraction with merged fingers and the sch. column from its schematic (spice/lna_core.spice). The model column simulates model/lna.va with the parameters that the model bench fitted at that corner to the extracted core. Every other block is simulated from its schematic and the sequencer from its RTL in Icarus, in every column. The quote for the extracted core lists lna_bias because the offset bench holds that block on its own, while the other benches use the bias inside the extracted core. A blank cell was not run, and "failed" marks a run that gave no figure.
 
@@ -103,7 +103,7 @@ The noise_sweep bench runs the noise bench's circuit from 3 to 8 GHz in 51 point
 
 Each CG device has its gate driven from the opposite input through Cc, so the gate swings against the source and Gm,eff rises above gm. doc/cc_sweep.md sweeps Cc/Cgs and compares the simulated inverting gain A and Gm,eff with the design equations of the source paper (plot in doc/cc_sweep.png, `make cc-sweep`).
 
-At the design point (Cc plates of 16 um, 386.6 fF) Cc/Cgs is 6.13, and the simulated A is 0.549 against 0.860 from the equation, with Gm,eff 22.14 mS against 26.16 mS. The curves part because the far end of Cgs is M1's own source, which swings against the opposite pin, so the simulated A stays below the equation everywhere and turns negative below Cc/Cgs = 1.60. These figures are from the schematic of lna_input at tt, in the runs of `make cc-sweep` on commit 7be7ed5 that doc/cc_sweep.md names.
+At the design point (Cc plates of 16 um, 386.6 fF) Cc/Cgs is 6.13, and the simulated A is 0.549 against 0.860 from the equation, with Gm,eff 22.14 mS against 26.16 mS. The curves part because the far end of Cgs is M1's own source, which swings against the opposite pin, so the simulated A stays below the equation everywhere and turns negative below Cc/Cgs = 1.60. These figures are from the schematic of lna_input at tt, in the runs of `make cc-sweep` on commit 8d5e6e4 that doc/cc_sweep.md names.
 
 ![A and Gm,eff/gm against Cc/Cgs](cc_sweep.png)
 
@@ -151,7 +151,7 @@ lna_core is 76,911 um² (about 340 by 230 um), as the sign-off of the core measu
 ## Integration and tester conditions
 
 - The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun. In `make crossings` on the extracted core (doc/crossings.md) the rise at ss_hot then fell from 214 to 86 mV and the self-test failed with a high margin of -86 mV.
-- The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer samples the comparator eight periods after level changes, and the detector and the synchronizer need the remaining 120 ns, so the real limit is eight periods less 120 ns, which the late-tone checks of the sequencer testbench (benches/sequencer_tb.sv) find. The two periods are our margin. At 50 MHz the budget is 180 ns, and a generator that needs 1 us to settle needs clk of 5.3 MHz or slower.
+- The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer captures the comparator on the eighth clk edge after level changes and the detector needs 120 ns, so the real limit is eight periods less 120 ns, which the late-tone checks of the sequencer testbench (benches/sequencer_tb.sv) find. The two periods are our margin. At 50 MHz the rule leaves the generator no time (the true limit is 40 ns), and a generator that needs 1 us to settle needs clk of 5.3 MHz or slower.
 - ibias takes 100 uA within 10%, which the macro sinks to vss, so the chip's bias generator must source it from vdd. The corners already cover both ends of that range.
 - gain_step is ignored while test_en is high, so the self-test always runs at full gain.
 - Pulling test_en or rst_n low clears pass and done at once, even with clk stopped. The release is synchronized to clk.
@@ -164,7 +164,7 @@ The design starts from "Design of a Low Power Capacitor Cross-Coupled Common-Gat
 
 | Figure | Paper | Ours, extracted core | Ours, schematic | Ours, model |
 |---|---|---|---|---|
-| Process | TSMC 0.18 um CMOS | IHP SG13G2, sg13_lv MOS | IHP SG13G2, sg13_lv MOS | Verilog-A |
+| Process | 0.18 um CMOS | IHP SG13G2, sg13_lv MOS | IHP SG13G2, sg13_lv MOS | Verilog-A |
 | Supply (V) | 1.8 | 1.2 | 1.2 |  |
 | Gain, S21 at 5.2 GHz (dB) | 17.4 | 16.98 | 15.60 | 16.89 |
 | NF at 5.2 GHz (dB) | 2.7 | 3.19 | 3.42 | 3.19 |
