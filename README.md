@@ -22,7 +22,7 @@ The core (input stage, gain stage and bias) is drawn in Magic and every RF row i
 
 ## Results
 
-The extracted figures come from the `signoff run` of `.ci/run` on a clean clone of commit c8a042f with an empty HOME (1032 s of wall time and 6942 s of CPU on 8 cores). Its benches simulate the extraction of lna_core (capacitance only, fingers merged) with the schematics of the other blocks, which is why signoff marks each row "met on the schematic". The latest `.ci/run`, on a clean clone of commit 4dd5b40 with an empty HOME, ended SIGNOFF PASS for both configurations in 1172 s of wall time and 7825 s of CPU on 8 cores, with the model, the sequencer testbench, its reset test and its flow met and all four planted faults caught. The core's netlists did not change between the two runs, and `make datasheet` on commit 8d5e6e4 gave the same RF figures (doc/datasheet.md), which also lists the model's figures at every corner. The earlier CI run of commit beaa71b gave the same figures in every row but start-up, whose bench then still read device currents by their schematic names (note on the start-up bench). The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same circuits. Note that both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
+The extracted figures come from the `signoff run` of `.ci/run` on a clean clone of commit c8a042f with an empty HOME (1032 s of wall time and 6942 s of CPU on 8 cores). Its benches simulate the extraction of lna_core (capacitance only, fingers merged) with the schematics of the other blocks, which is why signoff marks each row "met on the schematic". The latest `.ci/run`, on a clean clone of commit 4dd5b40 with an empty HOME, ended SIGNOFF PASS for both configurations in 1172 s of wall time and 7825 s of CPU on 8 cores, with the model, the sequencer testbench, its reset test and its flow met and all four planted faults caught. The core's netlists did not change between the two runs, and `make datasheet` on commit 8d5e6e4 gave the same RF figures within 0.01 dB (doc/datasheet.md), which also lists the model's figures at every corner. The earlier CI run of commit beaa71b gave the same figures in every row but start-up, whose bench then still read device currents by their schematic names (note on the start-up bench). The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same circuits. Note that both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
 
 | Row | Limit | tt sch. | tt ext. | ss_hot sch. | ss_hot ext. | ss_cold sch. | ss_cold ext. | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|
