@@ -9,7 +9,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl model venv schematics test signoff long kit-rules layout layout-png extracted gain-step crossings noise-parts iip3 clean
+.PHONY: all netlists rtl model venv schematics test signoff long kit-rules layout layout-png extracted symmetry gain-step crossings noise-parts iip3 resistance clean
 
 all: netlists rtl model venv layout extracted
 
@@ -70,12 +70,18 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
 	@grep -q "lna_core bbox" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	klayout -zz -rd gds=$@ -r layout/extblock.py
 
-# signoff's extraction of the core with each transistor's fingers merged into one device
+# signoff's extraction of the core with each transistor's fingers merged into one device, and the
+# series resistance of the RF paths from the layout's listing; the bare copy leaves them out
 extracted: build/extracted/lna_core_merged.spice
-build/extracted/lna_core_merged.spice: build/layout/lna_core.gds $(NETLISTS) scripts/merge_fingers.py build/venv/.done
-	rm -f $@
+build/extracted/lna_core_merged.spice: build/layout/lna_core.gds build/layout/lna_core_resistance.txt $(NETLISTS) scripts/merge_fingers.py build/venv/.done
+	rm -f $@ build/extracted/lna_core_bare.spice
 	signoff extract signoff/bogfern_lna_core.toml lna_core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_bare.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice $@ build/layout/lna_core_resistance.txt
+
+# p and n capacitance of every RF net within 10%
+symmetry: extracted
+	$(PYTHON) scripts/resistance.py --check
 
 layout-png: doc/lna_core_layout.png
 doc/lna_core_layout.png: build/layout/lna_core.gds layout/lna_core_png.py
@@ -97,6 +103,9 @@ datasheet: all
 
 iip3: all
 	$(PYTHON) scripts/iip3.py
+
+resistance: all
+	$(PYTHON) scripts/resistance.py
 
 .PHONY: cc-sweep
 cc-sweep: all

@@ -6,6 +6,11 @@ which almost triples the device count of lna_core and the time of every
 transient. Fingers with the same model, length, gate, bulk and pair of
 source and drain nets become one device with their widths, junction areas
 and perimeters summed and ng set to their count. Every other line is kept.
+
+The extraction holds capacitance only, so a resistance listing from the
+layout (path, net, device, terminal, ..., ohm) can be given as well: the
+paths that name one device terminal are summed into one resistor, put in
+series at that terminal of the merged device.
 """
 
 import re
@@ -83,20 +88,119 @@ def merge(lines):
     return kept
 
 
+def read_paths(lines):
+    """The paths ({name, net, device, terminal, length, width, cuts, ohm, budget}) and
+    {device: [nets]} of a resistance listing."""
+    paths = []
+    devices = {}
+    for line_number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if fields[0] == "device":
+            if len(fields) not in (4, 5):
+                raise NetlistError(f"listing line {line_number}: a device has two or three nets: '{line}'")
+            devices[fields[1]] = fields[2:]
+            continue
+        if len(fields) != 9:
+            raise NetlistError(f"listing line {line_number}: expected 9 columns: '{line}'")
+        name, net, device, terminal, length, width, cuts, ohm, budget = fields
+        if terminal not in ("d", "g", "s", "t", "b"):
+            raise NetlistError(f"listing line {line_number}: no terminal '{terminal}'")
+        path = {"name": name, "net": net, "device": device, "terminal": terminal,
+                "length": length, "width": width, "cuts": cuts,
+                "ohm": number(ohm), "budget": number(budget)}
+        if path["ohm"] < 0:
+            raise NetlistError(f"listing line {line_number}: negative resistance")
+        paths.append(path)
+    for path in paths:
+        device, terminal = path["device"], path["terminal"]
+        if device not in devices:
+            raise NetlistError(f"listing: {device} has paths but no device line")
+        if (terminal in "dgs") != (len(devices[device]) == 3):
+            raise NetlistError(f"listing: {device} has no terminal {terminal}")
+    return paths, devices
+
+
+def read_listing(lines):
+    """{(device, terminal): ohm} and {device: [nets]} from a resistance listing."""
+    paths, devices = read_paths(lines)
+    totals = {}
+    for path in paths:
+        key = (path["device"], path["terminal"])
+        totals[key] = totals.get(key, 0.0) + path["ohm"]
+    return totals, devices
+
+
+def extracted_net(name, nets):
+    """The extraction keeps port names and prefixes the others with their instance (xinput_d1_p)."""
+    if name in nets:
+        return name
+    found = [net for net in nets if net.startswith("x") and net.endswith("_" + name)]
+    if len(found) != 1:
+        raise NetlistError(f"listing net {name} is {'ambiguous' if found else 'not in the netlist'}")
+    return found[0]
+
+
+def insert_resistance(lines, listing):
+    """Put each device terminal's summed path resistance in series at that terminal."""
+    totals, devices = read_listing(listing)
+    parsed = [line.split() for line in lines]
+    nets = {node for fields in parsed if fields and fields[0][0] in "XxCc"
+            for node in fields[1:5] if "=" not in node}
+    result = list(lines)
+    series = []
+    for device, terminals in sorted(devices.items()):
+        wanted = [extracted_net(net, nets) for net in terminals]
+        if len(wanted) == 3:
+            drain, gate, source = wanted
+            match = [index for index, fields in enumerate(parsed) if MOS.match(lines[index])
+                     and fields[2] == gate and {fields[1], fields[3]} == {drain, source}]
+            places = {"d": lambda fields: 1 if fields[1] == drain else 3, "g": lambda fields: 2,
+                      "s": lambda fields: 3 if fields[3] == source else 1}
+        else:
+            top, bottom = wanted
+            match = [index for index, fields in enumerate(parsed) if len(fields) > 3
+                     and fields[3].lower() == "cap_cmim" and fields[1:3] == [top, bottom]]
+            places = {"t": lambda fields: 1, "b": lambda fields: 2}
+        if len(match) != 1:
+            raise NetlistError(f"listing device {device} matches {len(match)} devices of the netlist")
+        fields = parsed[match[0]]
+        for terminal in "dgstb":
+            if (device, terminal) not in totals:
+                continue
+            position = places[terminal](fields)
+            inner = f"{fields[position]}__{device}_{terminal}"
+            series.append(f"Rser_{device}_{terminal} {fields[position]} {inner} "
+                          f"{totals[(device, terminal)]:.4g}")
+            fields[position] = inner
+        result[match[0]] = " ".join(fields)
+
+    ends = [index for index, line in enumerate(result) if line.lower().startswith(".ends")]
+    if not ends:
+        raise NetlistError("no .ends to put the series resistors before")
+    return result[:ends[-1]] + series + result[ends[-1]:]
+
+
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED MERGED")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: merge_fingers.py EXTRACTED MERGED [RESISTANCE_LISTING]")
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    listing = Path(sys.argv[3]) if len(sys.argv) == 4 else None
     try:
         lines = source.read_text().splitlines()
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError(f"{source} holds no subcircuit")
         merged = merge(lines)
+        if listing is not None:
+            merged = insert_resistance(merged, listing.read_text().splitlines())
     except (OSError, UnicodeDecodeError) as error:
-        sys.exit(f"merge_fingers.py: cannot read {source}: {error}")
+        sys.exit(f"merge_fingers.py: cannot read {error.filename or source}: {error}")
     except NetlistError as error:
         sys.exit(f"merge_fingers.py: {source}: {error}")
     header = "* generated by scripts/merge_fingers.py from " + source.name
+    if listing is not None:
+        header += f", with the series resistances of {listing.name}"
     target.write_text("\n".join([header] + merged) + "\n")
 
 

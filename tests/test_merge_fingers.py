@@ -89,3 +89,74 @@ def test_no_subcircuit(tmp_path):
     result, _ = merge(tmp_path, "* empty\n")
     assert result.returncode != 0
     assert "no subcircuit" in result.stderr
+
+
+SERIES = ROOT / "tests" / "cases" / "merge" / "series.spice"
+LISTING = ROOT / "tests" / "cases" / "merge" / "series_listing.txt"
+
+
+def merge_with_listing(tmp_path, listing_text=None):
+    listing = LISTING
+    if listing_text is not None:
+        listing = tmp_path / "listing.txt"
+        listing.write_text(listing_text)
+    target = tmp_path / "merged.spice"
+    result = subprocess.run([sys.executable, "scripts/merge_fingers.py", str(SERIES), str(target),
+                             str(listing)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    lines = target.read_text().splitlines() if target.exists() else []
+    return result, lines
+
+
+def resistor(lines, name):
+    fields = next(line for line in lines if line.split()[0] == name).split()
+    return fields[1], fields[2], float(fields[3])
+
+
+def test_paths_of_one_terminal_add_up(tmp_path):
+    result, lines = merge_with_listing(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert resistor(lines, "Rser_MA_g") == ("g1", "g1__MA_g", 1.75)
+    nodes, _ = device(lines, "X0")
+    assert nodes == ["a__MA_d", "g1__MA_g", "vss__MA_s", "vss"]
+
+
+def test_reversed_device_takes_each_resistor_at_its_own_terminal(tmp_path):
+    _, lines = merge_with_listing(tmp_path)
+    # MA: 1 ohm drain, 3 ohm source; MB the other way round, and extracted with b as its source
+    assert resistor(lines, "Rser_MA_d")[2] == 1 and resistor(lines, "Rser_MA_s")[2] == 3
+    assert resistor(lines, "Rser_MB_d") == ("b", "b__MB_d", 3.0)
+    assert resistor(lines, "Rser_MB_s") == ("vss", "vss__MB_s", 1.0)
+    nodes, _ = device(lines, "X1")
+    assert nodes == ["vss__MB_s", "g2", "b__MB_d", "vss"]
+
+
+def test_capacitor_plate_and_prefixed_net(tmp_path):
+    _, lines = merge_with_listing(tmp_path)
+    assert resistor(lines, "Rser_CO_t") == ("xcore_top", "xcore_top__CO_t", 0.5)
+    assert "X2 xcore_top__CO_t out cap_cmim l=10u w=10u" in lines
+    assert "Cw0 a g1 1e-15" in lines
+    assert lines.index("Rser_CO_t xcore_top xcore_top__CO_t 0.5") < lines.index(".ends pair")
+
+
+def test_missing_listing(tmp_path):
+    target = tmp_path / "merged.spice"
+    result = subprocess.run([sys.executable, "scripts/merge_fingers.py", str(SERIES), str(target),
+                             str(tmp_path / "none.txt")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0 and "cannot read" in result.stderr
+    assert not target.exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("gate_MA g1 MA g - - - 1.5\ndevice MA a g1 vss\n", "expected 9 columns"),
+    ("gate_MA g1 MA g - - - 1.5x 2\ndevice MA a g1 vss\n", "not a number"),
+    ("gate_MA g1 MA q - - - 1.5 2\ndevice MA a g1 vss\n", "no terminal"),
+    ("gate_MA g1 MA g - - - 1.5 2\n", "no device line"),
+    ("plate_CO top CO g - - - 1.5 2\ndevice CO top out\n", "no terminal g"),
+    ("gate_MA g1 MA g - - - 1.5 2\ndevice MA a g2 vss\n", "matches 0 devices"),
+    ("gate_MA g1 MA g - - - 1.5 2\ndevice MA a g9 vss\n", "not in the netlist"),
+    ("gate_MA g1 MA g - - - 1.5 2\ndevice MA a g1\n", "no terminal g"),
+])
+def test_garbled_listing(tmp_path, text, message):
+    result, _ = merge_with_listing(tmp_path, text)
+    assert result.returncode != 0
+    assert message in result.stderr
