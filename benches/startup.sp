@@ -33,8 +33,20 @@ xref3a ref3 ref3a 0 rppd w=1e-6 l=1.2e-6 b=0
 xref3b ref3a ref3b 0 rppd w=1e-6 l=1.2e-6 b=0
 xref3c ref3b ref3c 0 rppd w=1e-6 l=1.2e-6 b=0
 xref3d ref3c 0 0 rppd w=1e-6 l=1.2e-6 b=0
+
+* The vb_c1 branch has no resistor, so vb_c1 is compared with copies of its
+* generator (Mc1 on Mc2, sizes as in lna_bias) fed with ibias/4 and with 10%
+* more and less. The spread of the outer two turns the voltage error into the
+* branch's current error.
 brefc 0 refc i = 0.25*i(vsense)
-xrefc refc 0 0 rppd w=0.5e-6 l=18e-6 b=0
+xrefc1 refc refc refc_s 0 sg13_lv_nmos w=2u l=2u ng=1
+xrefc2 refc_s refc 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+brefc_hi 0 refc_hi i = 0.275*i(vsense)
+xrefc_hi1 refc_hi refc_hi refc_hi_s 0 sg13_lv_nmos w=2u l=2u ng=1
+xrefc_hi2 refc_hi_s refc_hi 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+brefc_lo 0 refc_lo i = 0.225*i(vsense)
+xrefc_lo1 refc_lo refc_lo refc_lo_s 0 sg13_lv_nmos w=2u l=2u ng=1
+xrefc_lo2 refc_lo_s refc_lo 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .control
 set num_threads=1
@@ -42,7 +54,7 @@ set num_threads=1
 * part of the M1 and M2 current in parallel with Ls
 save @l.xdut.xls1.l1[i] @l.xdut.xls2.l1[i] @l.xdut.xlo1.l1[i] @l.xdut.xlo2.l1[i] i(vsense)
 save v(rfin_p) v(rfin_n)
-save v(xdut.xcore.xbias_s1r) v(xdut.xcore.xbias_s3r) v(xdut.xcore.xbias_sc1) v(ref1) v(ref3) v(refc)
+save v(xdut.xcore.xbias_s1r) v(xdut.xcore.xbias_s3r) v(xdut.xcore.vb_c1) v(ref1) v(ref3) v(refc) v(refc_hi) v(refc_lo)
 tran 1n 4u 0 2n
 
 * design ratios to ibias: M1, M2 12.5; M3, M4 16; replicas 0.75, 1 and 0.25
@@ -53,7 +65,7 @@ let e3 = abs(@l.xdut.xlo1.l1[i]/(16*ib) - 1)
 let e4 = abs(@l.xdut.xlo2.l1[i]/(16*ib) - 1)
 let e5 = abs(v(xdut.xcore.xbias_s1r)/(v(ref1) + 1e-12) - 1)
 let e6 = abs(v(xdut.xcore.xbias_s3r)/(v(ref3) + 1e-12) - 1)
-let e7 = abs(v(xdut.xcore.xbias_sc1)/(v(refc) + 1e-12) - 1)
+let e7 = 0.1*abs(v(xdut.xcore.vb_c1) - v(refc))/(abs(v(refc_hi) - v(refc_lo))/2 + 1e-6)
 let m12 = (e1 + e2 + abs(e1 - e2))/2
 let m34 = (e3 + e4 + abs(e3 - e4))/2
 let m56 = (e5 + e6 + abs(e5 - e6))/2

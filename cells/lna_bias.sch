@@ -6,11 +6,11 @@ S {}
 E {}
 T {lna_bias: mirrors from ibias into replica stacks, and the gated test-mode sinks} -480 -620 0 0 0.3 0.3 {}
 T {Mb0, Mb1: 25 uA a finger, long L against Vds error} -300 140 0 0 0.2 0.2 {}
-T {Mp: 25 uA a finger, wide for headroom at 1.08 V} 60 -560 0 0 0.2 0.2 {}
+T {Mp: 12.5 uA a finger, Vsd,sat low enough for vb_c1 near 0.9 V at 1.08 V} 60 -560 0 0 0.2 0.2 {}
 T {M1r, M1cr: M1 and M1c over 16 at the same density} 460 -340 0 0 0.2 0.2 {}
 T {R1r: 16 x the Ls loss, repeats its 10 mV drop} 460 -60 0 0 0.2 0.2 {}
 T {M3r, M5r, R3: M3, M5 and Rs scaled by 16, cascode gate at vdd like M5} 860 -340 0 0 0.2 0.2 {}
-T {Mc1, Rc1: vb_c1 sits Vgs above a 0.3 V drop, so M1 keeps 0.3 V of Vds} 1260 -340 0 0 0.2 0.2 {}
+T {Mc1: L = 2 um, Vt about 0.22 V under that of M1c, which holds M1 Vds near 0.25 V at full and half ibias} 1260 -340 0 0 0.2 0.2 {}
 T {Mt, Ms: test-mode sinks of 20 uA (detector) and 10 uA (offset, comparator), off with test_on low} 60 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=Mb0 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 70 0 1 {name=p1 lab=ibias}
@@ -22,22 +22,22 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=p5 lab=pg}
 C {devices/lab_pin.sym} -20 100 0 0 {name=p6 lab=ibias}
 C {devices/lab_pin.sym} 20 130 0 1 {name=p7 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=Mp0 l=2u w=96u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=Mp0 l=2u w=192u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=p9 lab=vdd}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=p10 lab=pg}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=p11 lab=pg}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=p12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=Mp1 l=2u w=72u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=Mp1 l=2u w=144u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=p13 lab=vdd}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=p14 lab=pg}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=p15 lab=vb_cg}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=p16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=Mp2 l=2u w=96u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=Mp2 l=2u w=192u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -530 0 1 {name=p17 lab=vdd}
 C {devices/lab_pin.sym} 780 -500 0 0 {name=p18 lab=pg}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=p19 lab=vb_cs}
 C {devices/lab_pin.sym} 820 -500 0 1 {name=p20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=Mp3 l=2u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=Mp3 l=2u w=48u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -530 0 1 {name=p21 lab=vdd}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=p22 lab=pg}
 C {devices/lab_pin.sym} 1220 -470 0 1 {name=p23 lab=vb_c1}
@@ -77,14 +77,17 @@ C {devices/lab_pin.sym} 940 10 0 0 {name=p48 lab=r3c}
 C {sg13g2_pr/rppd.sym} 1000 -20 0 0 {name=R3d w=1e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -50 0 0 {name=p49 lab=r3c}
 C {devices/lab_pin.sym} 1000 10 0 0 {name=p50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=Mc1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=Mc1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=p51 lab=vb_c1}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=p52 lab=vb_c1}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=p53 lab=sc1}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=p54 lab=vss}
-C {sg13g2_pr/rppd.sym} 1220 -150 0 0 {name=Rc1 w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1220 -180 0 0 {name=p55 lab=sc1}
-C {devices/lab_pin.sym} 1220 -120 0 0 {name=p56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=Mc2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -180 0 1 {name=p55 lab=sc1}
+C {devices/lab_pin.sym} 1180 -150 0 0 {name=p100 lab=vb_c1}
+C {devices/lab_pin.sym} 1220 -120 0 1 {name=p56 lab=vss}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=p101 lab=vss}
+T {Mc2: triode, minimum L so its Vt follows that of M1c} 1260 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=Cd1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -330 0 0 {name=p57 lab=vb_cg}
 C {devices/lab_pin.sym} 1500 -270 0 0 {name=p58 lab=vss}
