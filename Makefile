@@ -60,15 +60,19 @@ flow:
 kit-rules:
 	$(PYTHON) layout/kit_rules.py build/layout/lna_core.gds lna_core
 
-# lna_core from the kit's Magic generators; Magic leaves EXTBlock off rppd, so KLayout adds it
+# lna_core from the kit's Magic generators; Magic leaves EXTBlock off rppd, so KLayout adds it.
+# The resistance listing counts the cuts that Magic wrote under each RF path the script recorded.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/lna_core.gds
-build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
+build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py layout/rf_resistance.py
 	@mkdir -p build/layout
+	rm -f build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@grep -q "lna_core bbox" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	klayout -zz -rd gds=$@ -r layout/extblock.py
+	klayout -zz -rd gds=$@ -rd records=build/layout/lna_core_paths.txt \
+	  -rd out=build/layout/lna_core_resistance.txt -r layout/rf_resistance.py
 
 # signoff's extraction of the core with each transistor's fingers merged into one device
 extracted: build/extracted/lna_core_merged.spice

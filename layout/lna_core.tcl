@@ -1,6 +1,6 @@
-# lna_core layout: devices from the kit's generators, wired by hand on a fixed track plan
+# lna_core: RF floorplan, p half on the left and n half on the right of x = 0
 
-# device sizes from the schematics, um (MOS: total width, length, fingers; rppd and cap_cmim: w, l)
+# sizes, um: MOS total width, length, fingers; rppd and cap_cmim width, length
 set size {
     M1   {80 0.13 16}
     M1c  {64 0.13 16}
@@ -30,143 +30,107 @@ set size {
     Rc1  {0.5 18}
 }
 
-# devices: kind, size, parts it is split into, nets
-# MOS nets are drain gate source, resistors top head then bottom head, caps top plate then bottom plate.
-# Dummies have every terminal on vss (vdd for pMOS), so LVS drops them.
-set devices {
-    Dn1  {nmos M1   16 {vss vss vss}}
-    M1a  {nmos M1   2 {d1_p g1_p rfin_p}}
-    M2a  {nmos M1   2 {d1_n g1_n rfin_n}}
-    M2b  {nmos M1   2 {d1_n g1_n rfin_n}}
-    M1b  {nmos M1   2 {d1_p g1_p rfin_p}}
-    Dn2  {nmos M1   16 {vss vss vss}}
-    M1c  {nmos M1c  1 {o1_p vb_c1 d1_p}}
-    M2c  {nmos M1c  1 {o1_n vb_c1 d1_n}}
-    Cc1  {cap  Cc   1 {g1_p rfin_n}}
-    Cc2  {cap  Cc   1 {g1_n rfin_p}}
-    Rb1  {res  Rb   1 {vb_cg g1_p}}
-    Rb2  {res  Rb   1 {vb_cg g1_n}}
-    Rp1  {res  Rp   1 {vdd o1_p}}
-    Rp2  {res  Rp   1 {vdd o1_n}}
-    Rst1 {res  Rst  1 {o1_p st_p}}
-    Rst2 {res  Rst  1 {o1_n st_n}}
-    Mst  {pmos Mst  1 {st_n step_b st_p}}
-    Ck1  {cap  Ck   1 {o1_p g3_p}}
-    Ck2  {cap  Ck   1 {o1_n g3_n}}
-    Rb3  {res  Rb   1 {vb_cs g3_p}}
-    Rb4  {res  Rb   1 {vb_cs g3_n}}
-    Dn3  {nmos M3   16 {vss vss vss}}
-    M3a  {nmos M3   2 {d3_p g3_p s3_p}}
-    M4a  {nmos M3   2 {d3_n g3_n s3_n}}
-    M4b  {nmos M3   2 {d3_n g3_n s3_n}}
-    M3b  {nmos M3   2 {d3_p g3_p s3_p}}
-    Dn4  {nmos M3   16 {vss vss vss}}
-    M5   {nmos M5   1 {o2_p vdd d3_p}}
-    M6   {nmos M5   1 {o2_n vdd d3_n}}
-    Rs1a {res  Rs   1 {s3_p vss}}
-    Rs1b {res  Rs   1 {s3_p vss}}
-    Rs1c {res  Rs   1 {s3_p vss}}
-    Rs1d {res  Rs   1 {s3_p vss}}
-    Rs2a {res  Rs   1 {s3_n vss}}
-    Rs2b {res  Rs   1 {s3_n vss}}
-    Rs2c {res  Rs   1 {s3_n vss}}
-    Rs2d {res  Rs   1 {s3_n vss}}
-    Co1  {cap  Co   1 {o2_p rfout_p}}
-    Co2  {cap  Co   1 {o2_n rfout_n}}
-    Db1  {nmos Mb   4 {vss vss vss}}
-    Db2  {nmos Mb   4 {vss vss vss}}
-    Mb0  {nmos Mb   1 {ibias ibias vss}}
-    Mb1  {nmos Mb   1 {pg ibias vss}}
-    Mt1  {nmos Mt1  1 {t1 ibias vss}}
-    Mt2  {nmos Mt2  1 {t2 ibias vss}}
-    Mt3  {nmos Mt2  1 {t3 ibias vss}}
-    Ms1  {nmos Ms   1 {ib_det test_on t1}}
-    Ms2  {nmos Ms   1 {ib_off test_on t2}}
-    Ms3  {nmos Ms   1 {ib_cmp test_on t3}}
-    Dr1  {nmos M1cr 1 {vss vss vss}}
-    Dr2  {nmos M1cr 1 {vss vss vss}}
-    M1cr {nmos M1cr 1 {vb_cg vb_c1 d1r}}
-    M1r  {nmos M1r  1 {d1r vb_cg s1r}}
-    R1r  {res  R1r  1 {s1r vss}}
-    M5r  {nmos M1cr 1 {vb_cs vdd d3r}}
-    M3r  {nmos M1r  1 {d3r vb_cs s3r}}
-    R3a  {res  Rs   1 {s3r r3a}}
-    R3b  {res  Rs   1 {r3a r3b}}
-    R3c  {res  Rs   1 {r3b r3c}}
-    R3d  {res  Rs   1 {r3c vss}}
-    Mc1  {nmos Mc1  1 {vb_c1 vb_c1 sc1}}
-    Rc1  {res  Rc1  1 {sc1 vss}}
-    Cd1  {cap  Cd   1 {vb_cg vss}}
-    Cd2  {cap  Cd   1 {vb_cs vss}}
-    Cd3  {cap  Cd   1 {vb_c1 vss}}
-    Dp1  {pmos Mp3  1 {vdd vdd vdd}}
-    Dp2  {pmos Mp3  1 {vdd vdd vdd}}
-    Mp0  {pmos Mp0  1 {pg pg vdd}}
-    Mp1  {pmos Mp1  1 {vb_cg pg vdd}}
-    Mp2  {pmos Mp2  1 {vb_cs pg vdd}}
-    Mp3  {pmos Mp3  1 {vb_c1 pg vdd}}
-}
+# RF core: the stages place their halves at these x, p outside and n inside
+set units {-14.7 p -4.9 n 4.9 n 14.7 p}
+set stage1 {0 9.4}
+set stage2 {53.4 62.8}
 
-# rows of groups, top to bottom; a group shares one tie rail (p: substrate, n: n-well)
-set rows {
-    {{p Cd1 Rb1 Cc1 Dn1 M1a M2a M2b M1b Dn2 Cc2 Rb2 Cd3 Cd2}}
-    {{p M1c Rp1 Co1 M5 Rs1a Rs1b Rs1c Rs1d Rb3 Ck1 Dn3 M3a M4a Rst1} {n Mst} {p Rst2 M4b M3b Dn4 Ck2 Rb4 Rs2d Rs2c Rs2b Rs2a M6 Co2 Rp2 M2c}}
-    {{p Db1 Mb0 Mb1 Mt1 Mt2 Mt3 Db2 Ms1 Ms2 Ms3 Dr1 M1cr M1r M5r M3r Mc1 Dr2 R1r R3a R3b R3c R3d Rc1} {n Dp1 Mp0 Mp1 Mp2 Mp3 Dp2}}
+# passive parts of the core and Mst: cell, x, y, nets (caps top plate first, resistors top head first)
+set parts {
+    Cc1  Cc   11.0  -18.59 {g1_p rfin_n}
+    Cc2  Cc  -11.0  -18.59 {g1_n rfin_p}
+    Rb1  Rb   27.0  -20.74 {g1_p vb_cg}
+    Rb2  Rb  -27.0  -20.74 {g1_n vb_cg}
+    Rp1  Rp  -27.0   17.53 {vdd o1_p}
+    Rp2  Rp   27.0   20.53 {vdd o1_n}
+    Rst1 Rst  -8.4   21.60 {st_p o1_p}
+    Rst2 Rst   8.4   21.60 {st_n o1_n}
+    Ck1  Ck  -14.0   33.80 {o1_p g3_p}
+    Ck2  Ck   14.0   33.80 {o1_n g3_n}
+    Rb3  Rb  -31.0   36.50 {g3_p vb_cs}
+    Rb4  Rb   31.0   36.50 {g3_n vb_cs}
+    Co1  Co  -14.0   77.50 {o2_p rfout_p}
+    Co2  Co   14.0   77.50 {o2_n rfout_n}
+    Cd1  Cd   57.0  -22.00 {vb_cg vss}
+    Cd3  Cd   57.0   10.20 {vb_c1 vss}
+    Cd2  Cd   57.0   42.40 {vb_cs vss}
 }
+set mst {0.0 24.0}
+set rs {-24.4 -23.0 -21.6 -20.2}
+set rs_y 44.96
 
-# track order in every channel and wire width, um; RF current paths are wide
-set nets {
-    vss 2 rfin_p 1.5 rfin_n 1.5 g1_p 0.5 g1_n 0.5 d1_p 1 d1_n 1 vb_c1 0.5 o1_p 1 o1_n 1
-    st_p 0.5 st_n 0.5 step_b 0.5 vdd 2 g3_p 0.5 g3_n 0.5 vb_cs 0.5 d3_p 1 d3_n 1 s3_p 1 s3_n 1
-    o2_p 1 o2_n 1 rfout_p 0.5 rfout_n 0.5 vb_cg 0.5 ibias 0.5 pg 0.5 test_on 0.5
-    t1 0.5 t2 0.5 t3 0.5 ib_det 0.5 ib_off 0.5 ib_cmp 0.5 d1r 0.5 s1r 0.5
-    d3r 0.5 s3r 0.5 r3a 0.5 r3b 0.5 r3c 0.5 sc1 0.5
+# bias block, one row with its lower edge on y = -70: cell, fingers, x, nets (MOS drain gate source,
+# resistors top head then bottom head); Db, Dr and Dp are dummies
+set bias {
+    Db1  Mb   1  40.8  {vss vss vss}
+    Mb0  Mb   4  54.9  {ibias ibias vss}
+    Mb1  Mb   4  75.9  {pg ibias vss}
+    Db2  Mb   1  90.0  {vss vss vss}
+    Mt1  Mt1  1  97.2  {t1 ibias vss}
+    Mt2  Mt2  1 104.4  {t2 ibias vss}
+    Mt3  Mt2  1 111.6  {t3 ibias vss}
+    Ms1  Ms   1 116.9  {ib_det test_on t1}
+    Ms2  Ms   1 120.3  {ib_off test_on t2}
+    Ms3  Ms   1 123.7  {ib_cmp test_on t3}
+    Dr1  M1cr 1 127.1  {vss vss vss}
+    M1cr M1cr 1 130.5  {vb_cg vb_c1 d1r}
+    M1r  M1r  1 133.9  {d1r vb_cg s1r}
+    M5r  M1cr 1 137.3  {vb_cs vdd d3r}
+    M3r  M1r  1 140.7  {d3r vb_cs s3r}
+    Mc1  Mc1  1 144.1  {vb_c1 vb_c1 sc1}
+    Dr2  M1cr 1 147.5  {vss vss vss}
+    R1r  R1r  1 151.5  {s1r vss}
+    R3a  Rs   1 156.0  {s3r r3a}
+    R3b  Rs   1 160.4  {r3a r3b}
+    R3c  Rs   1 164.8  {r3b r3c}
+    R3d  Rs   1 169.2  {r3c vss}
+    Rc1  Rc1  1 173.5  {sc1 vss}
+    Dp1  Mp3  1 182.2  {vdd vdd vdd}
+    Mp0  Mp0  4 191.0  {pg pg vdd}
+    Mp1  Mp1  3 202.2  {vb_cg pg vdd}
+    Mp2  Mp2  4 213.4  {vb_cs pg vdd}
+    Mp3  Mp3  1 222.2  {vb_c1 pg vdd}
+    Dp2  Mp3  1 227.4  {vdd vdd vdd}
 }
-set rf {rfin_p rfin_n g1_p g1_n d1_p d1_n o1_p o1_n st_p st_n g3_p g3_n d3_p d3_n s3_p s3_n o2_p o2_n rfout_p rfout_n}
-# Cc2 is wired as the mirror image of Cc1, and the two gate tracks are drawn to equal length
-set mirrored {Cc2}
-set balanced {g1_p g1_n}
-set ports {rfin_p rfin_n rfout_p rfout_n o1_p o1_n o2_p o2_n ibias test_on step_b vb_cg ib_det ib_off ib_cmp vdd vss}
+# DC tracks below the bias row, top down; the first four run on under the whole core
+set tracks {vss vdd vb_cg vb_cs vb_c1 ibias pg test_on t1 t2 t3 ib_det ib_off ib_cmp d1r s1r d3r s3r r3a r3b r3c sc1}
 
 drc off
 undo disable
-
-set space 0.8
-set trackspace 0.6
-set rfspace 2.4
-set rowspace 4.0
-set drop 4.0
+set paths [open lna_core_paths.txt w]
 
 proc q {v} { return [expr {round($v * 200) / 200.0}] }
-
 proc rect {layer x1 y1 x2 y2} {
     box values [q [expr {min($x1, $x2)}]]um [q [expr {min($y1, $y2)}]]um \
         [q [expr {max($x1, $x2)}]]um [q [expr {max($y1, $y2)}]]um
     paint $layer
 }
+proc record {args} { puts $::paths $args }
 
-# via stack from a layer to metal4, as the contact types that join each pair
-proc stack {from x y width height} {
-    set order {m1 via1 m2 via2 m3 via3 m4 via4 m5 via5 m6}
-    set start [lsearch $order $from]
-    set stop [lsearch $order m4]
-    set step [expr {$start < $stop ? 1 : -1}]
-    for {set i [expr {$start + $step}]} {($i - $stop) * $step < 0} {incr i [expr {2 * $step}]} {
-        rect [lindex $order $i] [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-            [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+# metals lo to hi over one box, every via level between them inside it; path and tag record the cuts
+proc stack {lo hi x1 y1 x2 y2 {path ""} {tag ""}} {
+    for {set i $lo} {$i <= $hi} {incr i} { rect m$i $x1 $y1 $x2 $y2 }
+    lassign [list [expr {min($x1, $x2) + 0.06}] [expr {min($y1, $y2) + 0.06}] \
+        [expr {max($x1, $x2) - 0.06}] [expr {max($y1, $y2) - 0.06}]] x1 y1 x2 y2
+    for {set i $lo} {$i < $hi} {incr i} {
+        rect via$i $x1 $y1 $x2 $y2
+        foreach name $path { record cut $name $tag$i via$i $x1 $y1 $x2 $y2 }
     }
 }
-
-proc width_of {net} { return [dict get $::nets $net] }
-
-# RF tracks keep a wider space to their neighbours
-proc gap {above below} {
-    if {$above in $::rf || $below in $::rf} { return $::rfspace }
-    return $::trackspace
+# TopVia1 area with the TopMetal1 margin that the kit wants around it
+proc topvia {x1 y1 x2 y2 {path ""} {tag t5}} {
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
+    rect m5 $x1 $y1 $x2 $y2
+    rect m6 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
+    rect via5 $x1 $y1 $x2 $y2
+    foreach name $path { record cut $name $tag via5 $x1 $y1 $x2 $y2 }
 }
+set labels {}
+proc label_port {net layer x y} { lappend ::labels [list $net $layer $x $y] }
 
-# device cells
-proc draw_cell {name kind params} {
+# device cells, drawn once for each variant
+proc cell {name kind params} {
+    if {[lsearch [cellname list allcells] $name] >= 0} { return $name }
     load $name -silent
     box values 0 0 0 0
     switch $kind {
@@ -175,390 +139,450 @@ proc draw_cell {name kind params} {
         res  { sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] $params] }
         cap  { sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] $params] }
     }
-    select top cell
-    set bbox [box values]
-    select clear
-    return $bbox
+    save $name
+    return $name
 }
-
-proc device_params {kind key parts} {
-    set values [dict get $::size $key]
-    switch $kind {
-        nmos - pmos {
-            lassign $values total length fingers
-            set fingers [expr {$fingers / $parts}]
-            set width [expr {double($total) / $parts / $fingers}]
-            if {$fingers > 1 && $width < 2.8} {
-                error "$key: fingers under 2.8 um leave too little room for the source vias"
-            }
-            return [list w $width l $length nf $fingers guard 0 topc 0 botc 1 conn_gates 1 \
-                viasrc +30 viadrn 0 viagate 0 doports 0]
-        }
-        res {
-            lassign $values width length
-            return [list w $width l $length nx 1 guard 0 bar 0 doports 0]
-        }
-        cap {
-            lassign $values width length
-            return [list w $width l $length doports 0]
-        }
-    }
-}
-
-# terminals: net, layer of the via stack, x, y, stack width and height
-set terminals {}
-proc terminal {net layer x y height} {
-    lappend ::terminals [list $net $layer $x $y [width_of $net] [expr {max($height, 0.6)}]]
-}
-
-# wiring painted after the devices are flattened into lna_core
-set wiring {}
-proc wire {layer x1 y1 x2 y2} { lappend ::wiring [list $layer $x1 $y1 $x2 $y2] }
-set cuts {}
-proc cut {layer x1 y1 x2 y2} { lappend ::cuts [list $layer $x1 $y1 $x2 $y2] }
-
-# place one device with its lower bbox edge on the row's baseline; returns the next free x
-proc place {name cursor baseline} {
-    global space
-    lassign [dict get $::devices $name] kind key parts nets
-    set params [device_params $kind $key $parts]
-    set cell "dev_$name"
-    lassign [dict get $::bboxes $name] bx1 by1 bx2 by2
-    set y0 [expr {$baseline - $by1}]
-
-    switch $kind {
-        nmos - pmos {
-            lassign $nets drain gate source
-            set w [dict get $params w]
-            set l [dict get $params l]
-            set nf [dict get $params nf]
-            # Drains leave on Metal1 above the device and sources on Metal2 below it, so no strap of
-            # one terminal runs over the fingers of the other. With viasrc +30 the generator puts the
-            # source vias in the lower 30% of each source finger and none on the drains.
-            set pitch [expr {$l + 0.38}]
-            set first [expr {-$nf * $pitch / 2.0}]
-            set wd [width_of $drain]
-            set ws [width_of $source]
-
-            set half [expr {max($bx2, [width_of $gate] / 2.0 + 0.2)}]
-            set xd [expr {$cursor + $wd / 2.0}]
-            set x0 [expr {$xd + $wd / 2.0 + $space + $half}]
-            set xs [expr {$x0 + $half + $space + $ws / 2.0}]
-
-            # Metal1 is taken off the lower half of each drain strip and the upper half of each
-            # source strip. Two full strips side by side couple about 0.15 fF per um, which is
-            # enough across a cascode to turn its output conductance negative.
-            set ym [expr {$y0 + 0.095}]
-            for {set k 0} {$k <= $nf} {incr k} {
-                set x [expr {$x0 + $first + $k * $pitch}]
-                if {$k % 2 == 0} {
-                    cut m1 [expr {$x - 0.2}] [expr {$y0 - $w / 2.0 + 0.05}] [expr {$x + 0.2}] [expr {$ym - 0.1}]
-                } else {
-                    cut m1 [expr {$x - 0.2}] [expr {$ym + 0.1}] [expr {$x + 0.2}] [expr {$y0 + $w / 2.0 + 0.1}]
-                }
-            }
-
-            # drain comb
-            set yd1 [expr {$y0 + $w / 2.0 + 0.6}]
-            set yd2 [expr {$yd1 + $wd}]
-            for {set k 0} {$k <= $nf} {incr k 2} {
-                set x [expr {$x0 + $first + $k * $pitch}]
-                wire m1 [expr {$x - 0.13}] [expr {$y0 + $w / 2.0 - 0.2}] [expr {$x + 0.13}] $yd2
-            }
-            wire m1 [expr {$xd - $wd / 2.0}] $yd1 [expr {$x0 + $first + 2 * ($nf / 2) * $pitch + 0.13}] $yd2
-            terminal $drain m1 $xd [expr {($yd1 + $yd2) / 2.0}] $wd
-
-            # source comb
-            set ys2 [expr {$baseline - 0.3}]
-            set ys1 [expr {$ys2 - $ws}]
-            for {set k 1} {$k <= $nf} {incr k 2} {
-                set x [expr {$x0 + $first + $k * $pitch}]
-                wire m2 [expr {$x - 0.1}] $ys1 [expr {$x + 0.1}] [expr {$y0 - $w / 2.0 + 0.4}]
-            }
-            wire m2 [expr {$x0 + $first + $pitch - 0.1}] $ys1 [expr {$xs + $ws / 2.0}] $ys2
-            terminal $source m2 $xs [expr {($ys1 + $ys2) / 2.0}] $ws
-
-            # gate, below the source comb
-            set yg [expr {$y0 - $w / 2.0 - 0.125}]
-            set ys [expr {$ys1 - 0.6}]
-            wire m1 [expr {$x0 - 0.15}] $yg [expr {$x0 + 0.15}] $ys
-            terminal $gate m1 $x0 $ys 0.6
-            set next [expr {$xs + [width_of $source] / 2.0 + $space}]
-        }
-        res {
-            lassign $nets top bottom
-            set w [dict get $params w]
-            set l [dict get $params l]
-            set xt [expr {$cursor + [width_of $top] / 2.0}]
-            set x0 [expr {$xt + [width_of $top] / 2.0 + $space - $bx1}]
-            set xb [expr {$x0 + $bx2 + $space + [width_of $bottom] / 2.0}]
-            set pad [expr {$w / 2.0 - 0.07}]
-            set yt [expr {$y0 + $l / 2.0 + 0.24}]
-            set yb [expr {$y0 - $l / 2.0 - 0.24}]
-            wire m2 [expr {$xt - [width_of $top] / 2.0}] [expr {$yt - 0.185}] [expr {$x0 + $pad}] [expr {$yt + 0.185}]
-            terminal $top m2 $xt $yt 0.37
-            wire m2 [expr {$x0 - $pad}] [expr {$yb - 0.185}] [expr {$xb + [width_of $bottom] / 2.0}] [expr {$yb + 0.185}]
-            terminal $bottom m2 $xb $yb 0.37
-            set next [expr {$xb + [width_of $bottom] / 2.0 + $space}]
-        }
-        cap {
-            lassign $nets top bottom
-            set w [dict get $params w]
-            set x0 [expr {$cursor - $bx1}]
-            set ys [expr {$baseline - 1.8}]
-            set side [expr {$name in $::mirrored ? -1 : 1}]
-            set xt [expr {$x0 + $side * $w / 4.0}]
-            set xb [expr {$x0 - $side * $w / 4.0}]
-            wire m6 [expr {$xt - 1.0}] [expr {$y0 - $w / 2.0 + 1.0}] [expr {$xt + 1.0}] [expr {$ys - 1.0}]
-            wire via5 [expr {$xt - 0.5}] [expr {$ys - 0.5}] [expr {$xt + 0.5}] [expr {$ys + 0.5}]
-            terminal $top m5 $xt $ys 2.0
-            wire m5 [expr {$xb - 1.0}] [expr {$y0 + $by1 + 0.5}] [expr {$xb + 1.0}] [expr {$ys - 1.0}]
-            terminal $bottom m5 $xb $ys 2.0
-            set next [expr {$x0 + $bx2 + $space}]
-        }
-    }
-    puts "placed $name at [q $x0] [q $y0]"
+set target lna_build
+proc put {cell x y {orient 0}} {
+    load $::target -silent
     box position 0 0
-    load lna_core_devices -silent
-    getcell $cell child 0 0 parent [q $x0]um [q $y0]um
-    return $next
+    getcell $cell $orient child 0 0 parent [q $x]um [q $y]um
+}
+proc passive {key} {
+    lassign [dict get $::size $key] w l
+    if {$key in {Cc Ck Co Cd}} { return [cell cap_$key cap [list w $w l $l doports 0]] }
+    return [cell res_$key res [list w $w l $l nx 1 guard 0 bar 0 doports 0]]
 }
 
-# tie rail above a group, a column in every gap, and the rail's drop at the group's left end
-proc ties {well x1 x2 gaps baseline top} {
-    if {$well eq "p"} {
-        set diff psd; set cut psc; set net vss; set half 0.3
-    } else {
-        # n-well ties are 1 um wide, which the kit's NBL.a rule wants
-        set diff nsd; set cut nsc; set net vdd; set half 0.5
+# RF transistor half: both gate ends contacted, the gate strips widened into an M1 ring with
+# side bars, even strips leaving downwards and odd strips upwards on Metal2.
+# Drain and source pads each cover under half of a strip, so no two of them run side by side.
+set ring 1.0
+set bar 1.5
+set cuts {}
+proc rfmos {kind key parts x y ybot ytop} {
+    lassign [dict get $::size $key] total l fingers
+    set nf [expr {$fingers / $parts}]
+    set w [expr {double($total) / $fingers}]
+    put [cell rf_${kind}_$key $kind [list w $w l $l nf $nf guard 0 topc 1 botc 1 conn_gates 1 \
+        gate_ring 0 viasrc -48 viadrn +48 viagate 0 doports 0]] $x $y
+    set pitch [expr {$l + 0.38}]
+    set reach [expr {$nf * $pitch / 2.0}]
+    set yg [expr {$w / 2.0 + 0.14}]
+    set yo [expr {$yg + $::ring}]
+    set bi [expr {$reach + 0.42}]
+    set bo [expr {$bi + $::bar}]
+    foreach s {-1 1} {
+        rect m1 [expr {$x - $bo}] [expr {$y + $s * $yg}] [expr {$x + $bo}] [expr {$y + $s * $yo}]
+        rect m1 [expr {$x + $s * $bi}] [expr {$y - $yo}] [expr {$x + $s * $bo}] [expr {$y + $yo}]
     }
-    set yr [expr {$top + 2.6 + $half}]
-    set rail $x1
-    wire m1 $x1 [expr {$yr - $half}] $x2 [expr {$yr + $half}]
-    if {$well eq "n"} {
-        wire nwell [expr {$x1 - 1.0}] [expr {$baseline - 0.3}] [expr {$x2 + 1.0}] [expr {$yr + $half + 0.5}]
-    }
-    set x1 [expr {$x1 + [width_of $net] + 0.3}]
-    wire $diff $x1 [expr {$yr - $half}] $x2 [expr {$yr + $half}]
-    wire $cut [expr {$x1 + 0.1}] [expr {$yr - $half + 0.1}] [expr {$x2 - 0.1}] [expr {$yr + $half - 0.1}]
-    foreach x $gaps {
-        wire $diff [expr {$x - $half}] [expr {$baseline + 0.5}] [expr {$x + $half}] $yr
-        wire $cut [expr {$x - $half + 0.1}] [expr {$baseline + 0.6}] [expr {$x + $half - 0.1}] $yr
-    }
-    terminal $net m1 [expr {$rail + [width_of $net] / 2.0}] $yr [expr {2 * $half}]
-    return [expr {$yr + $half}]
-}
-
-# devices
-set bboxes {}
-set heights {}
-foreach row $rows {
-    set height 0.0
-    foreach group $row {
-        foreach name [lrange $group 1 end] {
-            lassign [dict get $devices $name] kind key parts
-            set bbox [draw_cell dev_$name $kind [device_params $kind $key $parts]]
-            dict set bboxes $name $bbox
-            lassign $bbox bx1 by1 bx2 by2
-            set height [expr {max($height, $by2 - $by1)}]
+    # Metal1 stays only on the half of each strip that holds its pads, so that drain and
+    # source strips never run side by side; a cascode's own coupling made it unstable before.
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$x - $reach + $k * $pitch}]
+        if {$k % 2 == 0} {
+            rect m2 [expr {$xk - 0.1}] $ybot [expr {$xk + 0.1}] [expr {$y - $w / 2.0 + 0.3}]
+            lappend ::cuts [list [expr {$xk - 0.2}] [expr {$y + 0.1}] [expr {$xk + 0.2}] [expr {$y + $w / 2.0 + 0.1}]]
+        } else {
+            rect m2 [expr {$xk - 0.1}] [expr {$y + $w / 2.0 - 0.3}] [expr {$xk + 0.1}] $ytop
+            lappend ::cuts [list [expr {$xk - 0.2}] [expr {$y - $w / 2.0 - 0.1}] [expr {$xk + 0.2}] [expr {$y - 0.1}]]
         }
     }
-    lappend heights $height
+    return [list $w $l $nf $reach $yo $bi $bo]
 }
 
-# Where a p device sits beside an n device, the source drop of one runs beside the drain drop
-# of the other, so a vss strip on Metal4 goes down the gap between them.
-proc half_of {name} {
-    lassign [dict get $::devices $name] kind key parts nets
-    if {$kind ni {nmos pmos}} { return "" }
-    foreach net $nets {
-        if {[string match *_p $net]} { return p }
-        if {[string match *_n $net]} { return n }
+# listing records of one half: its strips' contacts and Via1 pads on the paths down and up, its gate
+proc rfrecord {x y geometry key down up gate} {
+    lassign $geometry w l nf reach
+    set pitch [expr {$l + 0.38}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$x - $reach + $k * $pitch}]
+        set path [expr {$k % 2 == 0 ? $down : $up}]
+        set box [list [expr {$xk - 0.12}] [expr {$y - $w / 2.0}] [expr {$xk + 0.12}] [expr {$y + $w / 2.0}]]
+        record contact $path ${key}_dc diff {*}$box
+        record cut $path ${key}_v via1 {*}$box
     }
-    return ""
+    record gate $gate $w $l $nf
+    set yc [expr {$w / 2.0 + 0.22}]
+    record contact $gate pc poly [expr {$x - $reach}] [expr {$y - $yc - 0.1}] [expr {$x + $reach}] [expr {$y - $yc + 0.1}]
+    record contact $gate pc poly [expr {$x - $reach}] [expr {$y + $yc - 0.1}] [expr {$x + $reach}] [expr {$y + $yc + 0.1}]
 }
-proc facing {left right} {
-    set a [half_of $left]
-    set b [half_of $right]
-    return [expr {$a ne "" && $b ne "" && $a ne $b}]
-}
-set shields {}
+proc path {name net device terminal budget} { record path $name $net $device $terminal $budget }
+# two branches in parallel, as one length
+proc both {a b} { return [expr {$a * $b / ($a + $b)}] }
 
-set x_start 0.0
-set baseline 0.0
-set channels {}
-foreach row $rows {
-    set first [llength $terminals]
-    set cursor $x_start
-    foreach group $row {
-        set well [lindex $group 0]
-        set x1 $cursor
-        set cursor [expr {$cursor + [width_of [expr {$well eq "p" ? "vss" : "vdd"}]] + $space}]
-        set gaps {}
-        set pending {}
-        set previous ""
-        foreach name [lrange $group 1 end] {
-            if {$previous ne "" && [facing $previous $name]} {
-                lappend pending [list [lindex $gaps end] $previous $name]
-            }
-            set cursor [place $name $cursor $baseline]
-            lappend gaps [expr {$cursor + 0.5}]
-            set cursor [expr {$cursor + 1.0 + $space}]
-            set previous $name
+# One stage: input halves in A B B A order with one-finger dummies at the ends, their cascode
+# halves right above. Sources leave downwards into two bands (p near, n far), the middle node is a
+# plate between the rows, drains leave upwards into two bands. Gate rings carry their via stacks
+# on the side bars: the RF gate up to TopMetal1 buses (p low, n high), the cascode gate to a Metal4 bus.
+proc stage {ylo yhi lower upper names nets turn reach_bus} {
+    global units
+    lassign $nets in_p in_n mid_p mid_n out_p out_n gate_p gate_n bias
+    lassign $names lo_p lo_n up_p up_n
+    set e 27.5
+    foreach {x side} $units {
+        set ref [expr {$side eq "p" ? 0 : 1}]
+        set in [lindex $nets $ref]; set mid [lindex $nets [expr {2 + $ref}]]
+        set out [lindex $nets [expr {4 + $ref}]]; set gate [lindex $nets [expr {6 + $ref}]]
+        set lo [lindex $names $ref]; set up [lindex $names [expr {2 + $ref}]]
+
+        set yl [expr {[lindex [dict get $::size $lower] 0] / [lindex [dict get $::size $lower] 2] / 2.0 + 0.14 + $::ring}]
+        set yu [expr {[lindex [dict get $::size $upper] 0] / [lindex [dict get $::size $upper] 2] / 2.0 + 0.14 + $::ring}]
+        set sp1 [expr {$ylo - $yl - 2.75}]; set sp2 [expr {$ylo - $yl - 0.75}]
+        set mp1 [expr {$ylo + $yl + 0.25}]; set mp2 [expr {$yhi - $yu - 0.25}]
+        set op1 [expr {$yhi + $yu + 0.75}]; set op2 [expr {$yhi + $yu + 2.15}]
+        set gl [rfmos nmos $lower 2 $x $ylo $sp1 $mp2]
+        lassign $gl w l nf reach yl bi bo
+        set gu [rfmos nmos $upper 2 $x $yhi $mp1 $op2]
+        set half [expr {$reach + 0.1}]
+        rfrecord $x $ylo $gl $lo $in $mid gate_$lo
+        rfrecord $x $yhi $gu $up $mid $out gate_$up
+
+        # plates; n plates reach on into the far bands
+        set far [expr {$side eq "n" ? 3.0 : 0.0}]
+        rect m2 [expr {$x - $half}] [expr {$sp1 - $far}] [expr {$x + $half}] $sp2
+        rect m2 [expr {$x - $half}] $mp1 [expr {$x + $half}] $mp2
+        rect m2 [expr {$x - $half}] $op1 [expr {$x + $half}] [expr {$op2 + $far}]
+        stack 2 3 [expr {$x - $half}] [expr {$sp1 - $far}] [expr {$x + $half}] [expr {$sp2 - $far}] $in b
+        stack 2 3 [expr {$x - $half}] [expr {$op1 + $far}] [expr {$x + $half}] [expr {$op2 + $far}] $out b
+        set strap [expr {$side eq "p" ? $mp1 + 0.15 : $mp2 - 0.55}]
+        stack 2 3 [expr {$x - $half}] $strap [expr {$x + $half}] [expr {$strap + 0.4}]
+
+        # gate rings: RF gate to TopMetal1, cascode gate to Metal4
+        foreach s {-1 1} {
+            set x1 [expr {$x + $s * $bi}]; set x2 [expr {$x + $s * $bo}]
+            stack 1 2 $x1 [expr {$ylo - $yl}] $x2 [expr {$ylo + $yl}] $gate g
+            stack 2 5 $x1 [expr {$ylo - $yl + 0.8}] $x2 [expr {$ylo + $yl - 0.8}] $gate g
+            if {$side eq "p"} { topvia $x1 [expr {$ylo - $yl + 0.82}] $x2 [expr {$ylo - 1.22}] $gate } \
+            else { topvia $x1 [expr {$ylo + 1.06}] $x2 [expr {$ylo + $yl - 0.82}] $gate }
+            stack 1 2 $x1 [expr {$yhi - $yu}] $x2 [expr {$yhi + $yu}] ${bias}_$up g
+            stack 2 4 $x1 [expr {$yhi - $yu + 0.8}] $x2 [expr {$yhi + $yu - 0.8}] ${bias}_$up g
         }
-        set gaps [lrange $gaps 0 end-1]
-        set top 0.0
-        foreach name [lrange $group 1 end] {
-            lassign [dict get $bboxes $name] bx1 by1 bx2 by2
-            set top [expr {max($top, $by2 - $by1)}]
-        }
-        ties $well $x1 $cursor $gaps $baseline [expr {$baseline + $top}]
-        foreach item $pending {
-            lassign $item x left right
-            set source [lindex [dict get $devices $left] 3 2]
-            set drain [lindex [dict get $devices $right] 3 0]
-            lappend shields [list [llength $channels] $x [expr {$baseline + $top + 2.0}] $source $drain]
-        }
-        set cursor [expr {$cursor + 4.0}]
     }
-    lappend channels [list $first [llength $terminals] [expr {$baseline - $drop}]]
-    set used {}
-    foreach terminal [lrange $terminals $first end] { dict set used [lindex $terminal 0] 1 }
-    set depth 0.0
-    set above ""
-    foreach {net width} $nets {
-        if {![dict exists $used $net]} { continue }
-        if {$above ne ""} { set depth [expr {$depth + [gap $above $net]}] }
-        set depth [expr {$depth + $width}]
-        set above $net
+    set edge [expr {[lindex $units end-1] + $half}]
+    set outer [expr {[lindex $units end-1] + $bo + 0.1}]
+
+    # bands, the strap pair on the middle plates, the gate buses
+    foreach {net y1 y2 from to} [list $in_p $sp1 $sp2 -21.5 $edge $in_n [expr {$sp1 - 3.0}] [expr {$sp2 - 3.0}] -$edge 21.5 \
+        $out_p $op1 $op2 -$e $edge $out_n [expr {$op1 + 3.0}] [expr {$op2 + 3.0}] -$edge $e] {
+        stack 3 4 $from $y1 $to $y2
     }
-    set next [lindex $heights [llength $channels]]
-    if {$next eq ""} { set next 0.0 }
-    set baseline [expr {$baseline - $drop - $depth - $rowspace - $next - 4.2}]
+    rect m3 -$edge [expr {$mp1 + 0.15}] $edge [expr {$mp1 + 0.55}]
+    rect m3 -$edge [expr {$mp2 - 0.55}] $edge [expr {$mp2 - 0.15}]
+    rect m6 [expr {-$turn * $outer}] [expr {$ylo - $yl + 0.5}] [expr {$turn * $reach_bus}] [expr {$ylo - 0.9}]
+    rect m6 [expr {-$turn * $reach_bus}] [expr {$ylo + 0.74}] [expr {$turn * $outer}] [expr {$ylo + $yl - 0.5}]
+    rect m4 -$outer [expr {$yhi + 0.2}] $outer [expr {$yhi + 1.6}]
+
+    # ties between the halves and along the bottom, vss shields where p faces n
+    foreach x {-19.6 -9.8 0 9.8 19.6} {
+        rect psd [expr {$x - 0.3}] [expr {$sp1 + 0.3}] [expr {$x + 0.3}] [expr {$yhi + $yu}]
+        rect psc [expr {$x - 0.2}] [expr {$sp1 + 0.4}] [expr {$x + 0.2}] [expr {$yhi + $yu - 0.1}]
+        rect m1 [expr {$x - 0.3}] [expr {$sp1 + 0.3}] [expr {$x + 0.3}] [expr {$yhi + $yu}]
+        if {abs(abs($x) - 9.8) < 0.01} {
+            stack 1 3 [expr {$x - 0.3}] [expr {$ylo - $yl}] [expr {$x + 0.3}] [expr {$ylo + $yl}]
+            stack 1 3 [expr {$x - 0.3}] [expr {$yhi - $yu}] [expr {$x + 0.3}] [expr {$yhi + $yu}]
+        }
+    }
+    rect psd -21.8 [expr {$sp1 + 0.3}] 21.8 [expr {$sp1 + 0.9}]
+    rect psc -21.7 [expr {$sp1 + 0.4}] 21.7 [expr {$sp1 + 0.8}]
+    rect m1 -35.3 [expr {$sp1 + 0.3}] 35.3 [expr {$sp1 + 0.9}]
+    foreach x {-35 35} { stack 1 3 [expr {$x - 0.3}] [expr {$sp1 + 0.3}] [expr {$x + 0.3}] [expr {$sp1 + 0.9}] }
+
+    # one-finger dummies with every terminal on vss
+    lassign [dict get $::size $lower] total l fingers
+    set dummy [cell rf_dummy_$lower nmos [list w [expr {double($total) / $fingers}] l $l nf 1 guard 0 \
+        topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0]]
+    foreach s {-1 1} {
+        put $dummy [expr {$s * 21.0}] $ylo
+        rect m1 [expr {$s * 19.3}] [expr {$ylo - $w / 2.0 - 0.35}] [expr {$s * 21.45}] [expr {$ylo + $w / 2.0 + 0.35}]
+    }
+
+    # listing: wires of each path
+    path gate_$lo_p $gate_p $lo_p g 2; path gate_$lo_n $gate_n $lo_n g 2
+    path gate_$up_p $bias $up_p g 2; path gate_$up_n $bias $up_n g 2
+    foreach name [list $gate_p $gate_n ${bias}_$up_p ${bias}_$up_n] {
+        record wire $name m1 [expr {$reach / 3.0}] [expr {$::ring + 0.16}] 8
+    }
+    foreach {net device terminal budget} [list $mid_p $up_p s 2 $mid_n $up_n s 2 $out_p $up_p d 2 $out_n $up_n d 2] {
+        path $net $net $device $terminal $budget
+    }
+    foreach net [list $mid_p $mid_n] { record wire $net m2 [expr {$mp2 - $mp1}] [expr {2 * $half}] 2; record main $net [expr {$mp2 - $mp1}] [expr {2 * $half}] }
+    foreach net [list $out_p $out_n] far {0 3.0} x {14.7 4.9} {
+        set length [both $x $x]
+        record wire $net m3 $length [expr {$op2 - $op1}] 2; record main $net $length [expr {$op2 - $op1}]
+        record wire $net m2 [expr {$far + 0.7}] [expr {2 * $half}] 2
+    }
+    return [list $sp1 $sp2 $mp1 $mp2 $op1 $op2 $yl $yu $reach $bo]
 }
 
-load lna_core_devices
+# Mst in two halves, each in a cell turned a quarter one way and the other, so that st_p
+# leaves left and st_n right and both nets get the outer strips of one half
+set target lna_mst
+set geometry [rfmos pmos Mst 2 0 0 -5.54 5.54]
+lassign $geometry w l nf reach yo bi bo
+rect m2 [expr {-$reach - 0.1}] -5.54 [expr {$reach + 0.1}] -4.14
+rect m2 [expr {-$reach - 0.1}] 4.14 [expr {$reach + 0.1}] 5.54
+stack 1 3 [expr {-$bo}] 0.3 [expr {-$bi}] 1.3
+save lna_mst
+lassign $mst xm ym
+set turned {}
+foreach item $cuts {
+    lassign $item x1 y1 x2 y2
+    lappend turned [list [expr {$xm + $y1}] [expr {$ym - $bo - $x2}] [expr {$xm + $y2}] [expr {$ym - $bo - $x1}]]
+    lappend turned [list [expr {$xm - $y2}] [expr {$ym + $bo + $x1}] [expr {$xm - $y1}] [expr {$ym + $bo + $x2}]]
+}
+set cuts $turned
+
+set target lna_build
+load lna_build
+put lna_mst $xm [expr {$ym - $bo}] 90
+put lna_mst $xm [expr {$ym + $bo}] 270
+foreach s {-1 1} { rect m2 [expr {$s * 4.14}] [expr {$ym - $bo - $reach - 0.1}] [expr {$s * 5.54}] [expr {$ym + $bo + $reach + 0.1}] }
+set ytie [expr {$ym + 2 * $bo + 0.6}]
+rect nwell -3.6 [expr {$ym - 2 * $bo - 0.6}] 3.6 [expr {$ytie + 1.5}]
+rect nsd -2.0 $ytie 2.0 [expr {$ytie + 1.0}]
+rect nsc -1.9 [expr {$ytie + 0.1}] 1.9 [expr {$ytie + 0.9}]
+stack 1 4 -2.0 $ytie 2.0 [expr {$ytie + 1.0}]
+rect m4 -2.0 $ytie 33.3 [expr {$ytie + 1.0}]
+stack 4 5 32.7 $ytie 33.3 [expr {$ytie + 1.0}]
+
+# stages
+set s1 [stage {*}$stage1 M1 M1c {M1 M2 M1c M2c} {rfin_p rfin_n d1_p d1_n o1_p o1_n g1_p g1_n vb_c1} 1 24.5]
+set s2 [stage {*}$stage2 M3 M5 {M3 M4 M5 M6} {s3_p s3_n d3_p d3_n o2_p o2_n g3_p g3_n vdd} -1 28.5]
+
+# passive parts
+foreach {name key x y nets} $parts { put [passive $key] $x $y }
+foreach x $rs { put [passive Rs] $x $rs_y; put [passive Rs] [expr {-$x}] $rs_y }
+
+# rfin: Cc2 hangs off the near band's left end, Cc1 under the far band
+lassign $s1 sp1 sp2 mp1 mp2 op1 op2
+stack 3 5 -21.5 [expr {$sp1 - 4.2}] -17.44 [expr {$sp1 - 0.3}] rfin_p_Cc2 d
+foreach m {m3 m4} { rect $m -21.5 [expr {$sp1 - 0.3}] -17.44 $sp1 }
+stack 4 5 3.0 [expr {$sp1 - 3.0}] 19.0 [expr {$sp2 - 3.0}] rfin_n_Cc1 b
+rect m5 3.0 -9.99 19.0 [expr {$sp1 - 3.0}]
+# g1: from the bus ends straight down to the Cc top plates, and on to Rb1 and Rb2
+foreach s {1 -1} {
+    rect m6 [expr {$s * 22.0}] -12.5 [expr {$s * 24.5}] [expr {$s > 0 ? -0.9 : 3.14}]
+    rect m6 [expr {$s * 17.5}] -12.5 [expr {$s * 27.8}] -9.9
+    stack 2 5 [expr {$s * 26.5}] -11.5 [expr {$s * 27.5}] -10.5
+    topvia [expr {$s * 26.6}] -11.4 [expr {$s * 27.4}] -10.6
+}
+# o1: TopMetal1 risers to the Ck top plates; Rp, Rst and Mst on the bands
+foreach {x1 x2 y1 y2 net} [list -25 -17.44 $op1 $op2 o1_p 6 20 [expr {$op1 + 3}] [expr {$op2 + 3}] o1_n] {
+    stack 4 5 $x1 $y1 $x2 $y2 ${net}_Ck d
+    topvia [expr {$x1 + 0.4}] [expr {$y1 + 0.06}] [expr {$x2 - 0.4}] [expr {$y2 - 0.06}] ${net}_Ck
+    rect m6 $x1 $y1 $x2 27.0
+}
+foreach s {-1 1} y [list [expr {($op1 + $op2) / 2}] [expr {($op1 + $op2) / 2 + 3}]] {
+    stack 2 3 [expr {$s * 27.0 - 0.43}] [expr {$y - 0.5}] [expr {$s * 27.0 + 0.43}] [expr {$y + 0.5}]
+    rect m2 [expr {$s * 8.83}] [expr {$y - 0.5}] [expr {$s * 7.97}] 21.21
+    stack 2 3 [expr {$s * 8.83}] [expr {$y - 0.5}] [expr {$s * 7.97}] [expr {$y + 0.5}]
+    rect m2 [expr {$s * 8.83}] 22.0 [expr {$s * 4.14}] 22.38
+}
+label_port step_b m3 [expr {$xm + 0.8}] [expr {$ym - 0.75}]
+
+# g3: bus ends down to tabs on the Ck bottom plates, Rb3 and Rb4 on the drops
+foreach s {-1 1} {
+    rect m6 [expr {$s * 26.0}] 36.0 [expr {$s * 28.5}] [expr {$s < 0 ? 52.5 : 56.54}]
+    rect m5 [expr {$s * 23.6}] 36.0 [expr {$s * 28.5}] 41.0
+    topvia [expr {$s * 25.7}] 36.4 [expr {$s * 28.2}] 40.6 [expr {$s < 0 ? "g3_p" : "g3_n"}] k5
+    rect m6 [expr {$s * 26.0}] 45.2 [expr {$s * 31.8}] 47.3
+    stack 2 5 [expr {$s * 30.5}] 45.74 [expr {$s * 31.5}] 46.74
+    topvia [expr {$s * 30.6}] 45.84 [expr {$s * 31.4}] 46.64
+}
+# s3: near band down to the Rs1 bank, far band over the Rs2 bank
+lassign $s2 sp1 sp2 mp1 mp2 op1 op2
+stack 3 4 -21.5 45.5 -17.44 [expr {$sp1 - 0.3}]
+foreach m {m3 m4} { rect $m -21.5 [expr {$sp1 - 0.3}] -17.44 $sp1 }
+# the Rs heads take a Metal1 plate of their own, so that their small head vias carry no current
+foreach s {-1 1} net {s3_p s3_n} { stack 1 3 [expr {$s * 24.9}] 45.4 [expr {$s * 19.7}] 46.4 $net r }
+foreach s {-1 1} { rect m2 [expr {$s * 35.3}] 43.92 [expr {$s * 19.7}] 44.32 }
+# o2 to the Co top plates, rfout on tabs of the Co bottom plates
+foreach {x1 x2 y1 y2 net} [list -25 -17.44 $op1 $op2 o2_p 9.5 18.5 [expr {$op1 + 3}] [expr {$op2 + 3}] o2_n] {
+    stack 4 5 $x1 $y1 $x2 $y2 ${net}_Co d
+    topvia [expr {$x1 + 0.4}] [expr {$y1 + 0.06}] [expr {$x2 - 0.4}] [expr {$y2 - 0.06}] ${net}_Co
+    rect m6 $x1 $y1 $x2 78.0
+}
+foreach s {-1 1} net {rfout_p rfout_n} {
+    rect m5 [expr {$s * 25.0}] 79.0 [expr {$s * 19.0}] 82.5
+    label_port $net m5 [expr {$s * 24.5}] 80.75
+}
+
+# supplies: vdd on Metal5 and vss on Metal3 up both edges
+foreach s {-1 1} {
+    rect m5 [expr {$s * 32.7}] -40 [expr {$s * 33.3}] 74
+    rect m3 [expr {$s * 34.7}] -40 [expr {$s * 35.3}] 74
+    foreach {y1 y2} {20.87 21.27 23.87 24.27} {
+        if {($y1 < 22) == ($s < 0)} {
+            rect m2 [expr {$s * 26.5}] $y1 [expr {$s * 33.3}] $y2
+            stack 2 5 [expr {$s * 32.7}] $y1 [expr {$s * 33.3}] $y2
+        }
+    }
+    rect m4 [expr {$s * 18.7}] 63.0 [expr {$s * 33.3}] 64.4
+    stack 4 5 [expr {$s * 32.0}] 62.8 [expr {$s * 33.3}] 65.0 [list vdd_M5 vdd_M6] s
+    stack 2 3 [expr {$s * 34.7}] 43.92 [expr {$s * 35.3}] 44.32
+}
+
+# vb_cs spines from Rb3 and Rb4, Cd2 on the right one
+foreach s {-1 1} {
+    rect m3 [expr {$s * 31.3}] -40 [expr {$s * 30.7}] [expr {$s > 0 ? 42.7 : 27.0}]
+    stack 2 3 [expr {$s * 31.3}] 26.5 [expr {$s * 30.7}] 27.0
+}
+rect m4 31.0 41.9 39.5 42.7
+stack 3 4 30.7 41.9 31.3 42.7
+
+# bias capacitors: top plates through TopVia1 left of the Metal5 plate, bottom plates to vss
+rect m4 18.7 9.6 39.5 11.0
+foreach {y net} {-22.0 vb_cg 10.2 vb_c1 42.4 vb_cs} {
+    set y1 [expr {$y > 0 && $y < 20 ? 9.4 : $y - 1.2}]
+    set y2 [expr {$y1 + 2.6}]
+    stack 4 5 37.5 $y1 39.5 $y2 [expr {$net eq "vb_c1" ? {vb_c1_M1c vb_c1_M2c} : ""}] c
+    topvia 37.6 [expr {$y1 + 0.35}] 39.4 [expr {$y2 - 0.35}] [expr {$net eq "vb_c1" ? {vb_c1_M1c vb_c1_M2c} : ""}]
+    rect m6 37.28 [expr {$y1 + 0.03}] 43.0 [expr {$y2 - 0.03}]
+    stack 3 5 35.0 [expr {$y - 10.0}] 38.0 [expr {$y - 8.0}]
+    rect m5 35.0 [expr {$y - 10.0}] 41.8 [expr {$y - 8.0}]
+}
+
+# bias row: drains on a Metal1 comb above, sources on a Metal2 comb below, gate stub below;
+# every terminal drops on Metal4 to its Metal3 track
+set base -70.0
+set y -76.0
+foreach net $tracks { dict set track $net $y; set y [expr {$y - 1.2}] }
+set spans {}
+proc drop {net lo x y} {
+    set yt [dict get $::track $net]
+    stack [expr {min($lo, 4)}] [expr {max($lo, 4)}] [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.25}] $yt [expr {$x + 0.25}] $y
+    stack 3 4 [expr {$x - 0.25}] [expr {$yt - 0.3}] [expr {$x + 0.25}] [expr {$yt + 0.3}]
+    dict lappend ::spans $net $x
+}
+foreach {name key nf x nets} $bias {
+    if {[string match R* $name]} {
+        lassign [dict get $size $key] w l
+        set y0 [expr {$base + $l / 2.0 + 0.5}]
+        put [passive $key] $x $y0
+        foreach {net side} [list [lindex $nets 0] 1 [lindex $nets 1] -1] {
+            set xt [expr {$x - $side * ($w / 2.0 + 0.3)}]
+            set yh [expr {$y0 + $side * ($l / 2.0 + 0.24)}]
+            rect m2 $xt [expr {$yh - 0.185}] $x [expr {$yh + 0.185}]
+            drop $net 2 $xt $yh
+        }
+        continue
+    }
+    lassign [dict get $size $key] total l fingers
+    set w [expr {double($total) / $fingers}]
+    set kind [expr {[string match *p* [string range $key 0 1]] ? "pmos" : "nmos"}]
+    set cell [cell bias_${key}_$nf $kind [list w $w l $l nf $nf guard 0 topc 0 botc 1 conn_gates 1 \
+        viasrc +30 viadrn 0 viagate 0 doports 0]]
+    set y0 [expr {$base + $w / 2.0 + 0.5}]
+    put $cell $x $y0
+    lassign $nets drain gate source
+    set pitch [expr {$l + 0.38}]
+    set reach [expr {$nf * $pitch / 2.0}]
+    set yb [expr {$y0 + $w / 2.0 + 0.6}]
+    set ys [expr {$y0 - $w / 2.0 - 0.7}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$x - $reach + $k * $pitch}]
+        if {$k % 2 == 0} { rect m1 [expr {$xk - 0.13}] [expr {$y0 + $w / 2.0 - 0.2}] [expr {$xk + 0.13}] [expr {$yb + 0.5}] } \
+        else { rect m2 [expr {$xk - 0.1}] [expr {$ys - 0.5}] [expr {$xk + 0.1}] [expr {$y0 - $w / 2.0 + 0.4}] }
+    }
+    rect m1 [expr {$x - 0.15}] [expr {$y0 - $w / 2.0 - 0.3}] [expr {$x + 0.15}] [expr {$y0 - $w / 2.0 - 0.14}]
+    rect m1 [expr {$x - $reach - 0.85}] $yb [expr {$x - $reach + 2 * ($nf / 2) * $pitch + 0.13}] [expr {$yb + 0.5}]
+    rect m2 [expr {$x - $reach + $pitch - 0.1}] [expr {$ys - 0.5}] [expr {$x + $reach + 0.85}] $ys
+    rect m1 [expr {$x - 0.15}] [expr {$y0 - $w / 2.0 - 0.3}] [expr {$x + 0.15}] [expr {$ys - 1.0}]
+    drop $drain 1 [expr {$x - $reach - 0.6}] [expr {$yb + 0.25}]
+    drop $source 2 [expr {$x + $reach + 0.6}] [expr {$ys - 0.25}]
+    drop $gate 1 $x [expr {$ys - 1.25}]
+}
+
+# bias ties: a substrate rail over the nMOS and short resistors, n-well ties above and below the pMOS
+set yr [expr {$base + 8.0}]
+rect psd 38.0 $yr 172.0 [expr {$yr + 0.6}]
+rect psc 38.1 [expr {$yr + 0.1}] 171.9 [expr {$yr + 0.5}]
+rect m1 38.0 $yr 172.0 [expr {$yr + 0.6}]
+drop vss 1 38.0 [expr {$yr + 0.3}]
+rect nwell 179.0 [expr {$base - 4.0}] 232.0 [expr {$base + 28.0}]
+foreach yn [list [expr {$base - 3.5}] [expr {$base + 26.5}]] {
+    rect nsd 180.0 $yn 231.0 [expr {$yn + 1.0}]
+    rect nsc 180.1 [expr {$yn + 0.1}] 230.9 [expr {$yn + 0.9}]
+    rect m1 180.0 $yn 231.0 [expr {$yn + 1.0}]
+    drop vdd 1 230.6 [expr {$yn + 0.5}]
+}
+
+# links from the core and the bias capacitors down to the tracks
+foreach {net x y} {vss -35 -40 vss 35 -40 vdd -33 -40 vdd 33 -40 vb_cs -31 -40 vb_cs 31 -40
+                   vb_cg -27 -30.48 vb_cg 27 -30.48 vb_c1 34.0 9.4 vb_cg 39.0 -20.6} {
+    set lo [expr {$net eq "vdd" ? 5 : $net eq "vb_cg" && abs($x) < 30 ? 2 : 4}]
+    if {$net in {vss vb_cs}} { set lo 3 }
+    drop $net $lo $x $y
+}
+dict for {net xs} $spans {
+    set yt [dict get $track $net]
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$yt - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$yt + 0.3}]
+}
+
+# ports
+lassign $s1 sp1 sp2 mp1 mp2 op1 op2
+lassign $s2 tp1 tp2 np1 np2 qp1 qp2
+foreach {net layer x y} [list rfin_p m3 -21.0 [expr {($sp1 + $sp2) / 2}] rfin_n m3 21.0 [expr {($sp1 + $sp2) / 2 - 3}] \
+    o1_p m3 0 [expr {($op1 + $op2) / 2}] o1_n m3 0 [expr {($op1 + $op2) / 2 + 3}] \
+    o2_p m3 0 [expr {($qp1 + $qp2) / 2}] o2_n m3 0 [expr {($qp1 + $qp2) / 2 + 3}] vdd m5 33.0 73.0 vss m3 35.0 73.0] {
+    label_port $net $layer $x $y
+}
+foreach net {ibias test_on vb_cg ib_det ib_off ib_cmp} {
+    label_port $net m3 [expr {[tcl::mathfunc::max {*}[dict get $spans $net]]}] [dict get $track $net]
+}
+
+# listing: the rest of each path's wire, and the device lines
+set band 1.4
+foreach {name net device terminal budget layer length width count} [list \
+    rfin_p rfin_p M1 s 1 m3 [both 6.8 35.7] 2.0 2 \
+    rfin_n rfin_n M2 s 1 m3 [both 16.1 25.9] 2.0 2 \
+    rfin_p_Cc2 rfin_p Cc2 b 1 m5 4.2 4.06 1 \
+    rfin_n_Cc1 rfin_n Cc1 b 1 m3 10.0 2.0 2 \
+    g1_p g1_p M1 g 2 m6 [both 8.55 37.95] 2.24 1 \
+    g1_n g1_n M2 g 2 m6 [both 18.35 28.15] 2.4 1 \
+    vb_c1_M1c vb_c1 M1c g 5 m4 [both 24.8 54.2] 1.4 1 \
+    vb_c1_M2c vb_c1 M2c g 5 m4 [both 34.6 44.4] 1.4 1 \
+    g3_p g3_p M3 g 2 m6 [both 12.55 42.05] 2.24 1 \
+    g3_n g3_n M4 g 2 m6 [both 22.35 32.15] 2.4 1 \
+    s3_p s3_p M3 s 2 m3 [both 5.5 34.9] 2.0 2 \
+    s3_n s3_n M4 s 2 m3 [both 15.3 25.1] 2.0 2 \
+    vdd_M5 vdd M5 g 5 m4 [expr {1.0 / (2 / 18.3 + 2 / 47.7)}] 1.4 1 \
+    vdd_M6 vdd M6 g 5 m4 [expr {1.0 / (2 / 28.1 + 2 / 37.9)}] 1.4 1 \
+    rfout_p rfout_p Co1 b 1 m5 10.5 3.5 1 \
+    rfout_n rfout_n Co2 b 1 m5 10.5 3.5 1] {
+    path $name $net $device $terminal $budget
+    record wire $name $layer $length $width $count
+    record main $name $length $width
+}
+foreach net {rfin_n s3_n} { record wire $net m2 3.7 4.28 2 }
+foreach {name layer length width} {g1_p m6 8.9 2.5 g1_n m6 8.9 2.5 g1_p m6 5.0 2.6 g1_n m6 5.0 2.6
+                                   g3_p m6 13.0 2.5 g3_n m6 17.5 2.5 rfin_p_Cc2 m3 1.0 4.06 rfin_n_Cc1 m5 0.6 16.0} {
+    record wire $name $layer $length $width 1
+}
+foreach {name nets} {M1 {d1_p g1_p rfin_p} M2 {d1_n g1_n rfin_n} M1c {o1_p vb_c1 d1_p} M2c {o1_n vb_c1 d1_n}
+                     M3 {d3_p g3_p s3_p} M4 {d3_n g3_n s3_n} M5 {o2_p vdd d3_p} M6 {o2_n vdd d3_n}
+                     Cc1 {g1_p rfin_n} Cc2 {g1_n rfin_p} Co1 {o2_p rfout_p} Co2 {o2_n rfout_n}
+                     Ck1 {o1_p g3_p} Ck2 {o1_n g3_n}} {
+    record device $name {*}$nets
+}
+close $paths
+
+load lna_build
 flatten lna_core
 load lna_core
 foreach item $cuts {
-    lassign $item layer x1 y1 x2 y2
+    lassign $item x1 y1 x2 y2
     box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    erase $layer
+    erase m1
 }
-foreach item $wiring { rect {*}$item }
-
-# channels below each row, one track for each net that the row uses
-set spans {}
-set links {}
-set index 0
-foreach channel $channels {
-    lassign $channel first last ytop
-    set row_terminals [lrange $terminals $first [expr {$last - 1}]]
-    set used {}
-    foreach terminal $row_terminals {
-        lassign $terminal net layer x
-        if {[dict exists $used $net]} {
-            lassign [dict get $used $net] lo hi
-            dict set used $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-        } else {
-            dict set used $net [list $x $x]
-        }
-    }
-    foreach {plus minus} $balanced {
-        if {![dict exists $used $plus] || ![dict exists $used $minus]} { continue }
-        lassign [dict get $used $plus] lo1 hi1
-        lassign [dict get $used $minus] lo2 hi2
-        set axis [expr {(min($lo1, $lo2) + max($hi1, $hi2)) / 2.0}]
-        dict set used $plus [list [expr {min($lo1, 2 * $axis - $hi2)}] [expr {max($hi1, 2 * $axis - $lo2)}]]
-        dict set used $minus [list [expr {min($lo2, 2 * $axis - $hi1)}] [expr {max($hi2, 2 * $axis - $lo1)}]]
-    }
-
-    set y $ytop
-    set tracks {}
-    set above ""
-    foreach {net width} $nets {
-        if {![dict exists $used $net]} { continue }
-        if {$above ne ""} { set y [expr {$y - [gap $above $net]}] }
-        set yc [expr {$y - $width / 2.0}]
-        dict set tracks $net $yc
-        dict lappend links $net [list $index $yc]
-        set y [expr {$y - $width}]
-        set above $net
-    }
-    foreach terminal $row_terminals {
-        lassign $terminal net layer x yt width height
-        stack $layer $x $yt $width $height
-        set yc [dict get $tracks $net]
-        rect m4 [expr {$x - $width / 2.0}] [expr {$yt}] [expr {$x + $width / 2.0}] [expr {$yc - $width / 2.0}]
-        rect via3 [expr {$x - $width / 2.0}] [expr {$yc - $width / 2.0}] [expr {$x + $width / 2.0}] [expr {$yc + $width / 2.0}]
-    }
-    foreach shield $shields {
-        lassign $shield row x ytop source drain
-        if {$row != $index} { continue }
-        set yv [dict get $tracks vss]
-        set ylow [expr {max([dict get $tracks $source], [dict get $tracks $drain]) + 1.0}]
-        rect m4 [expr {$x - 0.3}] $ytop [expr {$x + 0.3}] [expr {min($ylow, $yv - 0.3)}]
-        rect via3 [expr {$x - 0.3}] [expr {$yv - 0.3}] [expr {$x + 0.3}] [expr {$yv + 0.3}]
-        lassign [dict get $used vss] lo hi
-        dict set used vss [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    }
-
-    dict for {net span} $used {
-        lassign $span lo hi
-        dict set spans $net,$index [list $lo $hi [dict get $tracks $net]]
-    }
-    incr index
-}
-
-# nets on more than one row meet on a vertical link beside the rows, on the side nearer their devices
-set x_end 0.0
-foreach terminal $terminals { set x_end [expr {max($x_end, [lindex $terminal 2] + [lindex $terminal 4] / 2.0)}] }
-set link_x(left) [expr {$x_start - 2.0}]
-set link_x(right) [expr {$x_end + 2.0}]
-foreach {net width} $nets {
-    if {![dict exists $links $net] || [llength [dict get $links $net]] < 2} { continue }
-    set sum 0.0
-    set count 0
-    foreach terminal $terminals {
-        if {[lindex $terminal 0] eq $net} { set sum [expr {$sum + [lindex $terminal 2]}]; incr count }
-    }
-    if {$sum / $count < ($x_start + $x_end) / 2.0} {
-        set side left
-        set x [expr {$link_x(left) - $width / 2.0}]
-        set link_x(left) [expr {$link_x(left) - $width - $space}]
-    } else {
-        set side right
-        set x [expr {$link_x(right) + $width / 2.0}]
-        set link_x(right) [expr {$link_x(right) + $width + $space}]
-    }
-    set ys {}
-    foreach place [dict get $links $net] {
-        lassign $place index yc
-        lappend ys $yc
-        lassign [dict get $spans $net,$index] lo hi
-        dict set spans $net,$index [list [expr {min($lo, $x)}] [expr {max($hi, $x)}] $yc]
-        rect via3 [expr {$x - $width / 2.0}] [expr {$yc - $width / 2.0}] [expr {$x + $width / 2.0}] [expr {$yc + $width / 2.0}]
-    }
-    rect m4 [expr {$x - $width / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + $width / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - $width / 2.0}]
-}
-
-dict for {key span} $spans {
-    lassign $span lo hi yc
-    set net [lindex [split $key ,] 0]
-    set width [width_of $net]
-    rect m3 [expr {$lo - $width / 2.0}] [expr {$yc - $width / 2.0}] [expr {$hi + $width / 2.0}] [expr {$yc + $width / 2.0}]
-}
-
-# port labels on the first track of each port
-foreach net $ports {
-    set key [lindex [lsort [lsearch -all -inline [dict keys $spans] $net,*]] 0]
-    lassign [dict get $spans $key] lo hi yc
-    box values [q $lo]um [q $yc]um [q $lo]um [q $yc]um
-    label $net c m3
+foreach item $labels {
+    lassign $item net layer x y
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    label $net c $layer
     port make
 }
-
 select top cell
 puts "lna_core bbox [box values]"
 save lna_core
