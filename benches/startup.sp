@@ -57,10 +57,10 @@ save v(rfin_p) v(rfin_n)
 save v(xdut.xcore.xbias_s1r) v(xdut.xcore.xbias_s3r) v(xdut.xcore.vb_c1) v(ref1) v(ref3) v(refc) v(refc_hi) v(refc_lo)
 tran 1n 4u 0 2n
 
-* design ratios to ibias: M1, M2 12.5; M3, M4 16; replicas 0.75, 1 and 0.25
+* design ratios to ibias: M1, M2 13.75; M3, M4 16; replicas 0.75, 1 and 0.25
 let ib = i(vsense) + 1e-12
-let e1 = abs((@l.xdut.xls1.l1[i] + v(rfin_p)/50)/(12.5*ib) - 1)
-let e2 = abs((@l.xdut.xls2.l1[i] + v(rfin_n)/50)/(12.5*ib) - 1)
+let e1 = abs((@l.xdut.xls1.l1[i] + v(rfin_p)/50)/(13.75*ib) - 1)
+let e2 = abs((@l.xdut.xls2.l1[i] + v(rfin_n)/50)/(13.75*ib) - 1)
 let e3 = abs(@l.xdut.xlo1.l1[i]/(16*ib) - 1)
 let e4 = abs(@l.xdut.xlo2.l1[i]/(16*ib) - 1)
 let e5 = abs(v(xdut.xcore.xbias_s1r)/(v(ref1) + 1e-12) - 1)
