@@ -2,8 +2,8 @@
 
 # sizes, um: MOS total width, length, fingers; rppd and cap_cmim width, length
 set size {
-    M1   {80 0.13 16}
-    M1c  {64 0.13 16}
+    M1   {88 0.13 16}
+    M1c  {72 0.13 16}
     M3   {80 0.13 16}
     M5   {64 0.13 16}
     Mst  {44 0.13 8}
@@ -13,11 +13,12 @@ set size {
     Ms   {2 0.13 1}
     M1cr {4 0.13 1}
     M1r  {5 0.13 1}
-    Mc1  {2 0.13 1}
-    Mp0  {96 2 4}
-    Mp1  {72 2 3}
-    Mp2  {96 2 4}
-    Mp3  {24 2 1}
+    Mc1  {2 2 1}
+    Mc2  {0.3 0.13 1}
+    Mp0  {192 2 8}
+    Mp1  {144 2 6}
+    Mp2  {192 2 8}
+    Mp3  {48 2 2}
     Cc   {16 16}
     Ck   {18 18}
     Co   {10.2 10.2}
@@ -27,7 +28,6 @@ set size {
     Rs   {1 1.2}
     Rst  {1 0.7}
     R1r  {2 0.82}
-    Rc1  {0.5 18}
 }
 
 # RF core: the stages place their halves at these x, p outside and n inside
@@ -77,20 +77,20 @@ set bias {
     M1r  M1r  1 133.9  {d1r vb_cg s1r}
     M5r  M1cr 1 137.3  {vb_cs vdd d3r}
     M3r  M1r  1 140.7  {d3r vb_cs s3r}
-    Mc1  Mc1  1 144.1  {vb_c1 vb_c1 sc1}
-    Dr2  M1cr 1 147.5  {vss vss vss}
-    R1r  R1r  1 151.5  {s1r vss}
-    R3a  Rs   1 156.0  {s3r r3a}
-    R3b  Rs   1 160.4  {r3a r3b}
-    R3c  Rs   1 164.8  {r3b r3c}
-    R3d  Rs   1 169.2  {r3c vss}
-    Rc1  Rc1  1 173.5  {sc1 vss}
-    Dp1  Mp3  1 182.2  {vdd vdd vdd}
-    Mp0  Mp0  4 191.0  {pg pg vdd}
-    Mp1  Mp1  3 202.2  {vb_cg pg vdd}
-    Mp2  Mp2  4 213.4  {vb_cs pg vdd}
-    Mp3  Mp3  1 222.2  {vb_c1 pg vdd}
-    Dp2  Mp3  1 227.4  {vdd vdd vdd}
+    Mc1  Mc1  1 144.9  {vb_c1 vb_c1 sc1}
+    Mc2  Mc2  1 149.2  {sc1 vb_c1 vss}
+    Dr2  M1cr 1 152.6  {vss vss vss}
+    R1r  R1r  1 156.6  {s1r vss}
+    R3a  Rs   1 161.1  {s3r r3a}
+    R3b  Rs   1 165.5  {r3a r3b}
+    R3c  Rs   1 169.9  {r3b r3c}
+    R3d  Rs   1 174.3  {r3c vss}
+    Dp1  Mp3  1 183.2  {vdd vdd vdd}
+    Mp0  Mp0  8 196.8  {pg pg vdd}
+    Mp1  Mp1  6 216.3  {vb_cg pg vdd}
+    Mp2  Mp2  8 235.8  {vb_cs pg vdd}
+    Mp3  Mp3  2 250.6  {vb_c1 pg vdd}
+    Dp2  Mp3  1 257.0  {vdd vdd vdd}
 }
 # DC tracks below the bias row, top down; the first four run on under the whole core
 set tracks {vss vdd vb_cg vb_cs vb_c1 ibias pg test_on t1 t2 t3 ib_det ib_off ib_cmp d1r s1r d3r s3r r3a r3b r3c sc1}
@@ -226,8 +226,8 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
         set out [lindex $nets [expr {4 + $ref}]]; set gate [lindex $nets [expr {6 + $ref}]]
         set lo [lindex $names $ref]; set up [lindex $names [expr {2 + $ref}]]
 
-        set yl [expr {[lindex [dict get $::size $lower] 0] / [lindex [dict get $::size $lower] 2] / 2.0 + 0.14 + $::ring}]
-        set yu [expr {[lindex [dict get $::size $upper] 0] / [lindex [dict get $::size $upper] 2] / 2.0 + 0.14 + $::ring}]
+        set yl [expr {double([lindex [dict get $::size $lower] 0]) / [lindex [dict get $::size $lower] 2] / 2.0 + 0.14 + $::ring}]
+        set yu [expr {double([lindex [dict get $::size $upper] 0]) / [lindex [dict get $::size $upper] 2] / 2.0 + 0.14 + $::ring}]
         set sp1 [expr {$ylo - $yl - 2.75}]; set sp2 [expr {$ylo - $yl - 0.75}]
         set mp1 [expr {$ylo + $yl + 0.25}]; set mp2 [expr {$yhi - $yu - 0.25}]
         set op1 [expr {$yhi + $yu + 0.75}]; set op2 [expr {$yhi + $yu + 2.15}]
@@ -483,8 +483,10 @@ foreach {name key nf x nets} $bias {
     set ys [expr {$y0 - $w / 2.0 - 0.7}]
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x - $reach + $k * $pitch}]
-        if {$k % 2 == 0} { rect m1 [expr {$xk - 0.13}] [expr {$y0 + $w / 2.0 - 0.2}] [expr {$xk + 0.13}] [expr {$yb + 0.5}] } \
+        if {$k % 2 == 0} { rect m1 [expr {$xk - 0.13}] [expr {$y0 + max($w / 2.0 - 0.2, 0.05)}] [expr {$xk + 0.13}] [expr {$yb + 0.5}] } \
         else { rect m2 [expr {$xk - 0.1}] [expr {$ys - 0.5}] [expr {$xk + 0.1}] [expr {$y0 - $w / 2.0 + 0.4}] }
+        # a narrow source strip is too small for Metal1 alone
+        if {$k % 2 == 1 && $w < 1} { rect m1 [expr {$xk - 0.13}] $y0 [expr {$xk + 0.13}] [expr {$y0 + $w / 2.0 + 0.2}] }
     }
     rect m1 [expr {$x - 0.15}] [expr {$y0 - $w / 2.0 - 0.3}] [expr {$x + 0.15}] [expr {$y0 - $w / 2.0 - 0.14}]
     rect m1 [expr {$x - $reach - 0.85}] $yb [expr {$x - $reach + 2 * ($nf / 2) * $pitch + 0.13}] [expr {$yb + 0.5}]
@@ -497,16 +499,16 @@ foreach {name key nf x nets} $bias {
 
 # bias ties: a substrate rail over the nMOS and short resistors, n-well ties above and below the pMOS
 set yr [expr {$base + 8.0}]
-rect psd 38.0 $yr 172.0 [expr {$yr + 0.6}]
-rect psc 38.1 [expr {$yr + 0.1}] 171.9 [expr {$yr + 0.5}]
-rect m1 38.0 $yr 172.0 [expr {$yr + 0.6}]
+rect psd 38.0 $yr 176.0 [expr {$yr + 0.6}]
+rect psc 38.1 [expr {$yr + 0.1}] 175.9 [expr {$yr + 0.5}]
+rect m1 38.0 $yr 176.0 [expr {$yr + 0.6}]
 drop vss 1 38.0 [expr {$yr + 0.3}]
-rect nwell 179.0 [expr {$base - 4.0}] 232.0 [expr {$base + 28.0}]
+rect nwell 180.0 [expr {$base - 4.0}] 262.0 [expr {$base + 28.0}]
 foreach yn [list [expr {$base - 3.5}] [expr {$base + 26.5}]] {
-    rect nsd 180.0 $yn 231.0 [expr {$yn + 1.0}]
-    rect nsc 180.1 [expr {$yn + 0.1}] 230.9 [expr {$yn + 0.9}]
-    rect m1 180.0 $yn 231.0 [expr {$yn + 1.0}]
-    drop vdd 1 230.6 [expr {$yn + 0.5}]
+    rect nsd 181.0 $yn 261.0 [expr {$yn + 1.0}]
+    rect nsc 181.1 [expr {$yn + 0.1}] 260.9 [expr {$yn + 0.9}]
+    rect m1 181.0 $yn 261.0 [expr {$yn + 1.0}]
+    drop vdd 1 260.6 [expr {$yn + 0.5}]
 }
 
 # links from the core and the bias capacitors down to the tracks
