@@ -172,6 +172,14 @@ proc rfmos {kind key parts x y ybot ytop} {
     set yo [expr {$yg + $::ring}]
     set bi [expr {$reach + 0.42}]
     set bo [expr {$bi + $::bar}]
+    # a second poly contact on every finger end, under the ring
+    for {set k 0} {$k < $nf} {incr k} {
+        set xg [expr {$x - $reach + ($k + 0.5) * $pitch}]
+        foreach s {-1 1} {
+            rect poly [expr {$xg - 0.15}] [expr {$y + $s * ($w / 2.0 + 0.2)}] [expr {$xg + 0.15}] [expr {$y + $s * ($w / 2.0 + 0.72)}]
+            rect pc [expr {$xg - 0.08}] [expr {$y + $s * ($w / 2.0 + 0.48)}] [expr {$xg + 0.08}] [expr {$y + $s * ($w / 2.0 + 0.64)}]
+        }
+    }
     foreach s {-1 1} {
         rect m1 [expr {$x - $bo}] [expr {$y + $s * $yg}] [expr {$x + $bo}] [expr {$y + $s * $yo}]
         rect m1 [expr {$x + $s * $bi}] [expr {$y - $yo}] [expr {$x + $s * $bo}] [expr {$y + $yo}]
@@ -203,9 +211,10 @@ proc rfrecord {x y geometry key down up gate} {
         record cut $path ${key}_v via1 {*}$box
     }
     record gate $gate $w $l $nf
-    set yc [expr {$w / 2.0 + 0.22}]
-    record contact $gate pc poly [expr {$x - $reach}] [expr {$y - $yc - 0.1}] [expr {$x + $reach}] [expr {$y - $yc + 0.1}]
-    record contact $gate pc poly [expr {$x - $reach}] [expr {$y + $yc - 0.1}] [expr {$x + $reach}] [expr {$y + $yc + 0.1}]
+    foreach s {-1 1} {
+        record contact $gate pc poly [expr {$x - $reach}] [expr {$y + min($s * ($w / 2.0 + 0.12), $s * ($w / 2.0 + 0.66))}] \
+            [expr {$x + $reach}] [expr {$y + max($s * ($w / 2.0 + 0.12), $s * ($w / 2.0 + 0.66))}]
+    }
 }
 proc path {name net device terminal budget} { record path $name $net $device $terminal $budget }
 # two branches in parallel, as one length
@@ -243,7 +252,7 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
         rect m2 [expr {$x - $half}] [expr {$sp1 - $far}] [expr {$x + $half}] $sp2
         rect m2 [expr {$x - $half}] $mp1 [expr {$x + $half}] $mp2
         rect m2 [expr {$x - $half}] $op1 [expr {$x + $half}] [expr {$op2 + $far}]
-        stack 2 3 [expr {$x - $half}] [expr {$sp1 - $far}] [expr {$x + $half}] [expr {$sp2 - $far}] $in b
+        stack 2 3 [expr {$x - $half}] [expr {$sp1 - $far}] [expr {$x + $half}] [expr {$side eq "n" ? $sp1 - 0.6 : $sp2}] $in b
         stack 2 3 [expr {$x - $half}] [expr {$op1 + $far}] [expr {$x + $half}] [expr {$op2 + $far}] $out b
         set strap [expr {$side eq "p" ? $mp1 + 0.15 : $mp2 - 0.55}]
         stack 2 3 [expr {$x - $half}] $strap [expr {$x + $half}] [expr {$strap + 0.4}]
@@ -263,9 +272,12 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
     set outer [expr {[lindex $units end-1] + $bo + 0.1}]
 
     # bands, the strap pair on the middle plates, the gate buses
-    foreach {net y1 y2 from to} [list $in_p $sp1 $sp2 -21.5 $edge $in_n [expr {$sp1 - 3.0}] [expr {$sp2 - 3.0}] -$edge 21.5 \
-        $out_p $op1 $op2 -$e $edge $out_n [expr {$op1 + 3.0}] [expr {$op2 + 3.0}] -$edge $e] {
+    foreach {net y1 y2 from to lo top} [list $in_p $sp1 $sp2 -21.5 $edge 3 5 $in_n [expr {$sp1 - 3.0}] [expr {$sp1 - 0.6}] -$edge 21.5 2 5 \
+        $out_p $op1 $op2 -$e $edge 3 4 $out_n [expr {$op1 + 3.0}] [expr {$op2 + 3.0}] -$edge $e 3 4] {
         stack 3 4 $from $y1 $to $y2
+        if {$lo == 2 && $net eq "rfin_n"} { stack 2 3 -$edge $y1 $edge $y2 }
+        # Metal5 keeps 0.6 um from the wide Cc plates below
+        if {$top == 5} { stack 4 5 $from [expr {$y1 + 0.3}] $to $y2 }
     }
     rect m3 -$edge [expr {$mp1 + 0.15}] $edge [expr {$mp1 + 0.55}]
     rect m3 -$edge [expr {$mp2 - 0.55}] $edge [expr {$mp2 - 0.15}]
@@ -395,7 +407,7 @@ lassign $s2 sp1 sp2 mp1 mp2 op1 op2
 stack 3 4 -21.5 45.5 -17.44 [expr {$sp1 - 0.3}]
 foreach m {m3 m4} { rect $m -21.5 [expr {$sp1 - 0.3}] -17.44 $sp1 }
 # the Rs heads take a Metal1 plate of their own, so that their small head vias carry no current
-foreach s {-1 1} net {s3_p s3_n} { stack 1 3 [expr {$s * 24.9}] 45.4 [expr {$s * 19.7}] 46.4 $net r }
+foreach s {-1 1} net {s3_p s3_n} { stack 1 3 [expr {$s * 29.5}] 45.4 [expr {$s * 17.44}] 47.05 $net r }
 foreach s {-1 1} { rect m2 [expr {$s * 35.3}] 43.92 [expr {$s * 19.7}] 44.32 }
 # o2 to the Co top plates, rfout on tabs of the Co bottom plates
 foreach {x1 x2 y1 y2 net} [list -25 -17.44 $op1 $op2 o2_p 9.5 18.5 [expr {$op1 + 3}] [expr {$op2 + 3}] o2_n] {
@@ -538,8 +550,8 @@ foreach net {ibias test_on vb_cg ib_det ib_off ib_cmp} {
 # listing: the rest of each path's wire, and the device lines
 set band 1.4
 foreach {name net device terminal budget layer length width count} [list \
-    rfin_p rfin_p M1 s 1 m3 [both 6.8 35.7] 2.0 2 \
-    rfin_n rfin_n M2 s 1 m3 [both 16.1 25.9] 2.0 2 \
+    rfin_p rfin_p M1 s 1 m3 [both 6.8 35.7] 1.9 3 \
+    rfin_n rfin_n M2 s 1 m3 [both 16.1 25.9] 2.3 4 \
     rfin_p_Cc2 rfin_p Cc2 b 1 m5 4.2 4.06 1 \
     rfin_n_Cc1 rfin_n Cc1 b 1 m3 10.0 2.0 2 \
     g1_p g1_p M1 g 2 m6 [both 8.55 37.95] 2.24 1 \
@@ -548,8 +560,8 @@ foreach {name net device terminal budget layer length width count} [list \
     vb_c1_M2c vb_c1 M2c g 5 m4 [both 34.6 44.4] 1.4 1 \
     g3_p g3_p M3 g 2 m6 [both 12.55 42.05] 2.24 1 \
     g3_n g3_n M4 g 2 m6 [both 22.35 32.15] 2.4 1 \
-    s3_p s3_p M3 s 2 m3 [both 5.5 34.9] 2.0 2 \
-    s3_n s3_n M4 s 2 m3 [both 15.3 25.1] 2.0 2 \
+    s3_p s3_p M3 s 2 m3 [both 5.5 34.9] 1.9 3 \
+    s3_n s3_n M4 s 2 m3 [both 15.3 25.1] 2.3 3 \
     vdd_M5 vdd M5 g 5 m4 [expr {1.0 / (2 / 18.3 + 2 / 47.7)}] 1.4 1 \
     vdd_M6 vdd M6 g 5 m4 [expr {1.0 / (2 / 28.1 + 2 / 37.9)}] 1.4 1 \
     rfout_p rfout_p Co1 b 1 m5 10.5 3.5 1 \
