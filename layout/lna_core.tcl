@@ -261,9 +261,9 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
         foreach s {-1 1} {
             set x1 [expr {$x + $s * $bi}]; set x2 [expr {$x + $s * $bo}]
             stack 1 2 $x1 [expr {$ylo - $yl}] $x2 [expr {$ylo + $yl}] $gate g
-            stack 2 5 $x1 [expr {$ylo - $yl + 0.8}] $x2 [expr {$ylo + $yl - 0.8}] $gate g
-            if {$side eq "p"} { topvia $x1 [expr {$ylo - $yl + 0.82}] $x2 [expr {$ylo - 1.22}] $gate } \
-            else { topvia $x1 [expr {$ylo + 1.06}] $x2 [expr {$ylo + $yl - 0.82}] $gate }
+            set t [expr {$side eq "p" ? -1 : 1}]
+            stack 2 5 $x1 [expr {$ylo + $t * ($yl - 0.8)}] $x2 [expr {$ylo + $t * 0.3}] $gate g
+            topvia $x1 [expr {$ylo + $t * ($yl - 0.82)}] $x2 [expr {$ylo + $t * ($yl - 1.9)}] $gate
             stack 1 2 $x1 [expr {$yhi - $yu}] $x2 [expr {$yhi + $yu}] ${bias}_$up g
             stack 2 4 $x1 [expr {$yhi - $yu + 0.8}] $x2 [expr {$yhi + $yu - 0.8}] ${bias}_$up g
         }
@@ -281,8 +281,8 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
     }
     rect m3 -$edge [expr {$mp1 + 0.15}] $edge [expr {$mp1 + 0.55}]
     rect m3 -$edge [expr {$mp2 - 0.55}] $edge [expr {$mp2 - 0.15}]
-    rect m6 [expr {-$turn * $outer}] [expr {$ylo - $yl + 0.5}] [expr {$turn * $reach_bus}] [expr {$ylo - 0.9}]
-    rect m6 [expr {-$turn * $reach_bus}] [expr {$ylo + 0.74}] [expr {$turn * $outer}] [expr {$ylo + $yl - 0.5}]
+    rect m6 [expr {-$turn * $outer}] [expr {$ylo - $yl + 0.5}] [expr {$turn * $reach_bus}] [expr {$ylo - $yl + 2.22}]
+    rect m6 [expr {-$turn * $reach_bus}] [expr {$ylo + $yl - 2.22}] [expr {$turn * $outer}] [expr {$ylo + $yl - 0.5}]
     rect m4 -$outer [expr {$yhi + 0.2}] $outer [expr {$yhi + 1.6}]
 
     # ties between the halves and along the bottom, vss shields where p faces n
@@ -374,7 +374,7 @@ stack 4 5 3.0 [expr {$sp1 - 3.0}] 19.0 [expr {$sp2 - 3.0}] rfin_n_Cc1 b
 rect m5 3.0 -9.99 19.0 [expr {$sp1 - 3.0}]
 # g1: from the bus ends straight down to the Cc top plates, and on to Rb1 and Rb2
 foreach s {1 -1} {
-    rect m6 [expr {$s * 22.0}] -12.5 [expr {$s * 24.5}] [expr {$s > 0 ? -0.9 : 3.14}]
+    rect m6 [expr {$s * 22.8}] -12.5 [expr {$s * 24.5}] [expr {$s > 0 ? -1.67 : 3.39}]
     rect m6 [expr {$s * 17.5}] -12.5 [expr {$s * 27.8}] -9.9
     stack 2 5 [expr {$s * 26.5}] -11.5 [expr {$s * 27.5}] -10.5
     topvia [expr {$s * 26.6}] -11.4 [expr {$s * 27.4}] -10.6
@@ -395,9 +395,9 @@ label_port step_b m3 [expr {$xm + 0.8}] [expr {$ym - 0.75}]
 
 # g3: bus ends down to tabs on the Ck bottom plates, Rb3 and Rb4 on the drops
 foreach s {-1 1} {
-    rect m6 [expr {$s * 26.0}] 36.0 [expr {$s * 28.5}] [expr {$s < 0 ? 52.5 : 56.54}]
-    rect m5 [expr {$s * 23.6}] 36.0 [expr {$s * 28.5}] 41.0
-    topvia [expr {$s * 25.7}] 36.4 [expr {$s * 28.2}] 40.6 [expr {$s < 0 ? "g3_p" : "g3_n"}] k5
+    rect m6 [expr {$s * 26.8}] 36.0 [expr {$s * 28.5}] [expr {$s < 0 ? 51.98 : 56.54}]
+    rect m5 [expr {$s * 23.6}] 36.0 [expr {$s * 28.5}] 43.6
+    topvia [expr {$s * 25.7}] 36.4 [expr {$s * 28.2}] 43.2 [expr {$s < 0 ? "g3_p" : "g3_n"}] k5
     rect m6 [expr {$s * 26.0}] 45.2 [expr {$s * 31.8}] 47.3
     stack 2 5 [expr {$s * 30.5}] 45.74 [expr {$s * 31.5}] 46.74
     topvia [expr {$s * 30.6}] 45.84 [expr {$s * 31.4}] 46.64
@@ -554,12 +554,12 @@ foreach {name net device terminal budget layer length width count} [list \
     rfin_n rfin_n M2 s 1 m3 [both 16.1 25.9] 2.3 4 \
     rfin_p_Cc2 rfin_p Cc2 b 1 m5 4.2 4.06 1 \
     rfin_n_Cc1 rfin_n Cc1 b 1 m3 10.0 2.0 2 \
-    g1_p g1_p M1 g 2 m6 [both 8.55 37.95] 2.24 1 \
-    g1_n g1_n M2 g 2 m6 [both 18.35 28.15] 2.4 1 \
+    g1_p g1_p M1 g 2 m6 [both 8.55 37.95] 1.72 1 \
+    g1_n g1_n M2 g 2 m6 [both 18.35 28.15] 1.72 1 \
     vb_c1_M1c vb_c1 M1c g 5 m4 [both 24.8 54.2] 1.4 1 \
     vb_c1_M2c vb_c1 M2c g 5 m4 [both 34.6 44.4] 1.4 1 \
-    g3_p g3_p M3 g 2 m6 [both 12.55 42.05] 2.24 1 \
-    g3_n g3_n M4 g 2 m6 [both 22.35 32.15] 2.4 1 \
+    g3_p g3_p M3 g 2 m6 [both 12.55 42.05] 1.72 1 \
+    g3_n g3_n M4 g 2 m6 [both 22.35 32.15] 1.72 1 \
     s3_p s3_p M3 s 2 m3 [both 5.5 34.9] 1.9 3 \
     s3_n s3_n M4 s 2 m3 [both 15.3 25.1] 2.3 3 \
     vdd_M5 vdd M5 g 5 m4 [expr {1.0 / (2 / 18.3 + 2 / 47.7)}] 1.4 1 \
@@ -571,7 +571,7 @@ foreach {name net device terminal budget layer length width count} [list \
     record main $name $length $width
 }
 foreach net {rfin_n s3_n} { record wire $net m2 3.7 4.28 2 }
-foreach {name layer length width} {g1_p m6 8.9 2.5 g1_n m6 8.9 2.5 g1_p m6 5.0 2.6 g1_n m6 5.0 2.6
+foreach {name layer length width} {g1_p m6 8.9 1.7 g1_n m6 8.9 1.7 g1_p m6 5.0 2.6 g1_n m6 5.0 2.6
                                    g3_p m6 13.0 2.5 g3_n m6 17.5 2.5 rfin_p_Cc2 m3 1.0 4.06 rfin_n_Cc1 m5 0.6 16.0} {
     record wire $name $layer $length $width 1
 }
