@@ -59,41 +59,48 @@ set mst {0.0 24.0}
 set rs {-24.4 -23.0 -21.6 -20.2}
 set rs_y 44.96
 
-# bias block, one row with its lower edge on y = -70: cell, fingers, x, nets (MOS drain gate source,
-# resistors top head then bottom head); Db, Dr and Dp are dummies
-set bias {
-    Db1  Mb   1  40.8  {vss vss vss}
-    Mb0  Mb   4  54.9  {ibias ibias vss}
-    Mb1  Mb   4  75.9  {pg ibias vss}
-    Db2  Mb   1  90.0  {vss vss vss}
-    Mt1  Mt1  1  97.2  {t1 ibias vss}
-    Mt2  Mt2  1 104.4  {t2 ibias vss}
-    Mt3  Mt2  1 111.6  {t3 ibias vss}
-    Ms1  Ms   1 116.9  {ib_det test_on t1}
-    Ms2  Ms   1 120.3  {ib_off test_on t2}
-    Ms3  Ms   1 123.7  {ib_cmp test_on t3}
-    Dr1  M1cr 1 127.1  {vss vss vss}
-    M1cr M1cr 1 130.5  {vb_cg vb_c1 d1r}
-    M1r  M1r  1 133.9  {d1r vb_cg s1r}
-    M5r  M1cr 1 137.3  {vb_cs vdd d3r}
-    M3r  M1r  1 140.7  {d3r vb_cs s3r}
-    Mc1  Mc1  1 144.9  {vb_c1 vb_c1 sc1}
-    Mc2  Mc2  1 149.2  {sc1 vb_c1 vss}
-    Dr2  M1cr 1 152.6  {vss vss vss}
-    R1r  R1r  1 156.6  {s1r vss}
-    R3a  Rs   1 161.1  {s3r r3a}
-    R3b  Rs   1 165.5  {r3a r3b}
-    R3c  Rs   1 169.9  {r3b r3c}
-    R3d  Rs   1 174.3  {r3c vss}
-    Dp1  Mp3  1 183.2  {vdd vdd vdd}
-    Mp0  Mp0  8 196.8  {pg pg vdd}
-    Mp1  Mp1  6 216.3  {vb_cg pg vdd}
-    Mp2  Mp2  8 235.8  {vb_cs pg vdd}
-    Mp3  Mp3  2 250.6  {vb_c1 pg vdd}
-    Dp2  Mp3  1 257.0  {vdd vdd vdd}
+# bias block in two rows on either side of its DC tracks: cell, fingers, x, nets (MOS drain gate
+# source, resistors top head then bottom head); Db, Dr and Dp are dummies. The upper row leaves the
+# core's links to the tracks a free path.
+set bias_upper {
+    R1r  R1r  1 -24.45 {s1r vss}
+    R3a  Rs   1 -19.55 {s3r r3a}
+    R3b  Rs   1 -15.15 {r3a r3b}
+    R3c  Rs   1 -10.75 {r3b r3c}
+    R3d  Rs   1  -6.35 {r3c vss}
+    Dp1  Mp3  1   0.24 {vdd vdd vdd}
+    Mp0  Mp0  8  13.85 {pg pg vdd}
+    Mp1  Mp1  6  35.86 {vb_cg pg vdd}
+    Mp2  Mp2  8  55.42 {vb_cs pg vdd}
+    Mp3  Mp3  2  70.22 {vb_c1 pg vdd}
+    Dp2  Mp3  1  76.69 {vdd vdd vdd}
 }
-# DC tracks below the bias row, top down; the first four run on under the whole core
-set tracks {vss vdd vb_cg vb_cs vb_c1 ibias pg test_on t1 t2 t3 ib_det ib_off ib_cmp d1r s1r d3r s3r r3a r3b r3c sc1}
+set bias_lower {
+    Db1  Mb   1 -31.46 {vss vss vss}
+    Mb0  Mb   4 -17.61 {ibias ibias vss}
+    Mb1  Mb   4   2.81 {pg ibias vss}
+    Db2  Mb   1  16.66 {vss vss vss}
+    Mt1  Mt1  1  23.94 {t1 ibias vss}
+    Mt2  Mt2  1  31.22 {t2 ibias vss}
+    Mt3  Mt2  1  38.50 {t3 ibias vss}
+    Ms1  Ms   1  43.84 {ib_det test_on t1}
+    Ms2  Ms   1  47.25 {ib_off test_on t2}
+    Ms3  Ms   1  50.66 {ib_cmp test_on t3}
+    Dr1  M1cr 1  54.07 {vss vss vss}
+    M1cr M1cr 1  57.48 {vb_cg vb_c1 d1r}
+    M1r  M1r  1  60.89 {d1r vb_cg s1r}
+    M5r  M1cr 1  64.30 {vb_cs vdd d3r}
+    M3r  M1r  1  67.71 {d3r vb_cs s3r}
+    Mc1  Mc1  1  72.06 {vb_c1 vb_c1 sc1}
+    Mc2  Mc2  1  76.41 {sc1 vb_c1 vss}
+    Dr2  M1cr 1  79.82 {vss vss vss}
+}
+# DC tracks, top down: an upper set for the upper row and the core, a lower set for the lower row,
+# and the nets of both joined at the right end
+set tracks {
+    upper {vss vdd vb_cg vb_cs vb_c1 pg s1r s3r r3a r3b r3c}
+    lower {vss vdd vb_cg vb_cs vb_c1 pg s1r s3r ibias test_on t1 t2 t3 ib_det ib_off ib_cmp d1r d3r sc1}
+}
 
 drc off
 undo disable
@@ -457,18 +464,24 @@ foreach {y net} {-22.0 vb_cg 10.2 vb_c1 42.4 vb_cs} {
 
 # bias row: drains on a Metal1 comb above, sources on a Metal2 comb below, gate stub below;
 # every terminal drops on Metal4 to its Metal3 track
-set base -70.0
 set y -76.0
-foreach net $tracks { dict set track $net $y; set y [expr {$y - 1.2}] }
+dict for {set nets} $tracks {
+    foreach net $nets { dict set track $set,$net $y; set y [expr {$y - 1.2}] }
+}
 set spans {}
 proc drop {net lo x y} {
-    set yt [dict get $::track $net]
+    set yt [dict get $::track $::set,$net]
     stack [expr {min($lo, 4)}] [expr {max($lo, 4)}] [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect m4 [expr {$x - 0.25}] $yt [expr {$x + 0.25}] $y
     stack 3 4 [expr {$x - 0.25}] [expr {$yt - 0.3}] [expr {$x + 0.25}] [expr {$yt + 0.3}]
-    dict lappend ::spans $net $x
+    dict lappend ::spans $::set,$net $x
 }
-foreach {name key nf x nets} $bias {
+set rows {}
+foreach {base table} [list -70.0 $bias_upper -121.0 $bias_lower] {
+    foreach {name key nf x nets} $table { lappend rows $base $name $key $nf $x $nets }
+}
+foreach {base name key nf x nets} $rows {
+    set set [expr {$base > -100 ? "upper" : "lower"}]
     if {[string match R* $name]} {
         lassign [dict get $size $key] w l
         set y0 [expr {$base + $l / 2.0 + 0.5}]
@@ -509,18 +522,19 @@ foreach {name key nf x nets} $bias {
     drop $gate 1 $x [expr {$ys - 1.25}]
 }
 
-# bias ties: a substrate rail over the nMOS and short resistors, n-well ties above and below the pMOS
-set yr [expr {$base + 8.0}]
-rect psd 38.0 $yr 176.0 [expr {$yr + 0.6}]
-rect psc 38.1 [expr {$yr + 0.1}] 175.9 [expr {$yr + 0.5}]
-rect m1 38.0 $yr 176.0 [expr {$yr + 0.6}]
-drop vss 1 38.0 [expr {$yr + 0.3}]
-rect nwell 180.0 [expr {$base - 4.0}] 262.0 [expr {$base + 28.0}]
-foreach yn [list [expr {$base - 3.5}] [expr {$base + 26.5}]] {
-    rect nsd 181.0 $yn 261.0 [expr {$yn + 1.0}]
-    rect nsc 181.1 [expr {$yn + 0.1}] 260.9 [expr {$yn + 0.9}]
-    rect m1 181.0 $yn 261.0 [expr {$yn + 1.0}]
-    drop vdd 1 260.6 [expr {$yn + 0.5}]
+# bias ties: a substrate rail over the lower row, n-well ties above and below the pMOS
+rect psd -35.3 -113.0 81.0 -112.4
+rect psc -35.2 -112.9 80.9 -112.5
+rect m1 -35.3 -113.0 81.0 -112.4
+set set lower
+drop vss 1 -35.0 -112.7
+set set upper
+rect nwell -1.8 -74.0 81.7 -42.0
+foreach yn {-73.5 -43.5} {
+    rect nsd -0.8 $yn 80.7 [expr {$yn + 1.0}]
+    rect nsc -0.7 [expr {$yn + 0.1}] 80.6 [expr {$yn + 0.9}]
+    rect m1 -0.8 $yn 80.7 [expr {$yn + 1.0}]
+    drop vdd 1 80.3 [expr {$yn + 0.5}]
 }
 
 # links from the core and the bias capacitors down to the tracks
@@ -529,6 +543,16 @@ foreach {net x y} {vss -35 -40 vss 35 -40 vdd -33 -40 vdd 33 -40 vb_cs -31 -40 v
     set lo [expr {$net eq "vdd" ? 5 : $net eq "vb_cg" && abs($x) < 30 ? 2 : 4}]
     if {$net in {vss vb_cs}} { set lo 3 }
     drop $net $lo $x $y
+}
+set x 83.0
+foreach net [dict get $tracks upper] {
+    if {$net ni [dict get $tracks lower]} { continue }
+    lassign [list [dict get $track upper,$net] [dict get $track lower,$net]] y1 y2
+    rect m4 [expr {$x - 0.25}] $y2 [expr {$x + 0.25}] $y1
+    foreach y [list $y1 $y2] { stack 3 4 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}] }
+    dict lappend spans upper,$net $x
+    dict lappend spans lower,$net $x
+    set x [expr {$x + 1.0}]
 }
 dict for {net xs} $spans {
     set yt [dict get $track $net]
@@ -544,7 +568,7 @@ foreach {net layer x y} [list rfin_p m3 -21.0 [expr {($sp1 + $sp2) / 2}] rfin_n 
     label_port $net $layer $x $y
 }
 foreach net {ibias test_on vb_cg ib_det ib_off ib_cmp} {
-    label_port $net m3 [expr {[tcl::mathfunc::max {*}[dict get $spans $net]]}] [dict get $track $net]
+    label_port $net m3 [expr {[tcl::mathfunc::max {*}[dict get $spans lower,$net]]}] [dict get $track lower,$net]
 }
 
 # listing: the rest of each path's wire, and the device lines
