@@ -167,7 +167,8 @@ proc passive {key} {
 set ring 1.0
 set bar 1.5
 set cuts {}
-proc rfmos {kind key parts x y ybot ytop} {
+# with a path key, also the listing records: contacts and Via1 pads of the strips, the gate
+proc rfmos {kind key parts x y ybot ytop {name ""} {down ""} {up ""} {gate ""}} {
     lassign [dict get $::size $key] total l fingers
     set nf [expr {$fingers / $parts}]
     set w [expr {double($total) / $fingers}]
@@ -202,27 +203,21 @@ proc rfmos {kind key parts x y ybot ytop} {
             rect m2 [expr {$xk - 0.1}] [expr {$y + $w / 2.0 - 0.3}] [expr {$xk + 0.1}] $ytop
             lappend ::cuts [list [expr {$xk - 0.2}] [expr {$y - $w / 2.0 - 0.1}] [expr {$xk + 0.2}] [expr {$y - 0.1}]]
         }
+        if {$name eq ""} { continue }
+        set box [list [expr {$xk - 0.12}] [expr {$y - $w / 2.0}] [expr {$xk + 0.12}] [expr {$y + $w / 2.0}]]
+        record contact [expr {$k % 2 == 0 ? $down : $up}] ${name}_dc diff {*}$box
+        record cut [expr {$k % 2 == 0 ? $down : $up}] ${name}_v via1 {*}$box
+    }
+    if {$name ne ""} {
+        record gate $gate $w $l $nf
+        foreach s {-1 1} {
+            record contact $gate pc poly [expr {$x - $reach}] [expr {$y + min($s * ($w / 2.0 + 0.12), $s * ($w / 2.0 + 0.66))}] \
+                [expr {$x + $reach}] [expr {$y + max($s * ($w / 2.0 + 0.12), $s * ($w / 2.0 + 0.66))}]
+        }
     }
     return [list $w $l $nf $reach $yo $bi $bo]
 }
 
-# listing records of one half: its strips' contacts and Via1 pads on the paths down and up, its gate
-proc rfrecord {x y geometry key down up gate} {
-    lassign $geometry w l nf reach
-    set pitch [expr {$l + 0.38}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xk [expr {$x - $reach + $k * $pitch}]
-        set path [expr {$k % 2 == 0 ? $down : $up}]
-        set box [list [expr {$xk - 0.12}] [expr {$y - $w / 2.0}] [expr {$xk + 0.12}] [expr {$y + $w / 2.0}]]
-        record contact $path ${key}_dc diff {*}$box
-        record cut $path ${key}_v via1 {*}$box
-    }
-    record gate $gate $w $l $nf
-    foreach s {-1 1} {
-        record contact $gate pc poly [expr {$x - $reach}] [expr {$y + min($s * ($w / 2.0 + 0.12), $s * ($w / 2.0 + 0.66))}] \
-            [expr {$x + $reach}] [expr {$y + max($s * ($w / 2.0 + 0.12), $s * ($w / 2.0 + 0.66))}]
-    }
-}
 proc path {name net device terminal budget} { record path $name $net $device $terminal $budget }
 # two branches in parallel, as one length
 proc both {a b} { return [expr {$a * $b / ($a + $b)}] }
@@ -237,22 +232,18 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
     lassign $names lo_p lo_n up_p up_n
     set e 27.5
     foreach {x side} $units {
-        set ref [expr {$side eq "p" ? 0 : 1}]
-        set in [lindex $nets $ref]; set mid [lindex $nets [expr {2 + $ref}]]
-        set out [lindex $nets [expr {4 + $ref}]]; set gate [lindex $nets [expr {6 + $ref}]]
-        set lo [lindex $names $ref]; set up [lindex $names [expr {2 + $ref}]]
+        set i [expr {$side eq "n"}]
+        lassign [lmap k {0 2 4 6} {lindex $nets [expr {$k + $i}]}] in mid out gate
+        lassign [lmap k {0 2} {lindex $names [expr {$k + $i}]}] lo up
 
         set yl [expr {double([lindex [dict get $::size $lower] 0]) / [lindex [dict get $::size $lower] 2] / 2.0 + 0.14 + $::ring}]
         set yu [expr {double([lindex [dict get $::size $upper] 0]) / [lindex [dict get $::size $upper] 2] / 2.0 + 0.14 + $::ring}]
         set sp1 [expr {$ylo - $yl - 2.75}]; set sp2 [expr {$ylo - $yl - 0.75}]
         set mp1 [expr {$ylo + $yl + 0.25}]; set mp2 [expr {$yhi - $yu - 0.25}]
         set op1 [expr {$yhi + $yu + 0.75}]; set op2 [expr {$yhi + $yu + 2.15}]
-        set gl [rfmos nmos $lower 2 $x $ylo $sp1 $mp2]
-        lassign $gl w l nf reach yl bi bo
-        set gu [rfmos nmos $upper 2 $x $yhi $mp1 $op2]
+        lassign [rfmos nmos $lower 2 $x $ylo $sp1 $mp2 $lo $in $mid gate_$lo] w l nf reach yl bi bo
+        rfmos nmos $upper 2 $x $yhi $mp1 $op2 $up $mid $out gate_$up
         set half [expr {$reach + 0.1}]
-        rfrecord $x $ylo $gl $lo $in $mid gate_$lo
-        rfrecord $x $yhi $gu $up $mid $out gate_$up
 
         # plates; n plates reach on into the far bands
         set far [expr {$side eq "n" ? 3.0 : 0.0}]
@@ -572,7 +563,6 @@ foreach net {ibias test_on vb_cg ib_det ib_off ib_cmp} {
 }
 
 # listing: the rest of each path's wire, and the device lines
-set band 1.4
 foreach {name net device terminal budget layer length width count} [list \
     rfin_p rfin_p M1 s 1 m3 [both 6.8 35.7] 1.9 3 \
     rfin_n rfin_n M2 s 1 m3 [both 16.1 25.9] 2.3 4 \
