@@ -31,4 +31,4 @@ for layer, datatype, colour in layers:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 1000, 560, 0, 0, 0, db.DBox(), False)
+view.save_image_with_options(png, 640, 1000, 0, 0, 0, db.DBox(), False)
