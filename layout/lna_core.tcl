@@ -364,10 +364,22 @@ set s2 [stage {*}$stage2 M3 M5 {M3 M4 M5 M6} {s3_p s3_n d3_p d3_n o2_p o2_n g3_p
 foreach {name key x y nets} $parts { put [passive $key] $x $y }
 foreach x $rs { put [passive Rs] $x $rs_y; put [passive Rs] [expr {-$x}] $rs_y }
 
+# each stage: TopMetal1 risers from the output bands to the next caps' top plates, a stub off
+# the near input band's left end, labels on the output bands
+foreach {stage cap top xn1 xn2 out} [list $s1 Ck 27.0 6 20 o1 $s2 Co 78.0 9.5 18.5 o2] {
+    lassign $stage sp1 sp2 mp1 mp2 op1 op2
+    foreach {x1 x2 y1 y2 net} [list -25 -17.44 $op1 $op2 ${out}_p $xn1 $xn2 [expr {$op1 + 3}] [expr {$op2 + 3}] ${out}_n] {
+        stack 4 5 $x1 $y1 $x2 $y2 ${net}_$cap d
+        topvia [expr {$x1 + 0.4}] [expr {$y1 + 0.06}] [expr {$x2 - 0.4}] [expr {$y2 - 0.06}] ${net}_$cap
+        rect m6 $x1 $y1 $x2 $top
+        label_port $net m3 0 [expr {($y1 + $y2) / 2}]
+    }
+    foreach m {m3 m4} { rect $m -21.5 [expr {$sp1 - 0.3}] -17.44 $sp1 }
+}
+
 # rfin: Cc2 hangs off the near band's left end, Cc1 under the far band
 lassign $s1 sp1 sp2 mp1 mp2 op1 op2
 stack 3 5 -21.5 [expr {$sp1 - 4.2}] -17.44 [expr {$sp1 - 0.3}] rfin_p_Cc2 d
-foreach m {m3 m4} { rect $m -21.5 [expr {$sp1 - 0.3}] -17.44 $sp1 }
 stack 4 5 3.0 [expr {$sp1 - 3.0}] 19.0 [expr {$sp2 - 3.0}] rfin_n_Cc1 b
 rect m5 3.0 -9.99 19.0 [expr {$sp1 - 3.0}]
 # g1: from the bus ends straight down to the Cc top plates, and on to Rb1 and Rb2
@@ -377,12 +389,7 @@ foreach s {1 -1} {
     stack 2 5 [expr {$s * 26.5}] -11.5 [expr {$s * 27.5}] -10.5
     topvia [expr {$s * 26.6}] -11.4 [expr {$s * 27.4}] -10.6
 }
-# o1: TopMetal1 risers to the Ck top plates; Rp, Rst and Mst on the bands
-foreach {x1 x2 y1 y2 net} [list -25 -17.44 $op1 $op2 o1_p 6 20 [expr {$op1 + 3}] [expr {$op2 + 3}] o1_n] {
-    stack 4 5 $x1 $y1 $x2 $y2 ${net}_Ck d
-    topvia [expr {$x1 + 0.4}] [expr {$y1 + 0.06}] [expr {$x2 - 0.4}] [expr {$y2 - 0.06}] ${net}_Ck
-    rect m6 $x1 $y1 $x2 27.0
-}
+# o1: Rp, Rst and Mst on the bands
 foreach s {-1 1} y [list [expr {($op1 + $op2) / 2}] [expr {($op1 + $op2) / 2 + 3}]] {
     stack 2 3 [expr {$s * 27.0 - 0.43}] [expr {$y - 0.5}] [expr {$s * 27.0 + 0.43}] [expr {$y + 0.5}]
     rect m2 [expr {$s * 8.83}] [expr {$y - 0.5}] [expr {$s * 7.97}] 21.21
@@ -403,16 +410,10 @@ foreach s {-1 1} {
 # s3: near band down to the Rs1 bank, far band over the Rs2 bank
 lassign $s2 sp1 sp2 mp1 mp2 op1 op2
 stack 3 4 -21.5 45.5 -17.44 [expr {$sp1 - 0.3}]
-foreach m {m3 m4} { rect $m -21.5 [expr {$sp1 - 0.3}] -17.44 $sp1 }
 # the Rs heads take a Metal1 plate of their own, so that their small head vias carry no current
 foreach s {-1 1} net {s3_p s3_n} { stack 1 3 [expr {$s * 29.5}] 45.4 [expr {$s * 17.44}] 47.05 $net r }
 foreach s {-1 1} { rect m2 [expr {$s * 35.3}] 43.92 [expr {$s * 19.7}] 44.32 }
-# o2 to the Co top plates, rfout on tabs of the Co bottom plates
-foreach {x1 x2 y1 y2 net} [list -25 -17.44 $op1 $op2 o2_p 9.5 18.5 [expr {$op1 + 3}] [expr {$op2 + 3}] o2_n] {
-    stack 4 5 $x1 $y1 $x2 $y2 ${net}_Co d
-    topvia [expr {$x1 + 0.4}] [expr {$y1 + 0.06}] [expr {$x2 - 0.4}] [expr {$y2 - 0.06}] ${net}_Co
-    rect m6 $x1 $y1 $x2 78.0
-}
+# rfout on tabs of the Co bottom plates
 foreach s {-1 1} net {rfout_p rfout_n} {
     rect m5 [expr {$s * 25.0}] 79.0 [expr {$s * 19.0}] 82.5
     label_port $net m5 [expr {$s * 24.5}] 80.75
@@ -551,11 +552,9 @@ dict for {net xs} $spans {
 }
 
 # ports
-lassign $s1 sp1 sp2 mp1 mp2 op1 op2
-lassign $s2 tp1 tp2 np1 np2 qp1 qp2
+lassign $s1 sp1 sp2
 foreach {net layer x y} [list rfin_p m3 -21.0 [expr {($sp1 + $sp2) / 2}] rfin_n m3 21.0 [expr {($sp1 + $sp2) / 2 - 3}] \
-    o1_p m3 0 [expr {($op1 + $op2) / 2}] o1_n m3 0 [expr {($op1 + $op2) / 2 + 3}] \
-    o2_p m3 0 [expr {($qp1 + $qp2) / 2}] o2_n m3 0 [expr {($qp1 + $qp2) / 2 + 3}] vdd m5 33.0 73.0 vss m3 35.0 73.0] {
+    vdd m5 33.0 73.0 vss m3 35.0 73.0] {
     label_port $net $layer $x $y
 }
 foreach net {ibias test_on vb_cg ib_det ib_off ib_cmp} {
@@ -584,10 +583,9 @@ foreach {name net device terminal budget layer length width count} [list \
     record wire $name $layer $length $width $count
     record main $name $length $width
 }
-foreach net {rfin_n s3_n} { record wire $net m2 3.7 4.28 2 }
-foreach {name layer length width} {g1_p m6 8.9 1.7 g1_n m6 8.9 1.7 g1_p m6 5.0 2.6 g1_n m6 5.0 2.6
-                                   g3_p m6 13.0 2.5 g3_n m6 17.5 2.5 rfin_p_Cc2 m3 1.0 4.06 rfin_n_Cc1 m5 0.6 16.0} {
-    record wire $name $layer $length $width 1
+foreach {name layer length width count} {g1_p m6 8.9 1.7 1 g1_n m6 8.9 1.7 1 g1_p m6 5.0 2.6 1 g1_n m6 5.0 2.6 1
+        g3_p m6 13.0 2.5 1 g3_n m6 17.5 2.5 1 rfin_p_Cc2 m3 1.0 4.06 1 rfin_n_Cc1 m5 0.6 16.0 1 rfin_n m2 3.7 4.28 2 s3_n m2 3.7 4.28 2} {
+    record wire $name $layer $length $width $count
 }
 foreach {name nets} {M1 {d1_p g1_p rfin_p} M2 {d1_n g1_n rfin_n} M1c {o1_p vb_c1 d1_p} M2c {o1_n vb_c1 d1_n}
                      M3 {d3_p g3_p s3_p} M4 {d3_n g3_n s3_n} M5 {o2_p vdd d3_p} M6 {o2_n vdd d3_n}
