@@ -32,8 +32,6 @@ set size {
 
 # RF core: the stages place their halves at these x, p outside and n inside
 set units {-14.7 p -4.9 n 4.9 n 14.7 p}
-set stage1 {0 9.4}
-set stage2 {53.4 62.8}
 
 # passive parts of the core and Mst: cell, x, y, nets (caps top plate first, resistors top head first)
 set parts {
@@ -105,51 +103,61 @@ set tracks {
 drc off
 undo disable
 set paths [open lna_core_paths.txt w]
+set target lna_build
+set cuts {}
+set labels {}
 
-proc q {v} { return [expr {round($v * 200) / 200.0}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [q [expr {min($x1, $x2)}]]um [q [expr {min($y1, $y2)}]]um \
-        [q [expr {max($x1, $x2)}]]um [q [expr {max($y1, $y2)}]]um
-    paint $layer
+# coordinates may be given as expressions; every box snaps to the 5 nm grid
+proc q {v} { return [expr {round([expr $v] * 200) / 200.0}] }
+proc corners {x1 y1 x2 y2} {
+    lassign [lmap v [list $x1 $y1 $x2 $y2] {expr $v}] x1 y1 x2 y2
+    list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
 }
+proc grow {box d} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
+}
+proc setbox {args} { box values {*}[lmap v $args {string cat [q $v] um}] }
+proc rect {layer args} { setbox {*}[corners {*}$args]; paint $layer }
 proc record {args} { puts $::paths $args }
+proc label_port {net layer x y} { lappend ::labels [list $net $layer $x $y] }
 
 # metals lo to hi over one box, every via level between them inside it; path and tag record the cuts
 proc stack {lo hi x1 y1 x2 y2 {path ""} {tag ""}} {
-    for {set i $lo} {$i <= $hi} {incr i} { rect m$i $x1 $y1 $x2 $y2 }
-    lassign [list [expr {min($x1, $x2) + 0.06}] [expr {min($y1, $y2) + 0.06}] \
-        [expr {max($x1, $x2) - 0.06}] [expr {max($y1, $y2) - 0.06}]] x1 y1 x2 y2
+    set box [corners $x1 $y1 $x2 $y2]
+    for {set i $lo} {$i <= $hi} {incr i} { rect m$i {*}$box }
     for {set i $lo} {$i < $hi} {incr i} {
-        rect via$i $x1 $y1 $x2 $y2
-        foreach name $path { record cut $name $tag$i via$i $x1 $y1 $x2 $y2 }
+        rect via$i {*}[grow $box -0.06]
+        foreach name $path { record cut $name $tag$i via$i {*}[grow $box -0.06] }
     }
 }
 # TopVia1 area with the TopMetal1 margin that the kit wants around it
 proc topvia {x1 y1 x2 y2 {path ""} {tag t5}} {
-    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
-    rect m5 $x1 $y1 $x2 $y2
-    rect m6 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
-    rect via5 $x1 $y1 $x2 $y2
-    foreach name $path { record cut $name $tag via5 $x1 $y1 $x2 $y2 }
+    set box [corners $x1 $y1 $x2 $y2]
+    rect m5 {*}$box
+    rect m6 {*}[grow $box 0.32]
+    rect via5 {*}$box
+    foreach name $path { record cut $name $tag via5 {*}$box }
 }
-set labels {}
-proc label_port {net layer x y} { lappend ::labels [list $net $layer $x $y] }
+# substrate or n-well tie
+proc tie {type args} {
+    set box [corners {*}$args]
+    rect ${type}sd {*}$box
+    rect ${type}sc {*}[grow $box -0.1]
+    rect m1 {*}$box
+}
 
 # device cells, drawn once for each variant
 proc cell {name kind params} {
-    if {[lsearch [cellname list allcells] $name] >= 0} { return $name }
-    load $name -silent
-    box values 0 0 0 0
-    switch $kind {
-        nmos { sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] $params] }
-        pmos { sg13g2::sg13_lv_pmos_draw [dict merge [sg13g2::sg13_lv_pmos_defaults] $params] }
-        res  { sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] $params] }
-        cap  { sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] $params] }
+    if {$name ni [cellname list allcells]} {
+        load $name -silent
+        box values 0 0 0 0
+        set draw [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos res rppd cap cap_cmim} $kind]
+        sg13g2::${draw}_draw [dict merge [sg13g2::${draw}_defaults] $params]
+        save $name
     }
-    save $name
     return $name
 }
-set target lna_build
 proc put {cell x y {orient 0}} {
     load $::target -silent
     box position 0 0
@@ -161,178 +169,170 @@ proc passive {key} {
     return [cell res_$key res [list w $w l $l nx 1 guard 0 bar 0 doports 0]]
 }
 
-# RF transistor half: both gate ends contacted, the gate strips widened into an M1 ring with
-# side bars, even strips leaving downwards and odd strips upwards on Metal2.
-# Drain and source pads each cover under half of a strip, so no two of them run side by side.
-set ring 1.0
-set bar 1.5
-set cuts {}
-# with a path key, also the listing records: contacts and Via1 pads of the strips, the gate
-proc rfmos {kind key parts x y ybot ytop {name ""} {down ""} {up ""} {gate ""}} {
+# listing records
+proc path {name net device terminal budget} { record path $name $net $device $terminal $budget }
+proc wire {name layer length width count} { record wire $name $layer [expr $length] [expr $width] $count }
+proc main {name layer length width count} {
+    wire $name $layer $length $width $count
+    record main $name [expr $length] [expr $width]
+}
+# two branches in parallel, as one length
+proc both {a b} { return [expr {$a * $b / ($a + $b)}] }
+
+# RF transistor half of two: finger width, length, fingers, reach from the centre, ring outer y,
+# side bar inner and outer x
+proc rfsize {key} {
     lassign [dict get $::size $key] total l fingers
-    set nf [expr {$fingers / $parts}]
     set w [expr {double($total) / $fingers}]
+    set nf [expr {$fingers / 2}]
+    set reach [expr {$nf * ($l + 0.38) / 2.0}]
+    set bi [expr {$reach + 0.42}]
+    return [list $w $l $nf $reach [expr {$w / 2.0 + 0.14 + 1.0}] $bi [expr {$bi + 1.5}]]
+}
+
+# Both gate ends are contacted and the gate strips widened into an M1 ring with side bars; even
+# strips leave downwards and odd strips upwards on Metal2. With a path name, also the listing
+# records: contacts and Via1 pads of the strips, the gate.
+proc rfmos {kind key x y ybot ytop {name ""} {down ""} {up ""} {gate ""}} {
+    set geometry [rfsize $key]
+    lassign $geometry w l nf reach yo bi bo
     put [cell rf_${kind}_$key $kind [list w $w l $l nf $nf guard 0 topc 1 botc 1 conn_gates 1 \
         gate_ring 0 viasrc -48 viadrn +48 viagate 0 doports 0]] $x $y
     set pitch [expr {$l + 0.38}]
-    set reach [expr {$nf * $pitch / 2.0}]
     set yg [expr {$w / 2.0 + 0.14}]
-    set yo [expr {$yg + $::ring}]
-    set bi [expr {$reach + 0.42}]
-    set bo [expr {$bi + $::bar}]
     # a second poly contact on every finger end, under the ring
     for {set k 0} {$k < $nf} {incr k} {
         set xg [expr {$x - $reach + ($k + 0.5) * $pitch}]
         foreach s {-1 1} {
-            rect poly [expr {$xg - 0.15}] [expr {$y + $s * ($w / 2.0 + 0.2)}] [expr {$xg + 0.15}] [expr {$y + $s * ($w / 2.0 + 0.72)}]
-            rect pc [expr {$xg - 0.08}] [expr {$y + $s * ($w / 2.0 + 0.48)}] [expr {$xg + 0.08}] [expr {$y + $s * ($w / 2.0 + 0.64)}]
+            rect poly $xg-0.15 $y+$s*($w/2.0+0.2) $xg+0.15 $y+$s*($w/2.0+0.72)
+            rect pc $xg-0.08 $y+$s*($w/2.0+0.48) $xg+0.08 $y+$s*($w/2.0+0.64)
         }
     }
     foreach s {-1 1} {
-        rect m1 [expr {$x - $bo}] [expr {$y + $s * $yg}] [expr {$x + $bo}] [expr {$y + $s * $yo}]
-        rect m1 [expr {$x + $s * $bi}] [expr {$y - $yo}] [expr {$x + $s * $bo}] [expr {$y + $yo}]
+        rect m1 $x-$bo $y+$s*$yg $x+$bo $y+$s*$yo
+        rect m1 $x+$s*$bi $y-$yo $x+$s*$bo $y+$yo
     }
     # Metal1 stays only on the half of each strip that holds its pads, so that drain and
     # source strips never run side by side; a cascode's own coupling made it unstable before.
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x - $reach + $k * $pitch}]
         if {$k % 2 == 0} {
-            rect m2 [expr {$xk - 0.1}] $ybot [expr {$xk + 0.1}] [expr {$y - $w / 2.0 + 0.3}]
-            lappend ::cuts [list [expr {$xk - 0.2}] [expr {$y + 0.1}] [expr {$xk + 0.2}] [expr {$y + $w / 2.0 + 0.1}]]
+            rect m2 $xk-0.1 $ybot $xk+0.1 $y-$w/2.0+0.3
+            lappend ::cuts [corners $xk-0.2 $y+0.1 $xk+0.2 $y+$w/2.0+0.1]
         } else {
-            rect m2 [expr {$xk - 0.1}] [expr {$y + $w / 2.0 - 0.3}] [expr {$xk + 0.1}] $ytop
-            lappend ::cuts [list [expr {$xk - 0.2}] [expr {$y - $w / 2.0 - 0.1}] [expr {$xk + 0.2}] [expr {$y - 0.1}]]
+            rect m2 $xk-0.1 $y+$w/2.0-0.3 $xk+0.1 $ytop
+            lappend ::cuts [corners $xk-0.2 $y-$w/2.0-0.1 $xk+0.2 $y-0.1]
         }
         if {$name eq ""} { continue }
-        set box [list [expr {$xk - 0.12}] [expr {$y - $w / 2.0}] [expr {$xk + 0.12}] [expr {$y + $w / 2.0}]]
+        set box [corners $xk-0.12 $y-$w/2.0 $xk+0.12 $y+$w/2.0]
         record contact [expr {$k % 2 == 0 ? $down : $up}] ${name}_dc diff {*}$box
         record cut [expr {$k % 2 == 0 ? $down : $up}] ${name}_v via1 {*}$box
     }
     if {$name ne ""} {
         record gate $gate $w $l $nf
         foreach s {-1 1} {
-            record contact $gate pc poly [expr {$x - $reach}] [expr {$y + min($s * ($w / 2.0 + 0.12), $s * ($w / 2.0 + 0.66))}] \
-                [expr {$x + $reach}] [expr {$y + max($s * ($w / 2.0 + 0.12), $s * ($w / 2.0 + 0.66))}]
+            record contact $gate pc poly {*}[corners $x-$reach $y+$s*($w/2.0+0.12) $x+$reach $y+$s*($w/2.0+0.66)]
         }
     }
-    return [list $w $l $nf $reach $yo $bi $bo]
+    return $geometry
 }
-
-proc path {name net device terminal budget} { record path $name $net $device $terminal $budget }
-# two branches in parallel, as one length
-proc both {a b} { return [expr {$a * $b / ($a + $b)}] }
 
 # One stage: input halves in A B B A order with one-finger dummies at the ends, their cascode
 # halves right above. Sources leave downwards into two bands (p near, n far), the middle node is a
 # plate between the rows, drains leave upwards into two bands. Gate rings carry their via stacks
 # on the side bars: the RF gate up to TopMetal1 buses (p low, n high), the cascode gate to a Metal4 bus.
 proc stage {ylo yhi lower upper names nets turn reach_bus} {
-    global units
-    lassign $nets in_p in_n mid_p mid_n out_p out_n gate_p gate_n bias
-    lassign $names lo_p lo_n up_p up_n
-    set e 27.5
-    foreach {x side} $units {
-        set i [expr {$side eq "n"}]
-        lassign [lmap k {0 2 4 6} {lindex $nets [expr {$k + $i}]}] in mid out gate
-        lassign [lmap k {0 2} {lindex $names [expr {$k + $i}]}] lo up
-
-        set yl [expr {double([lindex [dict get $::size $lower] 0]) / [lindex [dict get $::size $lower] 2] / 2.0 + 0.14 + $::ring}]
-        set yu [expr {double([lindex [dict get $::size $upper] 0]) / [lindex [dict get $::size $upper] 2] / 2.0 + 0.14 + $::ring}]
-        set sp1 [expr {$ylo - $yl - 2.75}]; set sp2 [expr {$ylo - $yl - 0.75}]
-        set mp1 [expr {$ylo + $yl + 0.25}]; set mp2 [expr {$yhi - $yu - 0.25}]
-        set op1 [expr {$yhi + $yu + 0.75}]; set op2 [expr {$yhi + $yu + 2.15}]
-        lassign [rfmos nmos $lower 2 $x $ylo $sp1 $mp2 $lo $in $mid gate_$lo] w l nf reach yl bi bo
-        rfmos nmos $upper 2 $x $yhi $mp1 $op2 $up $mid $out gate_$up
-        set half [expr {$reach + 0.1}]
+    lassign $nets in mid out gate bias
+    lassign [rfsize $lower] w l nf reach yl bi bo
+    set yu [lindex [rfsize $upper] 4]
+    set half [expr {$reach + 0.1}]
+    set sp1 [expr {$ylo - $yl - 2.75}]; set sp2 [expr {$ylo - $yl - 0.75}]
+    set mp1 [expr {$ylo + $yl + 0.25}]; set mp2 [expr {$yhi - $yu - 0.25}]
+    set op1 [expr {$yhi + $yu + 0.75}]; set op2 [expr {$yhi + $yu + 2.15}]
+    foreach {x side} $::units {
+        lassign [dict get $names $side] lo up
+        rfmos nmos $lower $x $ylo $sp1 $mp2 $lo ${in}_$side ${mid}_$side gate_$lo
+        rfmos nmos $upper $x $yhi $mp1 $op2 $up ${mid}_$side ${out}_$side gate_$up
 
         # plates; n plates reach on into the far bands
         set far [expr {$side eq "n" ? 3.0 : 0.0}]
-        rect m2 [expr {$x - $half}] [expr {$sp1 - $far}] [expr {$x + $half}] $sp2
-        rect m2 [expr {$x - $half}] $mp1 [expr {$x + $half}] $mp2
-        rect m2 [expr {$x - $half}] $op1 [expr {$x + $half}] [expr {$op2 + $far}]
-        stack 2 3 [expr {$x - $half}] [expr {$sp1 - $far}] [expr {$x + $half}] [expr {$side eq "n" ? $sp1 - 0.6 : $sp2}] $in b
-        stack 2 3 [expr {$x - $half}] [expr {$op1 + $far}] [expr {$x + $half}] [expr {$op2 + $far}] $out b
+        foreach {y1 y2} [list $sp1-$far $sp2 $mp1 $mp2 $op1 $op2+$far] { rect m2 $x-$half $y1 $x+$half $y2 }
+        stack 2 3 $x-$half $sp1-$far $x+$half [expr {$side eq "n" ? $sp1 - 0.6 : $sp2}] ${in}_$side b
+        stack 2 3 $x-$half $op1+$far $x+$half $op2+$far ${out}_$side b
         set strap [expr {$side eq "p" ? $mp1 + 0.15 : $mp2 - 0.55}]
-        stack 2 3 [expr {$x - $half}] $strap [expr {$x + $half}] [expr {$strap + 0.4}]
+        stack 2 3 $x-$half $strap $x+$half $strap+0.4
 
         # gate rings: RF gate to TopMetal1, cascode gate to Metal4
+        set t [expr {$side eq "p" ? -1 : 1}]
         foreach s {-1 1} {
             set x1 [expr {$x + $s * $bi}]; set x2 [expr {$x + $s * $bo}]
-            stack 1 2 $x1 [expr {$ylo - $yl}] $x2 [expr {$ylo + $yl}] $gate g
-            set t [expr {$side eq "p" ? -1 : 1}]
-            stack 2 5 $x1 [expr {$ylo + $t * ($yl - 0.8)}] $x2 [expr {$ylo + $t * 0.3}] $gate g
-            topvia $x1 [expr {$ylo + $t * ($yl - 0.82)}] $x2 [expr {$ylo + $t * ($yl - 1.9)}] $gate
-            stack 1 2 $x1 [expr {$yhi - $yu}] $x2 [expr {$yhi + $yu}] ${bias}_$up g
-            stack 2 4 $x1 [expr {$yhi - $yu + 0.8}] $x2 [expr {$yhi + $yu - 0.8}] ${bias}_$up g
+            stack 1 2 $x1 $ylo-$yl $x2 $ylo+$yl ${gate}_$side g
+            stack 2 5 $x1 $ylo+$t*($yl-0.8) $x2 $ylo+$t*0.3 ${gate}_$side g
+            topvia $x1 $ylo+$t*($yl-0.82) $x2 $ylo+$t*($yl-1.9) ${gate}_$side
+            stack 1 2 $x1 $yhi-$yu $x2 $yhi+$yu ${bias}_$up g
+            stack 2 4 $x1 $yhi-$yu+0.8 $x2 $yhi+$yu-0.8 ${bias}_$up g
         }
     }
-    set edge [expr {[lindex $units end-1] + $half}]
-    set outer [expr {[lindex $units end-1] + $bo + 0.1}]
+    set edge [expr {[lindex $::units end-1] + $half}]
+    set outer [expr {[lindex $::units end-1] + $bo + 0.1}]
 
     # bands, the strap pair on the middle plates, the gate buses
-    foreach {net y1 y2 from to lo top} [list $in_p $sp1 $sp2 -21.5 $edge 3 5 $in_n [expr {$sp1 - 3.0}] [expr {$sp1 - 0.6}] -$edge 21.5 2 5 \
-        $out_p $op1 $op2 -$e $edge 3 4 $out_n [expr {$op1 + 3.0}] [expr {$op2 + 3.0}] -$edge $e 3 4] {
+    foreach {net y1 y2 from to} [list ${in}_p $sp1 $sp2 -21.5 $edge ${in}_n $sp1-3.0 $sp1-0.6 -$edge 21.5 \
+            ${out}_p $op1 $op2 -27.5 $edge ${out}_n $op1+3.0 $op2+3.0 -$edge 27.5] {
         stack 3 4 $from $y1 $to $y2
-        if {$lo == 2 && $net eq "rfin_n"} { stack 2 3 -$edge $y1 $edge $y2 }
+        if {$net eq "rfin_n"} { stack 2 3 -$edge $y1 $edge $y2 }
         # Metal5 keeps 0.6 um from the wide Cc plates below
-        if {$top == 5} { stack 4 5 $from [expr {$y1 + 0.3}] $to $y2 }
+        if {$net in [list ${in}_p ${in}_n]} { stack 4 5 $from $y1+0.3 $to $y2 }
     }
-    rect m3 -$edge [expr {$mp1 + 0.15}] $edge [expr {$mp1 + 0.55}]
-    rect m3 -$edge [expr {$mp2 - 0.55}] $edge [expr {$mp2 - 0.15}]
-    rect m6 [expr {-$turn * $outer}] [expr {$ylo - $yl + 0.5}] [expr {$turn * $reach_bus}] [expr {$ylo - $yl + 2.22}]
-    rect m6 [expr {-$turn * $reach_bus}] [expr {$ylo + $yl - 2.22}] [expr {$turn * $outer}] [expr {$ylo + $yl - 0.5}]
-    rect m4 -$outer [expr {$yhi + 0.2}] $outer [expr {$yhi + 1.6}]
+    rect m3 -$edge $mp1+0.15 $edge $mp1+0.55
+    rect m3 -$edge $mp2-0.55 $edge $mp2-0.15
+    rect m6 -$turn*$outer $ylo-$yl+0.5 $turn*$reach_bus $ylo-$yl+2.22
+    rect m6 -$turn*$reach_bus $ylo+$yl-2.22 $turn*$outer $ylo+$yl-0.5
+    rect m4 -$outer $yhi+0.2 $outer $yhi+1.6
 
     # ties between the halves and along the bottom, vss shields where p faces n
     foreach x {-19.6 -9.8 0 9.8 19.6} {
-        rect psd [expr {$x - 0.3}] [expr {$sp1 + 0.3}] [expr {$x + 0.3}] [expr {$yhi + $yu}]
-        rect psc [expr {$x - 0.2}] [expr {$sp1 + 0.4}] [expr {$x + 0.2}] [expr {$yhi + $yu - 0.1}]
-        rect m1 [expr {$x - 0.3}] [expr {$sp1 + 0.3}] [expr {$x + 0.3}] [expr {$yhi + $yu}]
-        if {abs(abs($x) - 9.8) < 0.01} {
-            stack 1 3 [expr {$x - 0.3}] [expr {$ylo - $yl}] [expr {$x + 0.3}] [expr {$ylo + $yl}]
-            stack 1 3 [expr {$x - 0.3}] [expr {$yhi - $yu}] [expr {$x + 0.3}] [expr {$yhi + $yu}]
+        tie p $x-0.3 $sp1+0.3 $x+0.3 $yhi+$yu
+        if {$x in {-9.8 9.8}} {
+            stack 1 3 $x-0.3 $ylo-$yl $x+0.3 $ylo+$yl
+            stack 1 3 $x-0.3 $yhi-$yu $x+0.3 $yhi+$yu
         }
     }
-    rect psd -21.8 [expr {$sp1 + 0.3}] 21.8 [expr {$sp1 + 0.9}]
-    rect psc -21.7 [expr {$sp1 + 0.4}] 21.7 [expr {$sp1 + 0.8}]
-    rect m1 -35.3 [expr {$sp1 + 0.3}] 35.3 [expr {$sp1 + 0.9}]
-    foreach x {-35 35} { stack 1 3 [expr {$x - 0.3}] [expr {$sp1 + 0.3}] [expr {$x + 0.3}] [expr {$sp1 + 0.9}] }
+    tie p -21.8 $sp1+0.3 21.8 $sp1+0.9
+    rect m1 -35.3 $sp1+0.3 35.3 $sp1+0.9
+    foreach x {-35 35} { stack 1 3 $x-0.3 $sp1+0.3 $x+0.3 $sp1+0.9 }
 
     # one-finger dummies with every terminal on vss
-    lassign [dict get $::size $lower] total l fingers
-    set dummy [cell rf_dummy_$lower nmos [list w [expr {double($total) / $fingers}] l $l nf 1 guard 0 \
+    set dummy [cell rf_dummy_$lower nmos [list w $w l $l nf 1 guard 0 \
         topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0]]
     foreach s {-1 1} {
-        put $dummy [expr {$s * 21.0}] $ylo
-        rect m1 [expr {$s * 19.3}] [expr {$ylo - $w / 2.0 - 0.35}] [expr {$s * 21.45}] [expr {$ylo + $w / 2.0 + 0.35}]
+        put $dummy $s*21.0 $ylo
+        rect m1 $s*19.3 $ylo-$w/2.0-0.35 $s*21.45 $ylo+$w/2.0+0.35
     }
 
     # listing: wires of each path
-    path gate_$lo_p $gate_p $lo_p g 2; path gate_$lo_n $gate_n $lo_n g 2
-    path gate_$up_p $bias $up_p g 2; path gate_$up_n $bias $up_n g 2
-    foreach name [list $gate_p $gate_n ${bias}_$up_p ${bias}_$up_n] {
-        record wire $name m1 [expr {$reach / 3.0}] [expr {$::ring + 0.16}] 8
+    lassign [concat [dict get $names p] [dict get $names n]] lo_p up_p lo_n up_n
+    foreach device [list $lo_p $lo_n] side {p n} { path gate_$device ${gate}_$side $device g 2 }
+    foreach device [list $up_p $up_n] { path gate_$device $bias $device g 2 }
+    foreach name [list ${gate}_p ${gate}_n ${bias}_$up_p ${bias}_$up_n] { wire $name m1 $reach/3.0 1.0+0.16 8 }
+    foreach {net terminal} [list $mid s $out d] {
+        foreach side {p n} { path ${net}_$side ${net}_$side [lindex [dict get $names $side] 1] $terminal 2 }
     }
-    foreach {net device terminal budget} [list $mid_p $up_p s 2 $mid_n $up_n s 2 $out_p $up_p d 2 $out_n $up_n d 2] {
-        path $net $net $device $terminal $budget
+    foreach side {p n} far {0 3.0} x {14.7 4.9} {
+        main ${mid}_$side m2 $mp2-$mp1 2*$half 2
+        main ${out}_$side m3 [both $x $x] $op2-$op1 2
+        wire ${out}_$side m2 $far+0.7 2*$half 2
     }
-    foreach net [list $mid_p $mid_n] { record wire $net m2 [expr {$mp2 - $mp1}] [expr {2 * $half}] 2; record main $net [expr {$mp2 - $mp1}] [expr {2 * $half}] }
-    foreach net [list $out_p $out_n] far {0 3.0} x {14.7 4.9} {
-        set length [both $x $x]
-        record wire $net m3 $length [expr {$op2 - $op1}] 2; record main $net $length [expr {$op2 - $op1}]
-        record wire $net m2 [expr {$far + 0.7}] [expr {2 * $half}] 2
-    }
-    return [list $sp1 $sp2 $mp1 $mp2 $op1 $op2 $yl $yu $reach $bo]
+    return [list $sp1 $sp2 $op1 $op2]
 }
 
 # Mst in two halves, each in a cell turned a quarter one way and the other, so that st_p
 # leaves left and st_n right and both nets get the outer strips of one half
 set target lna_mst
-set geometry [rfmos pmos Mst 2 0 0 -5.54 5.54]
-lassign $geometry w l nf reach yo bi bo
-rect m2 [expr {-$reach - 0.1}] -5.54 [expr {$reach + 0.1}] -4.14
-rect m2 [expr {-$reach - 0.1}] 4.14 [expr {$reach + 0.1}] 5.54
-stack 1 3 [expr {-$bo}] 0.3 [expr {-$bi}] 1.3
+lassign [rfmos pmos Mst 0 0 -5.54 5.54] w l nf reach yo bi bo
+rect m2 -$reach-0.1 -5.54 $reach+0.1 -4.14
+rect m2 -$reach-0.1 4.14 $reach+0.1 5.54
+stack 1 3 -$bo 0.3 -$bi 1.3
 save lna_mst
 lassign $mst xm ym
 set turned {}
@@ -345,99 +345,98 @@ set cuts $turned
 
 set target lna_build
 load lna_build
-put lna_mst $xm [expr {$ym - $bo}] 90
-put lna_mst $xm [expr {$ym + $bo}] 270
-foreach s {-1 1} { rect m2 [expr {$s * 4.14}] [expr {$ym - $bo - $reach - 0.1}] [expr {$s * 5.54}] [expr {$ym + $bo + $reach + 0.1}] }
+put lna_mst $xm $ym-$bo 90
+put lna_mst $xm $ym+$bo 270
+foreach s {-1 1} { rect m2 $s*4.14 $ym-$bo-$reach-0.1 $s*5.54 $ym+$bo+$reach+0.1 }
 set ytie [expr {$ym + 2 * $bo + 0.6}]
-rect nwell -3.6 [expr {$ym - 2 * $bo - 0.6}] 3.6 [expr {$ytie + 1.5}]
-rect nsd -2.0 $ytie 2.0 [expr {$ytie + 1.0}]
-rect nsc -1.9 [expr {$ytie + 0.1}] 1.9 [expr {$ytie + 0.9}]
-stack 1 4 -2.0 $ytie 2.0 [expr {$ytie + 1.0}]
-rect m4 -2.0 $ytie 33.3 [expr {$ytie + 1.0}]
-stack 4 5 32.7 $ytie 33.3 [expr {$ytie + 1.0}]
+rect nwell -3.6 $ym-2*$bo-0.6 3.6 $ytie+1.5
+tie n -2.0 $ytie 2.0 $ytie+1.0
+stack 1 4 -2.0 $ytie 2.0 $ytie+1.0
+rect m4 -2.0 $ytie 33.3 $ytie+1.0
+stack 4 5 32.7 $ytie 33.3 $ytie+1.0
 
 # stages
-set s1 [stage {*}$stage1 M1 M1c {M1 M2 M1c M2c} {rfin_p rfin_n d1_p d1_n o1_p o1_n g1_p g1_n vb_c1} 1 24.5]
-set s2 [stage {*}$stage2 M3 M5 {M3 M4 M5 M6} {s3_p s3_n d3_p d3_n o2_p o2_n g3_p g3_n vdd} -1 28.5]
+set s1 [stage 0 9.4 M1 M1c {p {M1 M1c} n {M2 M2c}} {rfin d1 o1 g1 vb_c1} 1 24.5]
+set s2 [stage 53.4 62.8 M3 M5 {p {M3 M5} n {M4 M6}} {s3 d3 o2 g3 vdd} -1 28.5]
 
 # passive parts
 foreach {name key x y nets} $parts { put [passive $key] $x $y }
-foreach x $rs { put [passive Rs] $x $rs_y; put [passive Rs] [expr {-$x}] $rs_y }
+foreach x $rs { foreach s {1 -1} { put [passive Rs] $s*$x $rs_y } }
 
 # each stage: TopMetal1 risers from the output bands to the next caps' top plates, a stub off
 # the near input band's left end, labels on the output bands
 foreach {stage cap top xn1 xn2 out} [list $s1 Ck 27.0 6 20 o1 $s2 Co 78.0 9.5 18.5 o2] {
-    lassign $stage sp1 sp2 mp1 mp2 op1 op2
+    lassign $stage sp1 sp2 op1 op2
     foreach {x1 x2 y1 y2 net} [list -25 -17.44 $op1 $op2 ${out}_p $xn1 $xn2 [expr {$op1 + 3}] [expr {$op2 + 3}] ${out}_n] {
         stack 4 5 $x1 $y1 $x2 $y2 ${net}_$cap d
-        topvia [expr {$x1 + 0.4}] [expr {$y1 + 0.06}] [expr {$x2 - 0.4}] [expr {$y2 - 0.06}] ${net}_$cap
+        topvia $x1+0.4 $y1+0.06 $x2-0.4 $y2-0.06 ${net}_$cap
         rect m6 $x1 $y1 $x2 $top
-        label_port $net m3 0 [expr {($y1 + $y2) / 2}]
+        label_port $net m3 0 ($y1+$y2)/2
     }
-    foreach m {m3 m4} { rect $m -21.5 [expr {$sp1 - 0.3}] -17.44 $sp1 }
+    foreach m {m3 m4} { rect $m -21.5 $sp1-0.3 -17.44 $sp1 }
 }
 
 # rfin: Cc2 hangs off the near band's left end, Cc1 under the far band
-lassign $s1 sp1 sp2 mp1 mp2 op1 op2
-stack 3 5 -21.5 [expr {$sp1 - 4.2}] -17.44 [expr {$sp1 - 0.3}] rfin_p_Cc2 d
-stack 4 5 3.0 [expr {$sp1 - 3.0}] 19.0 [expr {$sp2 - 3.0}] rfin_n_Cc1 b
-rect m5 3.0 -9.99 19.0 [expr {$sp1 - 3.0}]
+lassign $s1 sp1 sp2 op1 op2
+stack 3 5 -21.5 $sp1-4.2 -17.44 $sp1-0.3 rfin_p_Cc2 d
+stack 4 5 3.0 $sp1-3.0 19.0 $sp2-3.0 rfin_n_Cc1 b
+rect m5 3.0 -9.99 19.0 $sp1-3.0
 # g1: from the bus ends straight down to the Cc top plates, and on to Rb1 and Rb2
 foreach s {1 -1} {
-    rect m6 [expr {$s * 22.8}] -12.5 [expr {$s * 24.5}] [expr {$s > 0 ? -1.67 : 3.39}]
-    rect m6 [expr {$s * 17.5}] -12.5 [expr {$s * 27.8}] -9.9
-    stack 2 5 [expr {$s * 26.5}] -11.5 [expr {$s * 27.5}] -10.5
-    topvia [expr {$s * 26.6}] -11.4 [expr {$s * 27.4}] -10.6
+    rect m6 $s*22.8 -12.5 $s*24.5 [expr {$s > 0 ? -1.67 : 3.39}]
+    rect m6 $s*17.5 -12.5 $s*27.8 -9.9
+    stack 2 5 $s*26.5 -11.5 $s*27.5 -10.5
+    topvia $s*26.6 -11.4 $s*27.4 -10.6
 }
 # o1: Rp, Rst and Mst on the bands
 foreach s {-1 1} y [list [expr {($op1 + $op2) / 2}] [expr {($op1 + $op2) / 2 + 3}]] {
-    stack 2 3 [expr {$s * 27.0 - 0.43}] [expr {$y - 0.5}] [expr {$s * 27.0 + 0.43}] [expr {$y + 0.5}]
-    rect m2 [expr {$s * 8.83}] [expr {$y - 0.5}] [expr {$s * 7.97}] 21.21
-    stack 2 3 [expr {$s * 8.83}] [expr {$y - 0.5}] [expr {$s * 7.97}] [expr {$y + 0.5}]
-    rect m2 [expr {$s * 8.83}] 22.0 [expr {$s * 4.14}] 22.38
+    stack 2 3 $s*27.0-0.43 $y-0.5 $s*27.0+0.43 $y+0.5
+    rect m2 $s*8.83 $y-0.5 $s*7.97 21.21
+    stack 2 3 $s*8.83 $y-0.5 $s*7.97 $y+0.5
+    rect m2 $s*8.83 22.0 $s*4.14 22.38
 }
-label_port step_b m3 [expr {$xm + 0.8}] [expr {$ym - 0.75}]
+label_port step_b m3 $xm+0.8 $ym-0.75
 
 # g3: bus ends down to tabs on the Ck bottom plates, Rb3 and Rb4 on the drops
-foreach s {-1 1} {
-    rect m6 [expr {$s * 26.8}] 36.0 [expr {$s * 28.5}] [expr {$s < 0 ? 51.98 : 56.54}]
-    rect m5 [expr {$s * 23.6}] 36.0 [expr {$s * 28.5}] 43.6
-    topvia [expr {$s * 25.7}] 36.4 [expr {$s * 28.2}] 43.2 [expr {$s < 0 ? "g3_p" : "g3_n"}] k5
-    rect m6 [expr {$s * 26.0}] 45.2 [expr {$s * 31.8}] 47.3
-    stack 2 5 [expr {$s * 30.5}] 45.74 [expr {$s * 31.5}] 46.74
-    topvia [expr {$s * 30.6}] 45.84 [expr {$s * 31.4}] 46.64
+foreach s {-1 1} net {g3_p g3_n} {
+    rect m6 $s*26.8 36.0 $s*28.5 [expr {$s < 0 ? 51.98 : 56.54}]
+    rect m5 $s*23.6 36.0 $s*28.5 43.6
+    topvia $s*25.7 36.4 $s*28.2 43.2 $net k5
+    rect m6 $s*26.0 45.2 $s*31.8 47.3
+    stack 2 5 $s*30.5 45.74 $s*31.5 46.74
+    topvia $s*30.6 45.84 $s*31.4 46.64
 }
 # s3: near band down to the Rs1 bank, far band over the Rs2 bank
-lassign $s2 sp1 sp2 mp1 mp2 op1 op2
-stack 3 4 -21.5 45.5 -17.44 [expr {$sp1 - 0.3}]
+lassign $s2 sp1 sp2 op1 op2
+stack 3 4 -21.5 45.5 -17.44 $sp1-0.3
 # the Rs heads take a Metal1 plate of their own, so that their small head vias carry no current
-foreach s {-1 1} net {s3_p s3_n} { stack 1 3 [expr {$s * 29.5}] 45.4 [expr {$s * 17.44}] 47.05 $net r }
-foreach s {-1 1} { rect m2 [expr {$s * 35.3}] 43.92 [expr {$s * 19.7}] 44.32 }
+foreach s {-1 1} net {s3_p s3_n} { stack 1 3 $s*29.5 45.4 $s*17.44 47.05 $net r }
+foreach s {-1 1} { rect m2 $s*35.3 43.92 $s*19.7 44.32 }
 # rfout on tabs of the Co bottom plates
 foreach s {-1 1} net {rfout_p rfout_n} {
-    rect m5 [expr {$s * 25.0}] 79.0 [expr {$s * 19.0}] 82.5
-    label_port $net m5 [expr {$s * 24.5}] 80.75
+    rect m5 $s*25.0 79.0 $s*19.0 82.5
+    label_port $net m5 $s*24.5 80.75
 }
 
 # supplies: vdd on Metal5 and vss on Metal3 up both edges
 foreach s {-1 1} {
-    rect m5 [expr {$s * 32.7}] -40 [expr {$s * 33.3}] 74
-    rect m3 [expr {$s * 34.7}] -40 [expr {$s * 35.3}] 74
+    rect m5 $s*32.7 -40 $s*33.3 74
+    rect m3 $s*34.7 -40 $s*35.3 74
     foreach {y1 y2} {20.87 21.27 23.87 24.27} {
         if {($y1 < 22) == ($s < 0)} {
-            rect m2 [expr {$s * 26.5}] $y1 [expr {$s * 33.3}] $y2
-            stack 2 5 [expr {$s * 32.7}] $y1 [expr {$s * 33.3}] $y2
+            rect m2 $s*26.5 $y1 $s*33.3 $y2
+            stack 2 5 $s*32.7 $y1 $s*33.3 $y2
         }
     }
-    rect m4 [expr {$s * 18.7}] 63.0 [expr {$s * 33.3}] 64.4
-    stack 4 5 [expr {$s * 32.0}] 62.8 [expr {$s * 33.3}] 65.0 [list vdd_M5 vdd_M6] s
-    stack 2 3 [expr {$s * 34.7}] 43.92 [expr {$s * 35.3}] 44.32
+    rect m4 $s*18.7 63.0 $s*33.3 64.4
+    stack 4 5 $s*32.0 62.8 $s*33.3 65.0 [list vdd_M5 vdd_M6] s
+    stack 2 3 $s*34.7 43.92 $s*35.3 44.32
 }
 
 # vb_cs spines from Rb3 and Rb4, Cd2 on the right one
 foreach s {-1 1} {
-    rect m3 [expr {$s * 31.3}] -40 [expr {$s * 30.7}] [expr {$s > 0 ? 42.7 : 27.0}]
-    stack 2 3 [expr {$s * 31.3}] 26.5 [expr {$s * 30.7}] 27.0
+    rect m3 $s*31.3 -40 $s*30.7 [expr {$s > 0 ? 42.7 : 27.0}]
+    stack 2 3 $s*31.3 26.5 $s*30.7 27.0
 }
 rect m4 31.0 41.9 39.5 42.7
 stack 3 4 30.7 41.9 31.3 42.7
@@ -447,118 +446,109 @@ rect m4 18.7 9.6 39.5 11.0
 foreach {y net} {-22.0 vb_cg 10.2 vb_c1 42.4 vb_cs} {
     set y1 [expr {$y > 0 && $y < 20 ? 9.4 : $y - 1.2}]
     set y2 [expr {$y1 + 2.6}]
-    stack 4 5 37.5 $y1 39.5 $y2 [expr {$net eq "vb_c1" ? {vb_c1_M1c vb_c1_M2c} : ""}] c
-    topvia 37.6 [expr {$y1 + 0.35}] 39.4 [expr {$y2 - 0.35}] [expr {$net eq "vb_c1" ? {vb_c1_M1c vb_c1_M2c} : ""}]
-    rect m6 37.28 [expr {$y1 + 0.03}] 43.0 [expr {$y2 - 0.03}]
-    stack 3 5 35.0 [expr {$y - 10.0}] 38.0 [expr {$y - 8.0}]
-    rect m5 35.0 [expr {$y - 10.0}] 41.8 [expr {$y - 8.0}]
+    set path [expr {$net eq "vb_c1" ? {vb_c1_M1c vb_c1_M2c} : ""}]
+    stack 4 5 37.5 $y1 39.5 $y2 $path c
+    topvia 37.6 $y1+0.35 39.4 $y2-0.35 $path
+    rect m6 37.28 $y1+0.03 43.0 $y2-0.03
+    stack 3 5 35.0 $y-10.0 38.0 $y-8.0
+    rect m5 35.0 $y-10.0 41.8 $y-8.0
 }
 
 # bias row: drains on a Metal1 comb above, sources on a Metal2 comb below, gate stub below;
 # every terminal drops on Metal4 to its Metal3 track
 set y -76.0
-dict for {set nets} $tracks {
-    foreach net $nets { dict set track $set,$net $y; set y [expr {$y - 1.2}] }
+dict for {row nets} $tracks {
+    foreach net $nets { dict set track $row,$net $y; set y [expr {$y - 1.2}] }
 }
 set spans {}
 proc drop {net lo x y} {
-    set yt [dict get $::track $::set,$net]
-    stack [expr {min($lo, 4)}] [expr {max($lo, 4)}] [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] $yt [expr {$x + 0.25}] $y
-    stack 3 4 [expr {$x - 0.25}] [expr {$yt - 0.3}] [expr {$x + 0.25}] [expr {$yt + 0.3}]
-    dict lappend ::spans $::set,$net $x
+    set x [expr $x]; set y [expr $y]
+    set yt [dict get $::track $::row,$net]
+    stack [expr {min($lo, 4)}] [expr {max($lo, 4)}] $x-0.25 $y-0.25 $x+0.25 $y+0.25
+    rect m4 $x-0.25 $yt $x+0.25 $y
+    stack 3 4 $x-0.25 $yt-0.3 $x+0.25 $yt+0.3
+    dict lappend ::spans $::row,$net $x
 }
-set rows {}
-foreach {base table} [list -70.0 $bias_upper -121.0 $bias_lower] {
-    foreach {name key nf x nets} $table { lappend rows $base $name $key $nf $x $nets }
-}
-foreach {base name key nf x nets} $rows {
-    set set [expr {$base > -100 ? "upper" : "lower"}]
-    if {[string match R* $name]} {
-        lassign [dict get $size $key] w l
-        set y0 [expr {$base + $l / 2.0 + 0.5}]
-        put [passive $key] $x $y0
-        foreach {net side} [list [lindex $nets 0] 1 [lindex $nets 1] -1] {
-            set xt [expr {$x - $side * ($w / 2.0 + 0.3)}]
-            set yh [expr {$y0 + $side * ($l / 2.0 + 0.24)}]
-            rect m2 $xt [expr {$yh - 0.185}] $x [expr {$yh + 0.185}]
-            drop $net 2 $xt $yh
+foreach {row base} {upper -70.0 lower -121.0} {
+    foreach {name key nf x nets} [set bias_$row] {
+        if {[string match R* $name]} {
+            lassign [dict get $size $key] w l
+            set y0 [expr {$base + $l / 2.0 + 0.5}]
+            put [passive $key] $x $y0
+            foreach net $nets side {1 -1} {
+                set xt [expr {$x - $side * ($w / 2.0 + 0.3)}]
+                set yh [expr {$y0 + $side * ($l / 2.0 + 0.24)}]
+                rect m2 $xt $yh-0.185 $x $yh+0.185
+                drop $net 2 $xt $yh
+            }
+            continue
         }
-        continue
+        lassign [dict get $size $key] total l fingers
+        set w [expr {double($total) / $fingers}]
+        set kind [expr {[string match Mp* $key] ? "pmos" : "nmos"}]
+        put [cell bias_${key}_$nf $kind [list w $w l $l nf $nf guard 0 topc 0 botc 1 conn_gates 1 \
+            viasrc +30 viadrn 0 viagate 0 doports 0]] $x [set y0 [expr {$base + $w / 2.0 + 0.5}]]
+        lassign $nets drain gate source
+        set pitch [expr {$l + 0.38}]
+        set reach [expr {$nf * $pitch / 2.0}]
+        set yb [expr {$y0 + $w / 2.0 + 0.6}]
+        set ys [expr {$y0 - $w / 2.0 - 0.7}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xk [expr {$x - $reach + $k * $pitch}]
+            if {$k % 2 == 0} { rect m1 $xk-0.13 $y0+max($w/2.0-0.2,0.05) $xk+0.13 $yb+0.5 } \
+            else { rect m2 $xk-0.1 $ys-0.5 $xk+0.1 $y0-$w/2.0+0.4 }
+            # a narrow source strip is too small for Metal1 alone
+            if {$k % 2 == 1 && $w < 1} { rect m1 $xk-0.13 $y0 $xk+0.13 $y0+$w/2.0+0.2 }
+        }
+        rect m1 $x-0.15 $y0-$w/2.0-0.3 $x+0.15 $y0-$w/2.0-0.14
+        rect m1 $x-$reach-0.85 $yb $x-$reach+2*($nf/2)*$pitch+0.13 $yb+0.5
+        rect m2 $x-$reach+$pitch-0.1 $ys-0.5 $x+$reach+0.85 $ys
+        rect m1 $x-0.15 $y0-$w/2.0-0.3 $x+0.15 $ys-1.0
+        drop $drain 1 $x-$reach-0.6 $yb+0.25
+        drop $source 2 $x+$reach+0.6 $ys-0.25
+        drop $gate 1 $x $ys-1.25
     }
-    lassign [dict get $size $key] total l fingers
-    set w [expr {double($total) / $fingers}]
-    set kind [expr {[string match *p* [string range $key 0 1]] ? "pmos" : "nmos"}]
-    set cell [cell bias_${key}_$nf $kind [list w $w l $l nf $nf guard 0 topc 0 botc 1 conn_gates 1 \
-        viasrc +30 viadrn 0 viagate 0 doports 0]]
-    set y0 [expr {$base + $w / 2.0 + 0.5}]
-    put $cell $x $y0
-    lassign $nets drain gate source
-    set pitch [expr {$l + 0.38}]
-    set reach [expr {$nf * $pitch / 2.0}]
-    set yb [expr {$y0 + $w / 2.0 + 0.6}]
-    set ys [expr {$y0 - $w / 2.0 - 0.7}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xk [expr {$x - $reach + $k * $pitch}]
-        if {$k % 2 == 0} { rect m1 [expr {$xk - 0.13}] [expr {$y0 + max($w / 2.0 - 0.2, 0.05)}] [expr {$xk + 0.13}] [expr {$yb + 0.5}] } \
-        else { rect m2 [expr {$xk - 0.1}] [expr {$ys - 0.5}] [expr {$xk + 0.1}] [expr {$y0 - $w / 2.0 + 0.4}] }
-        # a narrow source strip is too small for Metal1 alone
-        if {$k % 2 == 1 && $w < 1} { rect m1 [expr {$xk - 0.13}] $y0 [expr {$xk + 0.13}] [expr {$y0 + $w / 2.0 + 0.2}] }
-    }
-    rect m1 [expr {$x - 0.15}] [expr {$y0 - $w / 2.0 - 0.3}] [expr {$x + 0.15}] [expr {$y0 - $w / 2.0 - 0.14}]
-    rect m1 [expr {$x - $reach - 0.85}] $yb [expr {$x - $reach + 2 * ($nf / 2) * $pitch + 0.13}] [expr {$yb + 0.5}]
-    rect m2 [expr {$x - $reach + $pitch - 0.1}] [expr {$ys - 0.5}] [expr {$x + $reach + 0.85}] $ys
-    rect m1 [expr {$x - 0.15}] [expr {$y0 - $w / 2.0 - 0.3}] [expr {$x + 0.15}] [expr {$ys - 1.0}]
-    drop $drain 1 [expr {$x - $reach - 0.6}] [expr {$yb + 0.25}]
-    drop $source 2 [expr {$x + $reach + 0.6}] [expr {$ys - 0.25}]
-    drop $gate 1 $x [expr {$ys - 1.25}]
 }
 
 # bias ties: a substrate rail over the lower row, n-well ties above and below the pMOS
-rect psd -35.3 -113.0 81.0 -112.4
-rect psc -35.2 -112.9 80.9 -112.5
-rect m1 -35.3 -113.0 81.0 -112.4
-set set lower
+tie p -35.3 -113.0 81.0 -112.4
 drop vss 1 -35.0 -112.7
-set set upper
+set row upper
 rect nwell -1.8 -74.0 81.7 -42.0
 foreach yn {-73.5 -43.5} {
-    rect nsd -0.8 $yn 80.7 [expr {$yn + 1.0}]
-    rect nsc -0.7 [expr {$yn + 0.1}] 80.6 [expr {$yn + 0.9}]
-    rect m1 -0.8 $yn 80.7 [expr {$yn + 1.0}]
-    drop vdd 1 80.3 [expr {$yn + 0.5}]
+    tie n -0.8 $yn 80.7 $yn+1.0
+    drop vdd 1 80.3 $yn+0.5
 }
 
-# links from the core and the bias capacitors down to the tracks
-foreach {net x y} {vss -35 -40 vss 35 -40 vdd -33 -40 vdd 33 -40 vb_cs -31 -40 vb_cs 31 -40
-                   vb_cg -27 -30.48 vb_cg 27 -30.48 vb_c1 34.0 9.4 vb_cg 39.0 -20.6} {
-    set lo [expr {$net eq "vdd" ? 5 : $net eq "vb_cg" && abs($x) < 30 ? 2 : 4}]
-    if {$net in {vss vb_cs}} { set lo 3 }
+# links from the core and the bias capacitors down to the tracks, from Metal lo
+foreach {net lo x y} {vss 3 -35 -40 vss 3 35 -40 vdd 5 -33 -40 vdd 5 33 -40 vb_cs 3 -31 -40 vb_cs 3 31 -40
+                      vb_cg 2 -27 -30.48 vb_cg 2 27 -30.48 vb_c1 4 34.0 9.4 vb_cg 4 39.0 -20.6} {
     drop $net $lo $x $y
 }
 set x 83.0
 foreach net [dict get $tracks upper] {
     if {$net ni [dict get $tracks lower]} { continue }
-    lassign [list [dict get $track upper,$net] [dict get $track lower,$net]] y1 y2
-    rect m4 [expr {$x - 0.25}] $y2 [expr {$x + 0.25}] $y1
-    foreach y [list $y1 $y2] { stack 3 4 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}] }
-    dict lappend spans upper,$net $x
-    dict lappend spans lower,$net $x
+    rect m4 $x-0.25 [dict get $track lower,$net] $x+0.25 [dict get $track upper,$net]
+    foreach row {upper lower} {
+        set y [dict get $track $row,$net]
+        stack 3 4 $x-0.25 $y-0.3 $x+0.25 $y+0.3
+        dict lappend spans $row,$net $x
+    }
     set x [expr {$x + 1.0}]
 }
-dict for {net xs} $spans {
-    set yt [dict get $track $net]
-    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$yt - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$yt + 0.3}]
+dict for {key xs} $spans {
+    set y [dict get $track $key]
+    rect m3 [tcl::mathfunc::min {*}$xs]-0.25 $y-0.3 [tcl::mathfunc::max {*}$xs]+0.25 $y+0.3
 }
 
 # ports
 lassign $s1 sp1 sp2
-foreach {net layer x y} [list rfin_p m3 -21.0 [expr {($sp1 + $sp2) / 2}] rfin_n m3 21.0 [expr {($sp1 + $sp2) / 2 - 3}] \
-    vdd m5 33.0 73.0 vss m3 35.0 73.0] {
-    label_port $net $layer $x $y
-}
+label_port rfin_p m3 -21.0 ($sp1+$sp2)/2
+label_port rfin_n m3 21.0 ($sp1+$sp2)/2-3
+label_port vdd m5 33.0 73.0
+label_port vss m3 35.0 73.0
 foreach net {ibias test_on vb_cg ib_det ib_off ib_cmp} {
-    label_port $net m3 [expr {[tcl::mathfunc::max {*}[dict get $spans lower,$net]]}] [dict get $track lower,$net]
+    label_port $net m3 [tcl::mathfunc::max {*}[dict get $spans lower,$net]] [dict get $track lower,$net]
 }
 
 # listing: the rest of each path's wire, and the device lines
@@ -580,12 +570,11 @@ foreach {name net device terminal budget layer length width count} [list \
     rfout_p rfout_p Co1 b 1 m5 10.5 3.5 1 \
     rfout_n rfout_n Co2 b 1 m5 10.5 3.5 1] {
     path $name $net $device $terminal $budget
-    record wire $name $layer $length $width $count
-    record main $name $length $width
+    main $name $layer $length $width $count
 }
 foreach {name layer length width count} {g1_p m6 8.9 1.7 1 g1_n m6 8.9 1.7 1 g1_p m6 5.0 2.6 1 g1_n m6 5.0 2.6 1
         g3_p m6 13.0 2.5 1 g3_n m6 17.5 2.5 1 rfin_p_Cc2 m3 1.0 4.06 1 rfin_n_Cc1 m5 0.6 16.0 1 rfin_n m2 3.7 4.28 2 s3_n m2 3.7 4.28 2} {
-    record wire $name $layer $length $width $count
+    wire $name $layer $length $width $count
 }
 foreach {name nets} {M1 {d1_p g1_p rfin_p} M2 {d1_n g1_n rfin_n} M1c {o1_p vb_c1 d1_p} M2c {o1_n vb_c1 d1_n}
                      M3 {d3_p g3_p s3_p} M4 {d3_n g3_n s3_n} M5 {o2_p vdd d3_p} M6 {o2_n vdd d3_n}
@@ -598,14 +587,13 @@ close $paths
 load lna_build
 flatten lna_core
 load lna_core
-foreach item $cuts {
-    lassign $item x1 y1 x2 y2
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+foreach box $cuts {
+    setbox {*}$box
     erase m1
 }
 foreach item $labels {
     lassign $item net layer x y
-    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    setbox $x $y $x $y
     label $net c $layer
     port make
 }
