@@ -2,32 +2,12 @@
 
 # sizes, um: MOS total width, length, fingers; rppd and cap_cmim width, length
 set size {
-    M1   {88 0.13 16}
-    M1c  {72 0.13 16}
-    M3   {80 0.13 16}
-    M5   {64 0.13 16}
-    Mst  {44 0.13 8}
-    Mb   {16 4 4}
-    Mt1  {3.2 4 1}
-    Mt2  {1.6 4 1}
-    Ms   {2 0.13 1}
-    M1cr {4 0.13 1}
-    M1r  {5 0.13 1}
-    Mc1  {2 2 1}
-    Mc2  {0.3 0.13 1}
-    Mp0  {192 2 8}
-    Mp1  {144 2 6}
-    Mp2  {192 2 8}
-    Mp3  {48 2 2}
-    Cc   {16 16}
-    Ck   {18 18}
-    Co   {10.2 10.2}
-    Cd   {30 30}
-    Rb   {0.5 19}
-    Rp   {1 6.6}
-    Rs   {1 1.2}
-    Rst  {1 0.7}
-    R1r  {2 0.82}
+    M1  {88 0.13 16}  M1c {72 0.13 16}  M3  {80 0.13 16}  M5   {64 0.13 16}  Mst {44 0.13 8}
+    Mb  {16 4 4}      Mt1 {3.2 4 1}     Mt2 {1.6 4 1}     Ms   {2 0.13 1}    M1cr {4 0.13 1}
+    M1r {5 0.13 1}    Mc1 {2 2 1}       Mc2 {0.3 0.13 1}
+    Mp0 {192 2 8}     Mp1 {144 2 6}     Mp2 {192 2 8}     Mp3  {48 2 2}
+    Cc  {16 16}       Ck  {18 18}       Co  {10.2 10.2}   Cd   {30 30}
+    Rb  {0.5 19}      Rp  {1 6.6}       Rs  {1 1.2}       Rst  {1 0.7}       R1r {2 0.82}
 }
 
 # RF core: the stages place their halves at these x, p outside and n inside
@@ -35,22 +15,14 @@ set units {-14.7 p -4.9 n 4.9 n 14.7 p}
 
 # passive parts of the core and Mst: cell, x, y, nets (caps top plate first, resistors top head first)
 set parts {
-    Cc1  Cc   11.0  -18.59 {g1_p rfin_n}
-    Cc2  Cc  -11.0  -18.59 {g1_n rfin_p}
-    Rb1  Rb   27.0  -20.74 {g1_p vb_cg}
-    Rb2  Rb  -27.0  -20.74 {g1_n vb_cg}
-    Rp1  Rp  -27.0   17.53 {vdd o1_p}
-    Rp2  Rp   27.0   20.53 {vdd o1_n}
-    Rst1 Rst  -8.4   21.60 {st_p o1_p}
-    Rst2 Rst   8.4   21.60 {st_n o1_n}
-    Ck1  Ck  -14.0   33.80 {o1_p g3_p}
-    Ck2  Ck   14.0   33.80 {o1_n g3_n}
-    Rb3  Rb  -31.0   36.50 {g3_p vb_cs}
-    Rb4  Rb   31.0   36.50 {g3_n vb_cs}
-    Co1  Co  -14.0   77.50 {o2_p rfout_p}
-    Co2  Co   14.0   77.50 {o2_n rfout_n}
-    Cd1  Cd   57.0  -22.00 {vb_cg vss}
-    Cd3  Cd   57.0   10.20 {vb_c1 vss}
+    Cc1  Cc   11.0  -18.59 {g1_p rfin_n}    Cc2  Cc  -11.0  -18.59 {g1_n rfin_p}
+    Co1  Co  -14.0   77.50 {o2_p rfout_p}   Co2  Co   14.0   77.50 {o2_n rfout_n}
+    Ck1  Ck  -14.0   33.80 {o1_p g3_p}      Ck2  Ck   14.0   33.80 {o1_n g3_n}
+    Rb1  Rb   27.0  -20.74 {g1_p vb_cg}     Rb2  Rb  -27.0  -20.74 {g1_n vb_cg}
+    Rp1  Rp  -27.0   17.53 {vdd o1_p}       Rp2  Rp   27.0   20.53 {vdd o1_n}
+    Rst1 Rst  -8.4   21.60 {st_p o1_p}      Rst2 Rst   8.4   21.60 {st_n o1_n}
+    Rb3  Rb  -31.0   36.50 {g3_p vb_cs}     Rb4  Rb   31.0   36.50 {g3_n vb_cs}
+    Cd1  Cd   57.0  -22.00 {vb_cg vss}      Cd3  Cd   57.0   10.20 {vb_c1 vss}
     Cd2  Cd   57.0   42.40 {vb_cs vss}
 }
 set mst {0.0 24.0}
@@ -61,37 +33,23 @@ set rs_y 44.96
 # source, resistors top head then bottom head); Db, Dr and Dp are dummies. The upper row leaves the
 # core's links to the tracks a free path.
 set bias_upper {
-    R1r  R1r  1 -24.45 {s1r vss}
-    R3a  Rs   1 -19.55 {s3r r3a}
-    R3b  Rs   1 -15.15 {r3a r3b}
-    R3c  Rs   1 -10.75 {r3b r3c}
-    R3d  Rs   1  -6.35 {r3c vss}
-    Dp1  Mp3  1   0.24 {vdd vdd vdd}
-    Mp0  Mp0  8  13.85 {pg pg vdd}
-    Mp1  Mp1  6  35.86 {vb_cg pg vdd}
-    Mp2  Mp2  8  55.42 {vb_cs pg vdd}
-    Mp3  Mp3  2  70.22 {vb_c1 pg vdd}
+    R1r  R1r  1 -24.45 {s1r vss}           R3a  Rs   1 -19.55 {s3r r3a}
+    R3b  Rs   1 -15.15 {r3a r3b}           R3c  Rs   1 -10.75 {r3b r3c}
+    R3d  Rs   1  -6.35 {r3c vss}           Dp1  Mp3  1   0.24 {vdd vdd vdd}
+    Mp0  Mp0  8  13.85 {pg pg vdd}         Mp1  Mp1  6  35.86 {vb_cg pg vdd}
+    Mp2  Mp2  8  55.42 {vb_cs pg vdd}      Mp3  Mp3  2  70.22 {vb_c1 pg vdd}
     Dp2  Mp3  1  76.69 {vdd vdd vdd}
 }
 set bias_lower {
-    Db1  Mb   1 -31.46 {vss vss vss}
-    Mb0  Mb   4 -17.61 {ibias ibias vss}
-    Mb1  Mb   4   2.81 {pg ibias vss}
-    Db2  Mb   1  16.66 {vss vss vss}
-    Mt1  Mt1  1  23.94 {t1 ibias vss}
-    Mt2  Mt2  1  31.22 {t2 ibias vss}
-    Mt3  Mt2  1  38.50 {t3 ibias vss}
-    Ms1  Ms   1  43.84 {ib_det test_on t1}
-    Ms2  Ms   1  47.25 {ib_off test_on t2}
-    Ms3  Ms   1  50.66 {ib_cmp test_on t3}
-    Dr1  M1cr 1  54.07 {vss vss vss}
-    M1cr M1cr 1  57.48 {vb_cg vb_c1 d1r}
-    M1r  M1r  1  60.89 {d1r vb_cg s1r}
-    M5r  M1cr 1  64.30 {vb_cs vdd d3r}
-    M3r  M1r  1  67.71 {d3r vb_cs s3r}
-    Mc1  Mc1  1  72.06 {vb_c1 vb_c1 sc1}
-    Mc2  Mc2  1  76.41 {sc1 vb_c1 vss}
-    Dr2  M1cr 1  79.82 {vss vss vss}
+    Db1  Mb   1 -31.46 {vss vss vss}       Mb0  Mb   4 -17.61 {ibias ibias vss}
+    Mb1  Mb   4   2.81 {pg ibias vss}      Db2  Mb   1  16.66 {vss vss vss}
+    Mt1  Mt1  1  23.94 {t1 ibias vss}      Mt2  Mt2  1  31.22 {t2 ibias vss}
+    Mt3  Mt2  1  38.50 {t3 ibias vss}      Ms1  Ms   1  43.84 {ib_det test_on t1}
+    Ms2  Ms   1  47.25 {ib_off test_on t2} Ms3  Ms   1  50.66 {ib_cmp test_on t3}
+    Dr1  M1cr 1  54.07 {vss vss vss}       M1cr M1cr 1  57.48 {vb_cg vb_c1 d1r}
+    M1r  M1r  1  60.89 {d1r vb_cg s1r}     M5r  M1cr 1  64.30 {vb_cs vdd d3r}
+    M3r  M1r  1  67.71 {d3r vb_cs s3r}     Mc1  Mc1  1  72.06 {vb_c1 vb_c1 sc1}
+    Mc2  Mc2  1  76.41 {sc1 vb_c1 vss}     Dr2  M1cr 1  79.82 {vss vss vss}
 }
 # DC tracks, top down: an upper set for the upper row and the core, a lower set for the lower row,
 # and the nets of both joined at the right end
@@ -310,7 +268,7 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
         rect m1 $s*19.3 $ylo-$w/2.0-0.35 $s*21.45 $ylo+$w/2.0+0.35
     }
 
-    # listing: wires of each path
+    # listing: wires of each path, the device lines
     lassign [concat [dict get $names p] [dict get $names n]] lo_p up_p lo_n up_n
     foreach device [list $lo_p $lo_n] side {p n} { path gate_$device ${gate}_$side $device g 2 }
     foreach device [list $up_p $up_n] { path gate_$device $bias $device g 2 }
@@ -323,6 +281,8 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
         main ${out}_$side m3 [both $x $x] $op2-$op1 2
         wire ${out}_$side m2 $far+0.7 2*$half 2
     }
+    foreach side {p n} { record device [lindex [dict get $names $side] 0] ${mid}_$side ${gate}_$side ${in}_$side }
+    foreach side {p n} { record device [lindex [dict get $names $side] 1] ${out}_$side $bias ${mid}_$side }
     return [list $sp1 $sp2 $op1 $op2]
 }
 
@@ -360,7 +320,10 @@ set s1 [stage 0 9.4 M1 M1c {p {M1 M1c} n {M2 M2c}} {rfin d1 o1 g1 vb_c1} 1 24.5]
 set s2 [stage 53.4 62.8 M3 M5 {p {M3 M5} n {M4 M6}} {s3 d3 o2 g3 vdd} -1 28.5]
 
 # passive parts
-foreach {name key x y nets} $parts { put [passive $key] $x $y }
+foreach {name key x y nets} $parts {
+    put [passive $key] $x $y
+    if {$key in {Cc Co Ck}} { record device $name {*}$nets }
+}
 foreach x $rs { foreach s {1 -1} { put [passive Rs] $s*$x $rs_y } }
 
 # each stage: TopMetal1 risers from the output bands to the next caps' top plates, a stub off
@@ -575,12 +538,6 @@ foreach {name net device terminal budget layer length width count} [list \
 foreach {name layer length width count} {g1_p m6 8.9 1.7 1 g1_n m6 8.9 1.7 1 g1_p m6 5.0 2.6 1 g1_n m6 5.0 2.6 1
         g3_p m6 13.0 2.5 1 g3_n m6 17.5 2.5 1 rfin_p_Cc2 m3 1.0 4.06 1 rfin_n_Cc1 m5 0.6 16.0 1 rfin_n m2 3.7 4.28 2 s3_n m2 3.7 4.28 2} {
     wire $name $layer $length $width $count
-}
-foreach {name nets} {M1 {d1_p g1_p rfin_p} M2 {d1_n g1_n rfin_n} M1c {o1_p vb_c1 d1_p} M2c {o1_n vb_c1 d1_n}
-                     M3 {d3_p g3_p s3_p} M4 {d3_n g3_n s3_n} M5 {o2_p vdd d3_p} M6 {o2_n vdd d3_n}
-                     Cc1 {g1_p rfin_n} Cc2 {g1_n rfin_p} Co1 {o2_p rfout_p} Co2 {o2_n rfout_n}
-                     Ck1 {o1_p g3_p} Ck2 {o1_n g3_n}} {
-    record device $name {*}$nets
 }
 close $paths
 
