@@ -201,6 +201,7 @@ proc rfmos {kind key x y ybot ytop {name ""} {down ""} {up ""} {gate ""}} {
 # on the side bars: the RF gate up to TopMetal1 buses (p low, n high), the cascode gate to a Metal4 bus.
 proc stage {ylo yhi lower upper names nets turn reach_bus} {
     lassign $nets in mid out gate bias
+    lassign $names lo_p lo_n up_p up_n
     lassign [rfsize $lower] w l nf reach yl bi bo
     set yu [lindex [rfsize $upper] 4]
     set half [expr {$reach + 0.1}]
@@ -208,7 +209,7 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
     set mp1 [expr {$ylo + $yl + 0.25}]; set mp2 [expr {$yhi - $yu - 0.25}]
     set op1 [expr {$yhi + $yu + 0.75}]; set op2 [expr {$yhi + $yu + 2.15}]
     foreach {x side} $::units {
-        lassign [dict get $names $side] lo up
+        set lo [set lo_$side]; set up [set up_$side]
         rfmos nmos $lower $x $ylo $sp1 $mp2 $lo ${in}_$side ${mid}_$side gate_$lo
         rfmos nmos $upper $x $yhi $mp1 $op2 $up ${mid}_$side ${out}_$side gate_$up
 
@@ -268,21 +269,19 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
         rect m1 $s*19.3 $ylo-$w/2.0-0.35 $s*21.45 $ylo+$w/2.0+0.35
     }
 
-    # listing: wires of each path, the device lines
-    lassign [concat [dict get $names p] [dict get $names n]] lo_p up_p lo_n up_n
-    foreach device [list $lo_p $lo_n] side {p n} { path gate_$device ${gate}_$side $device g 2 }
-    foreach device [list $up_p $up_n] { path gate_$device $bias $device g 2 }
-    foreach name [list ${gate}_p ${gate}_n ${bias}_$up_p ${bias}_$up_n] { wire $name m1 $reach/3.0 1.0+0.16 8 }
-    foreach {net terminal} [list $mid s $out d] {
-        foreach side {p n} { path ${net}_$side ${net}_$side [lindex [dict get $names $side] 1] $terminal 2 }
+    # listing: paths and their wires, the device lines
+    foreach device $names net [list ${gate}_p ${gate}_n $bias $bias] { path gate_$device $net $device g 2 }
+    foreach name [list ${gate}_p ${gate}_n ${bias}_$up_p ${bias}_$up_n] { wire $name m1 $reach/3.0 1.16 8 }
+    foreach net [list ${mid}_p ${mid}_n ${out}_p ${out}_n] up [list $up_p $up_n $up_p $up_n] terminal {s s d d} {
+        path $net $net $up $terminal 2
     }
     foreach side {p n} far {0 3.0} x {14.7 4.9} {
         main ${mid}_$side m2 $mp2-$mp1 2*$half 2
         main ${out}_$side m3 [both $x $x] $op2-$op1 2
         wire ${out}_$side m2 $far+0.7 2*$half 2
     }
-    foreach side {p n} { record device [lindex [dict get $names $side] 0] ${mid}_$side ${gate}_$side ${in}_$side }
-    foreach side {p n} { record device [lindex [dict get $names $side] 1] ${out}_$side $bias ${mid}_$side }
+    foreach side {p n} { record device [set lo_$side] ${mid}_$side ${gate}_$side ${in}_$side }
+    foreach side {p n} { record device [set up_$side] ${out}_$side $bias ${mid}_$side }
     return [list $sp1 $sp2 $op1 $op2]
 }
 
@@ -316,8 +315,8 @@ rect m4 -2.0 $ytie 33.3 $ytie+1.0
 stack 4 5 32.7 $ytie 33.3 $ytie+1.0
 
 # stages
-set s1 [stage 0 9.4 M1 M1c {p {M1 M1c} n {M2 M2c}} {rfin d1 o1 g1 vb_c1} 1 24.5]
-set s2 [stage 53.4 62.8 M3 M5 {p {M3 M5} n {M4 M6}} {s3 d3 o2 g3 vdd} -1 28.5]
+set s1 [stage 0 9.4 M1 M1c {M1 M2 M1c M2c} {rfin d1 o1 g1 vb_c1} 1 24.5]
+set s2 [stage 53.4 62.8 M3 M5 {M3 M4 M5 M6} {s3 d3 o2 g3 vdd} -1 28.5]
 
 # passive parts
 foreach {name key x y nets} $parts {
@@ -385,12 +384,9 @@ foreach s {-1 1} net {rfout_p rfout_n} {
 foreach s {-1 1} {
     rect m5 $s*32.7 -40 $s*33.3 74
     rect m3 $s*34.7 -40 $s*35.3 74
-    foreach {y1 y2} {20.87 21.27 23.87 24.27} {
-        if {($y1 < 22) == ($s < 0)} {
-            rect m2 $s*26.5 $y1 $s*33.3 $y2
-            stack 2 5 $s*32.7 $y1 $s*33.3 $y2
-        }
-    }
+    set y [expr {$s < 0 ? 20.87 : 23.87}]
+    rect m2 $s*26.5 $y $s*33.3 $y+0.4
+    stack 2 5 $s*32.7 $y $s*33.3 $y+0.4
     rect m4 $s*18.7 63.0 $s*33.3 64.4
     stack 4 5 $s*32.0 62.8 $s*33.3 65.0 [list vdd_M5 vdd_M6] s
     stack 2 3 $s*34.7 43.92 $s*35.3 44.32
@@ -449,8 +445,9 @@ foreach {row base} {upper -70.0 lower -121.0} {
         lassign [dict get $size $key] total l fingers
         set w [expr {double($total) / $fingers}]
         set kind [expr {[string match Mp* $key] ? "pmos" : "nmos"}]
+        set y0 [expr {$base + $w / 2.0 + 0.5}]
         put [cell bias_${key}_$nf $kind [list w $w l $l nf $nf guard 0 topc 0 botc 1 conn_gates 1 \
-            viasrc +30 viadrn 0 viagate 0 doports 0]] $x [set y0 [expr {$base + $w / 2.0 + 0.5}]]
+            viasrc +30 viadrn 0 viagate 0 doports 0]] $x $y0
         lassign $nets drain gate source
         set pitch [expr {$l + 0.38}]
         set reach [expr {$nf * $pitch / 2.0}]
@@ -514,7 +511,7 @@ foreach net {ibias test_on vb_cg ib_det ib_off ib_cmp} {
     label_port $net m3 [tcl::mathfunc::max {*}[dict get $spans lower,$net]] [dict get $track lower,$net]
 }
 
-# listing: the rest of each path's wire, and the device lines
+# listing: the rest of each path's wire
 foreach {name net device terminal budget layer length width count} [list \
     rfin_p rfin_p M1 s 1 m3 [both 6.8 35.7] 1.9 3 \
     rfin_n rfin_n M2 s 1 m3 [both 16.1 25.9] 2.3 4 \
@@ -544,10 +541,7 @@ close $paths
 load lna_build
 flatten lna_core
 load lna_core
-foreach box $cuts {
-    setbox {*}$box
-    erase m1
-}
+foreach box $cuts { setbox {*}$box; erase m1 }
 foreach item $labels {
     lassign $item net layer x y
     setbox $x $y $x $y
