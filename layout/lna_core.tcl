@@ -26,8 +26,6 @@ set parts {
     Cd2  Cd   57.0   42.40 {vb_cs vss}
 }
 set mst {0.0 24.0}
-set rs {-24.4 -23.0 -21.6 -20.2}
-set rs_y 44.96
 
 # bias block in two rows on either side of its DC tracks: cell, fingers, x, nets (MOS drain gate
 # source, resistors top head then bottom head); Db, Dr and Dp are dummies. The upper row leaves the
@@ -137,8 +135,7 @@ proc main {name layer length width count} {
 # two branches in parallel, as one length
 proc both {a b} { return [expr {$a * $b / ($a + $b)}] }
 
-# RF transistor half of two: finger width, length, fingers, reach from the centre, ring outer y,
-# side bar inner and outer x
+# RF half: finger width, length, fingers, reach, ring top, side bar inner and outer x
 proc rfsize {key} {
     lassign [dict get $::size $key] total l fingers
     set w [expr {double($total) / $fingers}]
@@ -148,9 +145,8 @@ proc rfsize {key} {
     return [list $w $l $nf $reach [expr {$w / 2.0 + 0.14 + 1.0}] $bi [expr {$bi + 1.5}]]
 }
 
-# Both gate ends are contacted and the gate strips widened into an M1 ring with side bars; even
-# strips leave downwards and odd strips upwards on Metal2. With a path name, also the listing
-# records: contacts and Via1 pads of the strips, the gate.
+# RF transistor half: gate contacted at both ends into a Metal1 ring, even strips leave down and
+# odd strips up on Metal2. A path name adds the listing records of strips and gate.
 proc rfmos {kind key x y ybot ytop {name ""} {down ""} {up ""} {gate ""}} {
     set geometry [rfsize $key]
     lassign $geometry w l nf reach yo bi bo
@@ -195,10 +191,9 @@ proc rfmos {kind key x y ybot ytop {name ""} {down ""} {up ""} {gate ""}} {
     return $geometry
 }
 
-# One stage: input halves in A B B A order with one-finger dummies at the ends, their cascode
-# halves right above. Sources leave downwards into two bands (p near, n far), the middle node is a
-# plate between the rows, drains leave upwards into two bands. Gate rings carry their via stacks
-# on the side bars: the RF gate up to TopMetal1 buses (p low, n high), the cascode gate to a Metal4 bus.
+# One stage: input halves in A B B A order between one-finger dummies, cascodes right above.
+# Sources and drains leave into two bands each (p near, n far), the middle node is a plate. The
+# side bars carry the RF gate up to TopMetal1 buses (p low, n high), the cascode gate to Metal4.
 proc stage {ylo yhi lower upper names nets turn reach_bus} {
     lassign $nets in mid out gate bias
     lassign $names lo_p lo_n up_p up_n
@@ -323,10 +318,9 @@ foreach {name key x y nets} $parts {
     put [passive $key] $x $y
     if {$key in {Cc Co Ck}} { record device $name {*}$nets }
 }
-foreach x $rs { foreach s {1 -1} { put [passive Rs] $s*$x $rs_y } }
+foreach x {-24.4 -23.0 -21.6 -20.2} { foreach s {1 -1} { put [passive Rs] $s*$x 44.96 } }
 
-# each stage: TopMetal1 risers from the output bands to the next caps' top plates, a stub off
-# the near input band's left end, labels on the output bands
+# TopMetal1 risers to the next caps, near input band stubs, output labels
 foreach {stage cap top xn1 xn2 out} [list $s1 Ck 27.0 6 20 o1 $s2 Co 78.0 9.5 18.5 o2] {
     lassign $stage sp1 sp2 op1 op2
     foreach {x1 x2 y1 y2 net} [list -25 -17.44 $op1 $op2 ${out}_p $xn1 $xn2 [expr {$op1 + 3}] [expr {$op2 + 3}] ${out}_n] {
