@@ -289,16 +289,13 @@ rect m2 -$reach-0.1 4.14 $reach+0.1 5.54
 stack 1 3 -$bo 0.3 -$bi 1.3
 save lna_mst
 lassign $mst xm ym
-set turned {}
-foreach item $cuts {
+set cuts [concat {*}[lmap item $cuts {
     lassign $item x1 y1 x2 y2
-    lappend turned [list [expr {$xm + $y1}] [expr {$ym - $bo - $x2}] [expr {$xm + $y2}] [expr {$ym - $bo - $x1}]]
-    lappend turned [list [expr {$xm - $y2}] [expr {$ym + $bo + $x1}] [expr {$xm - $y1}] [expr {$ym + $bo + $x2}]]
-}
-set cuts $turned
+    list [list [expr {$xm + $y1}] [expr {$ym - $bo - $x2}] [expr {$xm + $y2}] [expr {$ym - $bo - $x1}]] \
+        [list [expr {$xm - $y2}] [expr {$ym + $bo + $x1}] [expr {$xm - $y1}] [expr {$ym + $bo + $x2}]]
+}]]
 
 set target lna_build
-load lna_build
 put lna_mst $xm $ym-$bo 90
 put lna_mst $xm $ym+$bo 270
 foreach s {-1 1} { rect m2 $s*4.14 $ym-$bo-$reach-0.1 $s*5.54 $ym+$bo+$reach+0.1 }
