@@ -602,13 +602,14 @@ def main():
         f'(`--schematic`) and {quote(offset.netlist)} for the {OFFSET_SAMPLES} offset samples',
         ", all made by `make datasheet` into build/records/datasheet")
     columns = ("In each corner the ext. column simulates lna_core from its extraction with merged "
-               "fingers and the sch. column from its schematic (spice/lna_core.spice). The model "
-               "column simulates model/lna.va with the parameters that the model bench fitted at "
-               "that corner to the extracted core. Every other block is simulated from its "
-               "schematic and the sequencer from its RTL in Icarus, in every column. The quote for "
-               "the extracted core lists lna_bias because the offset bench holds that block on its "
-               "own, while the other benches use the bias inside the extracted core. A blank cell "
-               "was not run, and \"failed\" marks a run that gave no figure.")
+               "fingers and the series resistance of its RF paths, and the sch. column from its "
+               "schematic (spice/lna_core.spice). The model column simulates model/lna.va with "
+               "the parameters that the model bench fitted at that corner to the extracted core. "
+               "Every other block is simulated from its schematic and the sequencer from its RTL "
+               "in Icarus, in every column. The quote for the extracted core lists lna_bias because "
+               "the offset bench holds that block on its own, while the other benches use the bias "
+               "inside the extracted core. A blank cell was not run, and \"failed\" marks a run "
+               "that gave no figure.")
     peaks = s21_peaks(extracted)
     peak_text = ("" if not peaks else
                  f" On the extracted core S21 peaks at {peaks.get('tt', float('nan')):.2f} GHz at tt "

@@ -22,6 +22,7 @@ GROUPS = [
     "Gain cascodes M5, M6",
     "Gate feeds Rb3, Rb4",
     "Output inductors Lo",
+    "Series resistance of the RF paths",
     "Bias",
     "Loopback switches and injector",
     "Detector, comparator and buffers",
@@ -80,7 +81,9 @@ def instances(cells):
 
 
 def local(net):
-    return re.sub(r"^(xinput|xgain|xbias)_", "", net)
+    """The schematic's net, without the instance prefix of the extraction or the inner node of a
+    series resistor (xinput_g1_p__m1_g is g1_p)."""
+    return re.sub(r"__\w+$", "", re.sub(r"^(xinput|xgain|xbias)_", "", net))
 
 
 def core_group(nets, model):
@@ -115,6 +118,8 @@ def group_of(name, table):
         return None
     if len(parts) >= 2 and parts[1] in OFF_CORE:
         return OFF_CORE[parts[1]]
+    if len(parts) >= 3 and parts[1] == "xcore" and parts[-1].startswith("rser_"):
+        return "Series resistance of the RF paths"
     if len(parts) >= 3 and parts[1] == "xcore":
         level = CORE_LEVELS.get(parts[-2])
         device = table.get(level, {}).get(parts[-1]) if level else None

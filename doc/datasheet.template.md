@@ -49,7 +49,7 @@ Ls (2.7 nH), Ld (5.2 nH) and Lo (3.85 nH) are placed outside lna_core, which hol
 | clk, test mode only | | | 50 | MHz |
 | Tester tone at the tone pin, available from 50 ohm | -25 | | -15 | dBm |
 
-The figures below are simulated at the four corners of the specification. The bias current comes from the chip and moves with the corner, so each corner also sets ibias.
+The figures below are simulated at the four corners of the specification. The bias current comes from the chip and moves with the corner, so each corner also sets ibias. The extracted netlist of lna_core carries the series resistance of its RF paths and gates, which the layout script lists and doc/resistance.md tabulates, because the extraction itself holds capacitance only.
 
 @corners@
 
@@ -101,7 +101,7 @@ doc/gain_step.md (`make gain-step`) lists S21, NF, S11 and the output 1 dB point
 
 ## Layout
 
-lna_core is 76,911 um² (about 340 by 230 um), as the sign-off of the core measures it on the GDS (`signoff run signoff/bogfern_lna_core.toml`). The inductors, the pads and the self-test blocks are outside this area.
+lna_core is 25,857 um² (about 126 by 206 um), as the sign-off of the core measures it on the GDS (`signoff run signoff/bogfern_lna_core.toml`). The input stage sits at the bottom beside the rfin ports, with Cc1 and Cc2 crossing between the halves and the cascodes right above the input pair. The gain stage is above it with rfout at the top, the decoupling capacitors are on the right and the bias is in two rows underneath on its own tracks. The inductors, the pads and the self-test blocks are outside this area.
 
 ![lna_core layout](lna_core_layout.png)
 
