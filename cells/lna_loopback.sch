@@ -13,7 +13,7 @@ T {Mswd, Rinjd, Mshd: dummies so rfin_n sees what rfin_p sees} 560 -10 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=Rterm w=10e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=p1 lab=tone}
 C {devices/lab_pin.sym} -200 30 0 0 {name=p2 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=Rinj w=4e-6 l=1.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=Rinj w=4e-6 l=1.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=p3 lab=tone}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=p4 lab=inj_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=Msw l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 120 120 0 1 {name=p9 lab=inj_p}
 C {devices/lab_pin.sym} 80 150 0 0 {name=p10 lab=loop_off}
 C {devices/lab_pin.sym} 120 180 0 1 {name=p11 lab=vss}
 C {devices/lab_pin.sym} 120 150 0 1 {name=p12 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 -150 0 0 {name=Rinjd w=4e-6 l=1.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -150 0 0 {name=Rinjd w=4e-6 l=1.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -180 0 0 {name=p13 lab=tone}
 C {devices/lab_pin.sym} 400 -120 0 0 {name=p14 lab=inj_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=Mswd l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
