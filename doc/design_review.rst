@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. A review of the first cut added C-1 to C-5, the review of the gain step, the CPU budget and the drawn core added GS-1 to GS-5, and drawing the core added L-1 to L-3. Building the model, the sequencer's testbench and flow, the Cc/Cgs sweep and the IIP3 record added M-1 to M-5.
+The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. A review of the first cut added C-1 to C-5, the review of the gain step, the CPU budget and the drawn core added GS-1 to GS-5, and drawing the core added L-1 to L-3. Building the model, the sequencer's testbench and flow, the Cc/Cgs sweep and the IIP3 record added M-1 to M-5. A review of the landed core found R3-1 to R3-5, the review of the resistance budget, the drawn self-test blocks and the modes found RB-1 to RB-5 (of which RB-1, RB-2 and RB-5 are built here, RB-3 and RB-4 wait for the drawn self-test blocks and the modes), and redrawing the core added L-4.
 
 The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the later rows quote the CI run that the README reports (the CI run of commit c8a042f), on the extracted core.
 
@@ -179,3 +179,48 @@ The last column says what covers each case and whether that run exists and passe
      - low
      - The model bench runs -40 and -35 dBm and fails if the two intercepts differ by more than 0.5 dB. make iip3 runs -40 dBm with -45 dBm as its check (note on the two-tone levels).
      - The model bench at every corner, and make iip3 (doc/iip3.md).
+   * - R3-1
+     - Resistance is in no row. The sign-off extracts capacitance only and the kit's standard MOS model has no gate resistance, while the first drawn core had one via cut a level on its 0.5 um RF nets. With hand counts of those paths (37 ohm on g1, 35 ohm on g3) in series, NF read 4.89 dB at ss_hot.
+     - high
+     - The layout script lists every RF path and RF gate it draws, priced at the kit's high-end values, and ``make extracted`` puts them in series at the device terminals of the merged extraction that every row of the models configuration simulates. A project row holds NF at ss_hot at 4.2 dB or less on that netlist.
+     - Row nf_ss_hot_resistance, 3.84 dB. doc/resistance.md (``make resistance``) lists every path within its budget and the cost of the resistances, +0.15 dB of NF at tt and +0.16 dB at ss_hot.
+   * - R3-2
+     - The layout script was a table-driven row placer with a channel router, so every RF net took a track across its row, and the RF gates were reached through single cuts.
+     - medium
+     - layout/lna_core.tcl draws an RF floorplan with every device at a written position and every RF wire drawn by hand, the gates contacted at both ends and g1 and g3 on gate buses fed by via arrays (note on the RF floorplan). It is 546 lines, longer than the 300 we aimed at.
+     - The analog configuration passes DRC, LVS, pex, its rows (Gm,eff 20.9 to 26.5 mS, input resistance 67 to 78 ohm) and its layout fault. The resistance listing in doc/resistance.md.
+   * - R3-3
+     - The p and n sides were not mirror images in their coupling. vb_c1 coupled 6.9 fF to d1_n and 1.6 fF to d1_p, and d1, o2 and st were 15 to 21% apart between p and n.
+     - medium
+     - The floorplan draws the two halves symmetric about one axis, and ``make symmetry`` fails CI when the p and n capacitance of any RF net are more than 10% apart.
+     - ``make symmetry`` in CI, every pair within 6.0% (s3). vb_c1 now couples under 1 fF to either d1.
+   * - R3-4
+     - signoff's own resistance extraction (``parasitics = "rc"``) read S21 of 6.39 dB at tt against 13.51 dB for its capacitance-only extraction of the same layout, because it joins pieces of rfin_p through resistors of 34 kohm to 821 Mohm.
+     - medium
+     - None in the design. The resistance listing of the layout stands in, and the item stays open in signoff/pending as ``resistance_extraction`` with a ``tool:`` reason.
+     - The note on the RC extraction, with the runs that gave these figures.
+   * - R3-5
+     - The choice of the kit's standard MOS model over its RF model (rfmode=1) was written nowhere.
+     - low
+     - A note on the RF MOS model gives the reason. The RF model belongs to the kit's separate RF device, and its fixed gate resistance of about 40 ohm an instance read NF 4.30 dB at tt and 5.31 dB at ss_hot on the merged extraction of the first core.
+     - The runs named in that note.
+   * - RB-1
+     - Even budgeted resistances add about 0.1 dB at ss_hot, and the first drawn core had only 0.45 dB of margin there.
+     - high
+     - M1 and M2 went from 80 to 88 um with their cascodes from 64 to 72 um, 1.38 mA a side instead of 1.25 mA (note on the input cascode width), and the new vb_c1 gives M1 more Vds.
+     - Row nf_ss_hot_resistance (3.84 dB with the resistances, 3.68 dB without them in ``make resistance``, against 4.05 dB on the first core). doc/noise_parts.md gives F = 2.42 at ss_hot, 0.05 of it from the series resistances.
+   * - RB-2
+     - vb_c1 rose with the drop on Rc1, which halves with ibias, so M1 left saturation at half bias. Measured on the schematic, M1 had only 14 mV of Vds above Vdsat at ss_hot even at full bias, and -57 mV at half.
+     - high
+     - vb_c1 is the Vgs of a 2 um long diode on a minimum-length device in triode with its gate on vb_c1, and the pMOS mirror units are twice as wide for Mp3's headroom (note on the vb_c1 generator).
+     - Rows m1_margin (93.7 mV at ss_hot) and m1_margin_half_bias (66.0 mV at ss_hot with ibias 45 uA). Start-up rows at every corner. Mismatch still moves the half-bias margin (25 to 84 mV over 16 samples on the schematic), which no row judges yet.
+   * - RB-5
+     - g1 was left out of the budget. As first drawn it was about 35 ohm, worth about 0.37 dB at ss_hot.
+     - high
+     - g1 runs straight from the Cc top plate to a gate bus contacted at both ends. Its narrowest via level has 8 cuts rather than the 25 the plan suggested, because a wider bus added gate capacitance and 8 already meet the 2 ohm budget.
+     - The resistance listing (g1_p 1.55 ohm and g1_n 1.60 ohm against 2, gates of M1 and M2 1.85 ohm against 2) and row nf_ss_hot_resistance.
+   * - L-4
+     - With the resistances in the rows the loopback path lost 0.3 dB at ss_hot, the high margin there fell from 51.2 to 35.9 mV, and one mismatch sample failed with 19.0 mV of averaged margin.
+     - high
+     - The injector Rinj went from 105 to 99 ohm, which puts the high margin at ss_hot and the low margin at ff_cold near 48 and 50 mV (note on the loopback level).
+     - Rows selftest_mismatch, selftest_high_margin and selftest_low_margin: in the sign-off of commit 9213ca4 the nominal high margin at ss_hot is 47.7 mV and the low margin at ff_cold 50.2 mV, and every mismatch sample passes (least 30.3 mV high at ss_hot and 41.4 mV low at ff_cold).

@@ -15,7 +15,8 @@ OUT = ROOT / "build" / "records" / "cc_sweep"
 INPUT = ROOT / "build" / "netlist" / "lna_input.spice"
 BIAS = ROOT / "build" / "netlist" / "lna_bias.spice"
 INDUCTOR = ROOT / "spice" / "lna_inductor.spice"
-MERGED = ROOT / "build" / "extracted" / "lna_core_merged.spice"
+# without the series resistances, like the extraction with the fingers apart that it is compared with
+MERGED = ROOT / "build" / "extracted" / "lna_core_bare.spice"
 CORE_CONFIG = "signoff/bogfern_lna_core.toml"
 SPICEINIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
                          "ngspice", ".spiceinit")
@@ -425,7 +426,8 @@ def main():
         # configuration does not do, so the sentence is written here
         f"Runs of ngspice on commit {commit()} (with any uncommitted changes of the work tree) on "
         "the decks that this script writes into build/records/cc_sweep, from the schematics of "
-        "lna_input and lna_bias, the extraction of lna_core with merged fingers and signoff's own "
+        "lna_input and lna_bias, the extraction of lna_core with merged fingers (without the series "
+        "resistances of the RF paths) and signoff's own "
         f"extraction with the fingers apart, and of `signoff sim {CORE_CONFIG} core --corner tt`, "
         f'which said of its netlists: "{netlist}".',
     ])

@@ -84,7 +84,7 @@ The noise figure at ss_hot has 0.45 dB of margin on the extraction. doc/noise_pa
 
 ![lna_core](doc/lna_core_layout.png)
 
-lna_core is 76,911 um² (about 340 by 230 um, `make layout`). M1, M2 and M3, M4 are each split into two 8-finger halves in A B B A order with one-finger dummies at the ends, Cc2 is the mirror image of Cc1 with gate tracks of equal length, and every group has substrate ties beside it. The finger strips stay on Metal1 inside each transistor, with drains and sources taken out on combs at opposite ends, because the cascodes' own drain-to-source metal made the output unstable above 17 GHz (design review, L-1). The p and n tracks run 2.4 um apart with vss shields between p and n transistors. `signoff run signoff/bogfern_lna_core.toml` passes DRC, LVS, extraction (946 fF of wiring) and the core's two rows on its own extraction with each finger apart (Gm,eff 18.6 to 24.2 mS a side against the input stage's budget of 18 to 28 mS, and a differential input resistance of 73 to 88 ohm, over tt, ss_hot and ff_cold), and its planted fault (Cc1 on its own side in the layout) is caught by LVS. `make kit-rules` runs our own check of LU.b and the wide-metal spacing rules on the GDS, which found no violation.
+lna_core is 25,857 um² (about 126 by 206 um, `make layout`), drawn as an RF floorplan. The input stage sits at the bottom beside the rfin ports, with its cascodes right above the input pair so that d1 is a few microns long, and Cc1 and Cc2 cross between the halves. The gain stage is above it in the same form, with o2 and rfout at the top. The decoupling capacitors are on the right and the bias is in two rows underneath, on its own DC tracks. M1, M2 and M3, M4 are each split into two 8-finger halves in A B B A order with one-finger dummies at the ends, and so are their cascodes. Cc2 is the mirror image of Cc1, and every group has substrate ties beside it. Every RF gate is contacted at both ends with two poly contacts a finger end, and drains leave upwards and sources downwards on Metal2, with Metal1 kept only on the half of each finger strip that holds its vias, so that a cascode's drain and source never run side by side (design review, L-1). doc/resistance.md (`make resistance`) lists the resistance of every RF path against its budget (all within it, the largest share of the budget being rfin at 0.99 ohm against 1 ohm), the p and n capacitance of every RF net (within 6.0%, which `make symmetry` holds within 10% in CI), and what the resistances cost. `signoff run signoff/bogfern_lna_core.toml` passes DRC, LVS, extraction and the core's two rows on its own extraction with each finger apart (Gm,eff 20.9 to 26.5 mS a side against the input stage's budget of 18 to 28 mS, and a differential input resistance of 67 to 78 ohm, over tt, ss_hot and ff_cold), and its planted fault (Cc1 on its own side in the layout) is caught by LVS. `make kit-rules` runs our own check of LU.b and the wide-metal spacing rules on the GDS, which found no violation. layout/lna_core.tcl is 546 lines, longer than we would like, because the hand-drawn wiring of both stages and the bias rows is written out.
 
 ## Getting started
 
@@ -109,6 +109,7 @@ While designing, one bench at one corner is quicker, for example `signoff sim si
 | `make kit-rules` | | LU.b and the wide-metal spacing rules on the GDS of lna_core |
 | `make iip3` | doc/iip3.md | two-tone IIP3 of the extracted core at every corner beside the model's, the output 1 dB point at tt, and the output level of the self-test's high step |
 | `make cc-sweep` | doc/cc_sweep.md, doc/cc_sweep.png | A and Gm,eff of lna_input against Cc/Cgs and both equations |
+| `make resistance` | doc/resistance.md | the resistance listing of the RF paths, the p and n capacitance of each RF net, and NF and S21 at tt and ss_hot with and without the resistances |
 | `make datasheet` | doc/datasheet.md and its plots | every bench at every corner on the extracted core, S-parameters and NF on the schematic, the model, and the offset sigma over 64 samples |
 | `make flow` | build/flow | the sequencer through the kit's OpenROAD flow to detailed routing |
 
@@ -133,21 +134,21 @@ The tester must apply the level that `level` asks for within six clk periods les
 
 ## How it works
 
-**Input.** Each CG device M1 (M2) has its source on rfin_p (rfin_n) and its gate driven from the opposite input through Cc, so the gate swings against the source. The textbook equations give the inverting gain A = Cc/(Cc + Cgs) and Gm,eff = ((Cgs + 2Cc)/(Cgs + Cc)) gm. With Cc of 390 fF and a Cgs of 63 fF (6.1 times) they predict A = 0.86 and Gm,eff = 1.86 gm, but the schematic gives A = 0.55 and Gm,eff = 22.1 mS, or 1.57 gm (`make cc-sweep`). The equations take the far end of Cgs as ground, while it is M1's own source, which swings against the opposite pin, and the cascode does not hold the drain still: d1 swings 1.5 times the source, so Cgd pulls the gate the same way as Cgs. A charge balance at the gate with Cgd and the whole gate capacitance (102 fF) gives the simulated A within 0.002 (doc/cc_sweep.md). M1 runs at 1.25 mA with gm near 14 mS, and the Gm,eff of 21.4 mS on signoff's own extraction of the core matches 50 ohm a side. The cascodes M1c and M2c keep the drain swing down to 1.5 times the source's instead of the tank's, which would lose most of the boost (design review, DR-1). Their gates sit on vb_c1 rather than vdd, so that the bias replica can repeat the M1 drain voltage at every supply. The sources return to vss through the lumped Ls of 2.7 nH, which resonates the pin capacitance.
+**Input.** Each CG device M1 (M2) has its source on rfin_p (rfin_n) and its gate driven from the opposite input through Cc, so the gate swings against the source. The textbook equations give the inverting gain A = Cc/(Cc + Cgs) and Gm,eff = ((Cgs + 2Cc)/(Cgs + Cc)) gm. With Cc of 390 fF and a Cgs of 69 fF (5.6 times) they predict A = 0.85 and Gm,eff = 1.85 gm, but the schematic gives A = 0.52 and Gm,eff = 24.7 mS, or 1.56 gm (`make cc-sweep`). The equations take the far end of Cgs as ground, while it is M1's own source, which swings against the opposite pin, and the cascode does not hold the drain still: d1 swings 1.5 times the source, so Cgd pulls the gate the same way as Cgs. A charge balance at the gate with Cgd and the whole gate capacitance (111 fF) gives the simulated A within 0.002 (doc/cc_sweep.md). M1 is 88 um wide and runs at 1.38 mA with gm near 15.7 mS, and the Gm,eff of 23.7 mS at tt on signoff's own extraction of the core (20.9 mS at ss_hot) gives a differential input resistance of 72 ohm. We took M1 wider than the 80 um of the first core and its current up with it, because that was the cheapest way to lower the noise at ss_hot, and a narrower cascode only raised it (note on the input cascode width). The cascodes M1c and M2c keep the drain swing down to 1.5 times the source's instead of the tank's, which would lose most of the boost (design review, DR-1). Their gates sit on vb_c1 rather than vdd, so that the bias replica can repeat the M1 drain voltage at every supply. The sources return to vss through the lumped Ls of 2.7 nH, which resonates the pin capacitance.
 
 **Gain stage.** The first tank is 5.2 nH with a 1.8 kohm rppd (Rp) across it, which keeps the loaded Q near 6 so that the corners barely detune it. The second stage is an AC-coupled cascoded CS pair at 1.6 mA a side with 95 ohm of rppd degeneration, and its drains feed 3.85 nH tanks with a series cap_cmim (Co) that matches 50 ohm. The detector reads these drains, where the swing is about three times that at rfout. The output match cannot reach -10 dB at every corner, because the kit moves cap_cmim by 10% and Co carries most of the match's reactance (note on the output match).
 
 **Gain step.** With gain_step high, lna_ctrl turns on the pMOS Mst between two 0.7 um rppd legs (Rst1, Rst2) across the first tank, which lowers S21 by about 10 dB. The legs are the same rppd as Rp, so the step tracks it over the corners, and Mst's on-resistance is 14% of the legs at ss_hot. A NAND of gain_step and test_off drives Mst, so the step is off whenever test_en is high and the self-test always runs at full gain. Switched off, the leg still loads the first tank, which is why Rp is 1.8 kohm (note on the gain-step load).
 
-**Bias.** ibias feeds an nMOS diode and a pMOS mirror of 25 uA units. Each RF device is set by a one-finger replica at 1/16 of its width and the same current density, with a scaled rppd that repeats its source drop (the Ls loss for M1, the degeneration for M3). The test-mode sinks for the detector (20 uA), the threshold offset (10 uA) and the comparator (10 uA) are switched off with test_en low.
+**Bias.** ibias feeds an nMOS diode and a pMOS mirror of 25 uA units (two 12.5 uA fingers each, wide for headroom at 1.08 V). Each RF device is set by a one-finger replica with a scaled rppd that repeats its source drop (the Ls loss for M1, the degeneration for M3). The M3 replica is at 1/16 of M3's width, and M1 is 17.6 times its replica, so M1 and M2 each carry 13.75 times ibias. vb_c1, the gate of the input cascodes, is the Vgs of a 2 um long diode Mc1 stacked on a minimum-length device Mc2 in triode with its gate on vb_c1. The long diode's threshold sits about 0.22 V below that of the short cascodes, and that difference sets most of M1's drain voltage, so M1 stays saturated when ibias halves. The headroom bench prints M1's Vds less its Vdsat at ss_hot, 94 mV at the corner's ibias and 66 mV at half of it (note on the vb_c1 generator). The test-mode sinks for the detector (20 uA), the threshold offset (10 uA) and the comparator (10 uA) are switched off with test_en low.
 
-**Self-test.** With test_en high the sequencer closes the loopback switch, which injects the tone into rfin_p through a 105 ohm rppd while the antenna is open on the tester. The detector is a pMOS pair in weak inversion, driven from the gain-stage drains through a cap_cmim divider that passes 0.9 of the swing, and its drain current into an rppd load rises with power. The replica is 16 units of that pair into a load 7.5 times smaller, so with no tone rep sits at 2.18 times det and the threshold T at 1.18 times det, whatever ibias and temperature do. The comparator compares det with rep directly. The sequencer asks for the low tone, waits eight clocks, samples, asks for the high tone, waits again, samples, and sets done. pass is set only if the low sample read below the threshold and the high sample above it. test_en or rst_n low clears pass and done at once, even with clk stopped, and the release is synchronized to clk.
+**Self-test.** With test_en high the sequencer closes the loopback switch, which injects the tone into rfin_p through a 99 ohm rppd (Rinj) while the antenna is open on the tester. Rinj was 105 ohm until the series resistance of the RF paths entered the rows, which cost the loopback path 0.3 dB at ss_hot, and it was shortened to give that back (note on the loopback level). The detector is a pMOS pair in weak inversion, driven from the gain-stage drains through a cap_cmim divider that passes 0.9 of the swing, and its drain current into an rppd load rises with power. The replica is 16 units of that pair into a load 7.5 times smaller, so with no tone rep sits at 2.18 times det and the threshold T at 1.18 times det, whatever ibias and temperature do. The comparator compares det with rep directly. The sequencer asks for the low tone, waits eight clocks, samples, asks for the high tone, waits again, samples, and sets done. pass is set only if the low sample read below the threshold and the high sample above it. test_en or rst_n low clears pass and done at once, even with clk stopped, and the release is synchronized to clk.
 
 **Model.** model/lna.va is a differential two-port in Verilog-A, compiled by OpenVAF (`make model`). Its input is a noiseless resistor rin behind a noise voltage vn that carries all of the amplifier's noise, referred to the pins. The input stage is v1 = a1 vsat1 tanh(vin/vsat1), and the gain stage draws g2 vsat2 tanh(v1/vsat2) from the output, which has rout across it. The model bench (benches/model.py) fits these parameters at each corner from block benches on the extracted core: an AC run at 5.2 GHz gives rin and rout (the real parts of the input and output impedance, pads included), a1 (the pins to o1) and a2 (o1 to the 100 ohm load, from which g2 follows with rout), a .noise run gives vn, and one tone at -20 dBm in transient gives the compression of each stage, read at o1 and at the output, from which a tanh describing function sets vsat1 and vsat2. It then simulates the model for S21, NF, the output 1 dB point and a two-tone IIP3 at -40 and -35 dBm a tone, and compares its S21 with the transistors'. The model is meant for system simulation and the linearity records near 5.2 GHz, and it has no reactance, so it says nothing about the band edges or stability.
 
 **Sequencer.** rtl/lna_sequencer.sv is one SystemVerilog module, co-simulated in Icarus through d_cosim in the macro and self-test benches, with the input buffers' pin capacitance of the routed sequencer on its inputs. Its own testbench (benches/sequencer_tb.sv) models the tester and the analog path, with a tone that settles a set time after level changes and 120 ns for the detector, and checks every output on every edge and change: the four combinations of the two samples, a comparator that changes during a wait, rst_n and test_en dropped in every state with clk running or stopped, the test repeated with clk stopped while test_en is low and restarted without rst_n (a fresh measurement, never the stale pass), and the late tone. The reset test (benches/sequencer_reset_tb.sv) holds rst_n low with the other inputs at 0, 1 and X in turn and counts any unknown output. `make flow` takes the sequencer through the kit's stock OpenROAD flow scripts for ihp-sg13g2 to detailed routing at 50 MHz, with the binary state encoding of the RTL kept (Yosys with -nofsm, because the kit's only flop with a set is a scan cell), setup and hold repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% early and late derate, and both corners timed again on the extracted wires. LVS of the sequencer is not part of its rows, because the flow's `make lvs` fails as installed.
 
-**Layout and extraction.** `make layout` runs layout/lna_core.tcl in Magic, which places the kit's device generators on a fixed track plan and wires them by hand. `make extracted` takes signoff's own extraction of that GDS and merges each transistor's fingers into one device, because Magic writes every finger on its own, which made the self-test transient many times slower and read S21 4 dB low (note on the extracted fingers). The models configuration gives the merged netlist to every row through its `extracted` key, and signoff checks it against the schematic. The estimated wire loads outside the core (to the pads, the inductors and the detector) are in lna_top.
+**Layout and extraction.** `make layout` runs layout/lna_core.tcl in Magic, which places the kit's device generators at positions written in the script and draws every RF wire by hand. The script also records each RF wire and via stack, and layout/rf_resistance.py prices them at the kit's high-end values, with the cuts counted in the GDS, into a resistance listing of every RF path and every RF gate. `make extracted` takes signoff's own extraction of that GDS and merges each transistor's fingers into one device, because Magic writes every finger on its own, which made the self-test transient many times slower and read S21 4 dB low (note on the extracted fingers). The same step puts the listing's resistances in series at the device terminals, because the extraction holds capacitance only and the kit's standard MOS model has no gate resistance (note on the RF MOS model). The models configuration gives that netlist to every row through its `extracted` key, and signoff checks it against the schematic. signoff's own resistance extraction cannot stand in, because it joins pieces of rfin_p through resistors of up to 821 Mohm (note on the RC extraction). The estimated wire loads outside the core (to the pads, the inductors and the detector) are in lna_top.
 
 ## Benches
 
@@ -162,6 +163,7 @@ The tester must apply the level that `level` asks for within six clk periods les
 | selftest_unbiased | as selftest with vb_cg held at vss | pass, done |
 | offset | detector, replica, comparator and bias in test mode with no tone, a DC sweep of a source between det and the comparator | trip_mv, threshold_mv, cmp_offset_mv |
 | core | lna_core alone with the off-core inductors and pads as fixtures, in the analog configuration | rin_ohm, gm_eff_ms, core_gain_db, input_gain_db, gain_stage_db |
+| headroom | 300 ns transient of the macro without RF, beside a schematic copy of lna_input and lna_bias whose Vdsat is read by name | m1_margin_mv (M1's Vds on the extraction less its Vdsat on the schematic, the worse of M1 and M2), m1_vds_mv, m1_vdsat_mv, m1c_margin_mv |
 | model | command (benches/model.py): AC, .noise and a one-tone transient on the extracted core to fit model/lna.va, then the model's own runs | s21_error_db, iip3_dbm, s21_model_db, s21_db, nf_model_db, nf_db, p1db_out_model_dbm and the fitted parameters |
 | sequencer | command (benches/sequencer.py): the self-checking testbench and the reset test in Icarus | failures, unknown_outputs |
 | flow | command (flow/run.py): ORFS to detailed routing, then both corners timed on the extracted wires | route_violations, setup_slack_ns, hold_slack_ns |
