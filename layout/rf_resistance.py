@@ -59,6 +59,8 @@ for line in open(records):
         gates[name][2] += fingers
     elif kind == "device":
         devices.append(fields[1:])
+    else:
+        raise RuntimeError(f"{records}: unknown record '{line.strip()}'")
 
 rows = []
 for name in order:

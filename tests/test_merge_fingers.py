@@ -8,14 +8,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "merge" / "fingers.spice"
 
 
-def merge(tmp_path, text=None):
-    source = CASE
+def merge(tmp_path, text=None, source=CASE, listing=()):
     if text is not None:
         source = tmp_path / "extracted.spice"
         source.write_text(text)
     target = tmp_path / "merged.spice"
-    result = subprocess.run([sys.executable, "scripts/merge_fingers.py", str(source), str(target)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    result = subprocess.run([sys.executable, "scripts/merge_fingers.py", str(source), str(target),
+                             *map(str, listing)], cwd=ROOT, capture_output=True, text=True, timeout=60)
     lines = target.read_text().splitlines() if target.exists() else []
     return result, lines
 
@@ -100,11 +99,7 @@ def merge_with_listing(tmp_path, listing_text=None):
     if listing_text is not None:
         listing = tmp_path / "listing.txt"
         listing.write_text(listing_text)
-    target = tmp_path / "merged.spice"
-    result = subprocess.run([sys.executable, "scripts/merge_fingers.py", str(SERIES), str(target),
-                             str(listing)], cwd=ROOT, capture_output=True, text=True, timeout=60)
-    lines = target.read_text().splitlines() if target.exists() else []
-    return result, lines
+    return merge(tmp_path, source=SERIES, listing=[listing])
 
 
 def resistor(lines, name):

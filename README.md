@@ -2,7 +2,7 @@
 
 bogfern-lna is a 5.2 GHz differential low-noise amplifier hard macro for the 5 GHz WLAN receiver of a wireless microcontroller, on IHP SG13G2 with sg13_lv MOS, cap_cmim and rppd only. Its input is a capacitor cross-coupled common-gate (CCC-CG) pair, followed by a degenerated cascoded common-source stage that drives the 100 ohm mixer input. A gain_step pin lowers the gain by about 10 dB for strong signals. A loopback path, a square-law detector, a comparator and a small sequencer let a production tester check the RF path with a CW tone on a test pin and read a pass bit, with no RF probing.
 
-The core (input stage, gain stage and bias) is drawn in Magic and every RF row is judged on its extraction. The loopback, the detector, the comparator and the buffers are simulated from their schematics, and the sequencer is co-simulated from its RTL.
+The core (input stage, gain stage and bias) is drawn in Magic as an RF floorplan, and every RF row is judged on its extraction with the series resistance of its RF paths and gates, which the layout script lists. The loopback, the detector, the comparator and the buffers are simulated from their schematics, and the sequencer is co-simulated from its RTL.
 
 ```
             tone ──► lna_loopback ──┐ (test mode only)
@@ -22,34 +22,37 @@ The core (input stage, gain stage and bias) is drawn in Magic and every RF row i
 
 ## Results
 
-The extracted figures come from the `signoff run` of `.ci/run` on a clean clone of commit c8a042f with an empty HOME (1032 s of wall time and 6942 s of CPU on 8 cores). Its benches simulate the extraction of lna_core (capacitance only, fingers merged) with the schematics of the other blocks, which is why signoff marks each row "met on the schematic". The latest `.ci/run`, on a clean clone of commit 4dd5b40 with an empty HOME, ended SIGNOFF PASS for both configurations in 1172 s of wall time and 7825 s of CPU on 8 cores, with the model, the sequencer testbench, its reset test and its flow met and all four planted faults caught. The core's netlists did not change between the two runs, and `make datasheet` on commit 8d5e6e4 gave the same RF figures within 0.01 dB (doc/datasheet.md), which also lists the model's figures at every corner. The earlier CI run of commit beaa71b gave the same figures in every row but start-up, whose bench then still read device currents by their schematic names (note on the start-up bench). The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same circuits. Note that both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
+The extracted figures come from `signoff run signoff/bogfern_lna.toml` on commit 9213ca4, which ended SIGNOFF PASS with 41 of 41 spec items and its three planted faults caught. @CI@ Every row simulates the extraction of lna_core (capacitance only, fingers merged) with the series resistance of its RF paths and gates from the layout's listing (doc/resistance.md), and the schematics of the other blocks, which is why signoff marks each row "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same commit. Both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
 
 | Row | Limit | tt sch. | tt ext. | ss_hot sch. | ss_hot ext. | ss_cold sch. | ss_cold ext. | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|
-| S21 at 5.2 GHz (dB) | at least 12 | 15.60 | 16.97 | 13.85 | 14.90 | 15.25 | 16.47 | 16.60 | 18.37 |
-| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5 | 3.42 | 3.19 | 4.29 | 4.05 | 2.86 | 2.66 | 2.60 | 2.39 |
-| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 | -16.0 | -16.1 | -16.6 | -17.7 | -15.8 | -16.2 | -14.7 | -14.4 |
-| Least K, 0.1 to 20 GHz | above 1 | 188 | 224 | 209 | 250 | 321 | 355 | 210 | 244 |
-| Largest \|delta\|, 0.1 to 20 GHz | below 1 | 0.740 | 0.741 | 0.746 | 0.737 | 0.745 | 0.741 | 0.743 | 0.745 |
-| Worst S22, 5.0 to 5.4 GHz (dB) | not a row | -8.8 | -10.0 | -7.9 | -7.0 | -7.9 | -6.9 | -5.3 | -7.0 |
-| Least common-mode K, 0.1 to 20 GHz | not a row | 127 | 145 | 148 | 173 | 200 | 215 | 125 | 136 |
-| Largest common-mode \|delta\| | not a row | 0.843 | 0.858 | 0.858 | 0.872 | 0.858 | 0.873 | 0.829 | 0.844 |
+| S21 at 5.2 GHz (dB) | at least 12 | 16.39 | 17.22 | 14.75 | 15.19 | 16.06 | 16.67 | 17.30 | 18.63 |
+| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5 | 3.17 | 3.08 | 3.94 | 3.84 | 2.64 | 2.55 | 2.44 | 2.36 |
+| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 | -14.2 | -14.1 | -15.2 | -15.1 | -14.0 | -14.0 | -13.1 | -13.0 |
+| Least K, 0.1 to 20 GHz | above 1 | 179 | 287 | 204 | 326 | 304 | 490 | 195 | 313 |
+| Largest \|delta\|, 0.1 to 20 GHz | below 1 | 0.744 | 0.744 | 0.744 | 0.752 | 0.746 | 0.748 | 0.747 | 0.747 |
+| Worst S22, 5.0 to 5.4 GHz (dB) | not a row | -8.9 | -8.7 | -8.1 | -6.2 | -8.0 | -6.1 | -5.3 | -8.0 |
+| Least common-mode K, 0.1 to 20 GHz | not a row | 117 | 156 | 142 | 189 | 183 | 246 | 111 | 150 |
+| Largest common-mode \|delta\| | not a row | 0.837 | 0.854 | 0.856 | 0.871 | 0.852 | 0.867 | 0.820 | 0.836 |
 
-| Row (extracted core) | Limit | tt | ss_hot | ss_cold | ff_cold |
+| Row (extracted core with resistances) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Supply power, test mode off (mW) | at most 8.5 at tt | 7.38 | | | |
-| Whole-macro transient gain, -30 dBm (dB) | at least 12 | 16.96 | 14.82 | 16.35 | 18.42 |
+| NF with the resistances, project row (dB) | at most 4.2 at ss_hot | | 3.84 | | |
+| Supply power, test mode off (mW) | at most 8.5 at tt | 7.71 | | | |
+| Whole-macro transient gain, -30 dBm (dB) | at least 12 | 17.18 | 15.07 | 16.50 | 18.66 |
 | Bias settling after the ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
-| Worst bias branch at the end of the run | within 10% | 1.4% | 4.7% | 6.0% | 4.4% |
-| Detector rise, -25 to -15 dBm (mV) | at least 40 | 564 | 214 | 581 | 935 |
+| Worst bias branch at the end of the run | within 10% | 2.0% | 5.5% | 5.7% | 5.5% |
+| M1's Vds less Vdsat, project row (mV) | at least 50 at ss_hot | | 93.7 | | |
+| M1's Vds less Vdsat at half ibias, project row (mV) | at least 50 at ss_hot | | 66.0 | | |
+| Detector rise, -25 to -15 dBm (mV) | at least 40 | 569 | 210 | 573 | 933 |
 | Self-test pass and done | 1 and 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | Self-test pass, unbiased input (done) | 0 (1) | 0 (1) | 0 (1) | 0 (1) | 0 (1) |
-| S21 step with gain_step high (dB) | 8 to 12 | 9.93 | 9.28 | 9.49 | 10.58 |
-| Worst S11 with gain_step high (dB) | at most -8 | -16.5 | -18.6 | -16.5 | -14.4 |
-| Least K, \|delta\| with gain_step high | above 1, below 1 | 1143, 0.741 | 1198, 0.737 | 1621, 0.741 | 1263, 0.745 |
-| NF, stretch (dB) | at most 3.5 at tt | 3.19 | | | |
+| S21 step with gain_step high (dB) | 8 to 12 | 10.03 | 9.34 | 9.59 | 10.67 |
+| Worst S11 with gain_step high (dB) | at most -8 | -14.4 | -15.8 | -14.3 | -13.0 |
+| Least K, \|delta\| with gain_step high | above 1, below 1 | 1600, 0.744 | 1688, 0.752 | 2480, 0.748 | 1803, 0.747 |
+| NF, stretch (dB) | at most 3.5 at tt | 3.08 | | | |
 
-In the same run the self-test with gain_step held high passed at ss_hot, and the planted fault of the models configuration (both Cc on their own side, in the schematic and the layout alike) was caught by the s11 row.
+In the same run the self-test with gain_step held high passed at ss_hot, and the planted fault of the models configuration (both Cc on their own side, in the schematic and the layout alike) was caught by the s11 row. The resistances cost 0.15 dB of NF at tt and 0.16 dB at ss_hot, and 0.32 dB of S21 (doc/resistance.md, `make resistance` on commit 9213ca4). That is a little more than the 0.15 dB that the plan's budget aims at, while every path is within its budget, and the NF row at ss_hot keeps 0.36 dB in hand.
 
 ### Self-test margins
 
@@ -57,28 +60,20 @@ The threshold T is where rep sits above det with no tone, and the comparator tri
 
 | Case | Trip sigma, 64 samples (mV) | Low margin (mV) | High margin (mV) | Samples passed | Least low margin in samples (mV) | Least high margin in samples (mV) |
 |---|---|---|---|---|---|---|
-| tt | 5.03 | 135.3 | 428.0 | 16 of 16 | 122.4 | 383.4 |
-| ss_hot | 4.15 | 159.8 | 51.2 | 16 of 16 | 149.8 | 33.3 |
-| ss_hot, ibias 110 uA | 4.86 | 190.6 | 78.5 | 8 of 8 | 182.7 | 55.4 |
-| ss_cold | not run | 114.3 | 465.2 | | | |
-| ff_cold | 6.19 | 56.4 | 878.2 | 16 of 16 | 35.8 | 865.3 |
-| ff_cold, ibias 90 uA | 5.33 | 62.9 | 844.8 | 8 of 8 | 47.3 | 794.2 |
+| tt | 4.23 | 134.8 | 433.4 | 16 of 16 | 128.2 | 399.6 |
+| ss_hot | 3.65 | 160.1 | 47.7 | 16 of 16 | 153.8 | 30.3 |
+| ss_hot, ibias 110 uA | 4.33 | 191.4 | 69.7 | 8 of 8 | 184.1 | 52.9 |
+| ss_cold | not run | 115.1 | 456.8 | | | |
+| ff_cold | 5.15 | 50.2 | 882.3 | 16 of 16 | 41.4 | 873.2 |
+| ff_cold, ibias 90 uA | 4.38 | 57.9 | 867.3 | 8 of 8 | 51.4 | 845.3 |
 
-The margins are averages over the last 38 ns of each wait, from the CI run above. The transient runs trap at 8 ps, which reads the high margin up to 5 mV low at ss_hot and the low margin at most 1% high (note on the self-test step). The spread of the mismatch samples is wider than the offset bench alone predicts (18 mV under nominal at ss_hot, 21 mV at ff_cold), because mismatch in the RF path also moves the detector's reading, which the offset bench does not see. The tightest cases are the corners themselves, because the threshold now follows the detector and not ibias: the high margin is least at ss_hot, where S21 is lowest, and the low margin at ff_cold, where it is highest.
+The margins are averages over the last 38 ns of each wait, from the run above. The transient runs trap at 8 ps, which reads the high margin up to 5 mV low at ss_hot and the low margin at most 1% high (note on the self-test step). The spread of the mismatch samples is wider than the offset bench alone predicts, because mismatch in the RF path also moves the detector's reading, which the offset bench does not see. The tightest cases are the corners themselves, because the threshold follows the detector and not ibias: the high margin is least at ss_hot, where S21 is lowest, and the low margin at ff_cold, where it is highest. When the resistances entered the rows, a sample at ss_hot failed with 19 mV of averaged high margin, so the comparator needs more overdrive in the transient than the offset sigma suggests. The injector was shortened to give the tone level back (note on the loopback level).
 
-`make long` on commit e824894 ran 64 mismatch samples of the full self-test transient at each of tt, ss_hot and ff_cold (`signoff sim records/long.toml selftest --corner tt,ss_hot,ff_cold --samples 64`, extracted core, trap at 8 ps), and every one of the 192 samples set pass and done. Over those samples the margins spread more than the offset bench says, because they include mismatch in the RF path:
-
-| Corner | Low margin, mean and sigma (mV) | Least low margin (mV) | High margin, mean and sigma (mV) | Least high margin (mV) |
-|---|---|---|---|---|
-| tt | 136.7, 5.9 | 122.4 | 419.3, 21.2 | 382.8 |
-| ss_hot | 160.6, 4.4 | 149.8 | 47.0, 10.0 | 25.9 |
-| ff_cold | 59.3, 9.5 | 35.8 | 876.4, 6.5 | 857.1 |
-
-The high margin at ss_hot holds 4.7 of its own sigmas and the low margin at ff_cold 6.2, against the 4.5 that the plan budgets.
+`make long` has not been run on this core. Its last run, on the first drawn core at commit e824894, set pass and done in all 192 samples at tt, ss_hot and ff_cold, and it waits for the drawn self-test blocks.
 
 ### Noise contributors
 
-The noise figure at ss_hot has 0.45 dB of margin on the extraction. doc/noise_parts.md lists each device group's share of the noise factor at tt and ss_hot, on the schematic and the extraction (`make noise-parts`). On the extraction at ss_hot, F is 2.54: the input pair takes 0.50, the first tanks 0.31, the input cascodes 0.28, the gain stage with its degeneration and cascodes 0.26, and the source inductors 0.07. The input cascodes weigh more than the plan assumed, because the capacitance at their sources (d1, about 20 fF of wiring and the junctions) lets their channel noise through at 5.2 GHz.
+doc/noise_parts.md lists each device group's share of the noise factor at tt and ss_hot, on the schematic and the extraction with resistances (`make noise-parts` on commit 9213ca4). On the extraction at ss_hot F is 2.42: the input pair takes 0.47, the first tanks 0.28, the input cascodes 0.22, the gain stage with its degeneration and cascodes 0.22, the source inductors 0.07 and the series resistances of the RF paths 0.05. Against the first drawn core (F = 2.54), the input pair's share fell by 0.03, the tanks' by 0.03 and the cascodes' by 0.06, the last mostly because d1 now carries 20 fF instead of 33 to 38 fF.
 
 ### Layout
 
@@ -174,7 +169,7 @@ The measurement code is in `lna_measure/`, with its tests in `tests/`. Design fa
 
 ## Open items
 
-Everything that is not met is listed with its reason in `signoff/pending`, which CI prints. Every row of the specification is built and met. The self-test fails at ss_hot with the board's balun left on the antenna pins, so the tester must leave them open (Ports), and that case stays on the list. The self-test's integration step misses the 1% convergence criterion that we set for it (note on the self-test step), and the output match misses -10 dB at ss_hot, ss_cold and ff_cold (note on the output match), neither of which is a row.
+Everything that is not met is listed with its reason in `signoff/pending`, which CI prints. Every row of the specification is built and met. signoff's own resistance extraction cannot serve the core, so the layout's resistance listing stands in and the item stays on the list as a tool row (note on the RC extraction). The self-test blocks (loopback, detector, comparator and lna_ctrl) are not drawn yet, so the self-test rows still simulate them from their schematics, and that part stays on the list too. The self-test fails at ss_hot with the board's balun left on the antenna pins, so the tester must leave them open (Ports), and that case stays on the list. The self-test's integration step misses the 1% convergence criterion that we set for it (note on the self-test step), and the output match misses -10 dB at ss_hot, ss_cold and ff_cold (note on the output match), neither of which is a row.
 
 ## Source
 
