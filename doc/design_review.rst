@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. A review of the first cut added C-1 to C-5, the review of the gain step, the CPU budget and the drawn core added GS-1 to GS-5, and drawing the core added L-1 to L-3. Building the model, the sequencer's testbench and flow, the Cc/Cgs sweep and the IIP3 record added M-1 to M-5. A review of the landed core found R3-1 to R3-5, the review of the resistance budget, the drawn self-test blocks and the modes found RB-1 to RB-5 (of which RB-1, RB-2 and RB-5 are built here, RB-3 and RB-4 wait for the drawn self-test blocks and the modes), and redrawing the core added L-4.
 
-The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the later rows quote the CI run that the README reports (the CI run of commit c8a042f), on the extracted core.
+The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the rows up to M-5 quote the CI run of commit c8a042f, on the first drawn core. Rows R3-1 onwards quote the redrawn core with the series resistance of its RF paths, in the sign-off of commit 9213ca4, which the clean-clone CI run of commit d767141 repeated figure for figure.
 
 .. list-table::
    :header-rows: 1

@@ -49,7 +49,7 @@ Ls (2.7 nH), Ld (5.2 nH) and Lo (3.85 nH) are placed outside lna_core, which hol
 | clk, test mode only | | | 50 | MHz |
 | Tester tone at the tone pin, available from 50 ohm | -25 | | -15 | dBm |
 
-The figures below are simulated at the four corners of the specification. The bias current comes from the chip and moves with the corner, so each corner also sets ibias.
+The figures below are simulated at the four corners of the specification. The bias current comes from the chip and moves with the corner, so each corner also sets ibias. The extracted netlist of lna_core carries the series resistance of its RF paths and gates, which the layout script lists and doc/resistance.md tabulates, because the extraction itself holds capacitance only.
 
 | Corner | MOS | vdd (V) | Temperature (C) | rppd and cap_cmim | ibias (uA) |
 |---|---|---|---|---|---|
@@ -62,28 +62,28 @@ The figures below are simulated at the four corners of the specification. The bi
 
 | Row | Limit | tt model | tt sch. | tt ext. | ss_hot model | ss_hot sch. | ss_hot ext. | ss_cold model | ss_cold sch. | ss_cold ext. | ff_cold model | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 5.2 GHz (dB) | at least 12 | 16.89 | 15.60 | 16.98 | 14.79 | 13.85 | 14.90 | 16.39 | 15.25 | 16.47 | 18.30 | 16.59 | 18.37 |
-| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5, at most 3.5 at tt (stretch) | 3.19 | 3.42 | 3.19 | 4.05 | 4.29 | 4.05 | 2.66 | 2.86 | 2.66 | 2.39 | 2.60 | 2.39 |
-| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 |  | -16.0 | -16.1 |  | -16.6 | -17.7 |  | -15.8 | -16.2 |  | -14.7 | -14.4 |
-| Least K, 0.1 to 20 GHz | at least 1 |  | 188 | 224 |  | 209 | 250 |  | 321 | 355 |  | 210 | 244 |
-| Largest \|delta\|, 0.1 to 20 GHz | at most 1 |  | 0.740 | 0.741 |  | 0.746 | 0.737 |  | 0.745 | 0.741 |  | 0.743 | 0.745 |
-| Worst S22, 5.0 to 5.4 GHz (dB) | not a row |  | -8.8 | -10.0 |  | -7.9 | -7.0 |  | -7.9 | -6.9 |  | -5.3 | -7.0 |
-| Supply power, test mode off (mW) | at most 8.5 at tt |  |  | 7.38 |  |  |  |  |  |  |  |  |  |
-| Whole-macro transient gain, -30 dBm (dB) | at least 12 |  |  | 16.96 |  |  | 14.82 |  |  | 16.35 |  |  | 18.42 |
+| S21 at 5.2 GHz (dB) | at least 12 | 17.07 | 16.39 | 17.22 | 15.00 | 14.75 | 15.19 | 16.52 | 16.06 | 16.67 | 18.52 | 17.30 | 18.63 |
+| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5, at most 3.5 at tt (stretch) | 3.08 | 3.17 | 3.08 | 3.84 | 3.94 | 3.84 | 2.55 | 2.64 | 2.55 | 2.36 | 2.44 | 2.36 |
+| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 |  | -14.2 | -14.1 |  | -15.2 | -15.1 |  | -14.0 | -14.0 |  | -13.1 | -13.0 |
+| Least K, 0.1 to 20 GHz | at least 1 |  | 179 | 287 |  | 204 | 326 |  | 304 | 490 |  | 195 | 313 |
+| Largest \|delta\|, 0.1 to 20 GHz | at most 1 |  | 0.744 | 0.744 |  | 0.744 | 0.752 |  | 0.746 | 0.748 |  | 0.747 | 0.747 |
+| Worst S22, 5.0 to 5.4 GHz (dB) | not a row |  | -8.9 | -8.7 |  | -8.1 | -6.2 |  | -8.0 | -6.1 |  | -5.3 | -8.0 |
+| Supply power, test mode off (mW) | at most 8.5 at tt |  |  | 7.71 |  |  |  |  |  |  |  |  |  |
+| Whole-macro transient gain, -30 dBm (dB) | at least 12 |  |  | 17.18 |  |  | 15.07 |  |  | 16.50 |  |  | 18.66 |
 | Start-up settling after the ramp (us) | at most 2 |  |  | 0.00 |  |  | 0.00 |  |  | 0.00 |  |  | 0.00 |
-| Detector rise, -25 to -15 dBm (mV) | at least 40 |  |  | 564 |  |  | 214 |  |  | 581 |  |  | 935 |
+| Detector rise, -25 to -15 dBm (mV) | at least 40 |  |  | 569 |  |  | 210 |  |  | 573 |  |  | 933 |
 | Self-test pass, done | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |
 | Self-test pass, done, input unbiased | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |
-| S21 step with gain_step high (dB) | 8 to 12 |  | 9.09 | 9.93 |  | 8.57 | 9.28 |  | 8.69 | 9.49 |  | 9.61 | 10.58 |
-| Worst S11 with gain_step high (dB) | at most -8 |  | -16.0 | -16.5 |  | -17.1 | -18.6 |  | -15.9 | -16.5 |  | -14.5 | -14.4 |
-| Least K, largest \|delta\|, gain_step high | at least 1, at most 1 |  | 1007, 0.740 | 1143, 0.741 |  | 1027, 0.745 | 1198, 0.737 |  | 1535, 0.744 | 1622, 0.741 |  | 1187, 0.743 | 1263, 0.745 |
-| Model S21 error against the extracted core (dB) | at most 1 | 0.09 |  |  | 0.11 |  |  | 0.09 |  |  | 0.08 |  |  |
-| Model output 1 dB point (dBm) | not a row | -2.2 |  |  | -5.9 |  |  | -6.7 |  |  | -0.3 |  |  |
-| Model IIP3 (dBm) | at least -10 at tt (stretch) | -9.2 |  |  | -10.7 |  |  | -13.1 |  |  | -8.7 |  |  |
+| S21 step with gain_step high (dB) | 8 to 12 |  | 9.33 | 10.03 |  | 8.80 | 9.34 |  | 8.92 | 9.59 |  | 9.84 | 10.66 |
+| Worst S11 with gain_step high (dB) | at most -8 |  | -14.2 | -14.4 |  | -15.5 | -15.8 |  | -14.0 | -14.3 |  | -12.9 | -13.0 |
+| Least K, largest \|delta\|, gain_step high | at least 1, at most 1 |  | 952, 0.744 | 1600, 0.744 |  | 989, 0.744 | 1688, 0.752 |  | 1454, 0.746 | 2480, 0.748 |  | 1101, 0.747 | 1803, 0.747 |
+| Model S21 error against the extracted core (dB) | at most 1 | 0.15 |  |  | 0.18 |  |  | 0.15 |  |  | 0.12 |  |  |
+| Model output 1 dB point (dBm) | not a row | -2.5 |  |  | -6.2 |  |  | -7.0 |  |  | -0.9 |  |  |
+| Model IIP3 (dBm) | at least -10 at tt (stretch) | -9.6 |  |  | -11.3 |  |  | -13.6 |  |  | -9.5 |  |  |
 
-Runs of `signoff sim` on commit 8d5e6e4 (with any uncommitted changes of the work tree), all made by `make datasheet` into build/records/datasheet. The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl, lna_bias; runs in build/records/datasheet/extracted/spec" for the extracted core, "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/typical/spec" for the power and the self-test trace at tt, "Not a sign-off. Schematic of lna_core, lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/schematic/spec" for the schematic (`--schematic`) and "Not a sign-off. Schematic of lna_bias, lna_detector, lna_comparator; runs in build/records/datasheet/offset/spec" for the 64 offset samples. lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
+Runs of `signoff sim` on commit 4fdfbaa (with any uncommitted changes of the work tree), all made by `make datasheet` into build/records/datasheet. The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl, lna_bias; runs in build/records/datasheet/extracted/spec" for the extracted core, "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/typical/spec" for the power and the self-test trace at tt, "Not a sign-off. Schematic of lna_core, lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/schematic/spec" for the schematic (`--schematic`) and "Not a sign-off. Schematic of lna_bias, lna_detector, lna_comparator; runs in build/records/datasheet/offset/spec" for the 64 offset samples. lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
 
-In each corner the ext. column simulates lna_core from its extraction with merged fingers and the sch. column from its schematic (spice/lna_core.spice). The model column simulates model/lna.va with the parameters that the model bench fitted at that corner to the extracted core. Every other block is simulated from its schematic and the sequencer from its RTL in Icarus, in every column. The quote for the extracted core lists lna_bias because the offset bench holds that block on its own, while the other benches use the bias inside the extracted core. A blank cell was not run, and "failed" marks a run that gave no figure.
+In each corner the ext. column simulates lna_core from its extraction with merged fingers and the series resistance of its RF paths, and the sch. column from its schematic (spice/lna_core.spice). The model column simulates model/lna.va with the parameters that the model bench fitted at that corner to the extracted core. Every other block is simulated from its schematic and the sequencer from its RTL in Icarus, in every column. The quote for the extracted core lists lna_bias because the offset bench holds that block on its own, while the other benches use the bias inside the extracted core. A blank cell was not run, and "failed" marks a run that gave no figure.
 
 ## Frequency response
 
@@ -91,19 +91,19 @@ The plot shows the differential S21, S11 and S22 of the extracted core at the fo
 
 ![Differential S21, S11 and S22 of the extracted core](datasheet_sparam.png)
 
-The band from 5.0 to 5.4 GHz is shaded. On the extracted core S21 peaks at 5.21 GHz at tt and between 5.13 and 5.31 GHz over the corners that ran.
+The band from 5.0 to 5.4 GHz is shaded. On the extracted core S21 peaks at 5.18 GHz at tt and between 5.08 and 5.28 GHz over the corners that ran.
 
 The noise figure of the extracted core from 3 to 8 GHz comes from the noise_sweep bench in the same runs.
 
 ![NF of the extracted core from 3 to 8 GHz](datasheet_nf.png)
 
-The noise_sweep bench runs the noise bench's circuit from 3 to 8 GHz in 51 points, in the same run as the table. The least NF over 3 to 8 GHz is 3.18 dB at 5.3 GHz (tt), 4.05 dB at 5.2 GHz (ss_hot), 2.65 dB at 5.3 GHz (ss_cold), 2.38 dB at 5.3 GHz (ff_cold).
+The noise_sweep bench runs the noise bench's circuit from 3 to 8 GHz in 51 points, in the same run as the table. The least NF over 3 to 8 GHz is 3.08 dB at 5.2 GHz (tt), 3.84 dB at 5.2 GHz (ss_hot), 2.55 dB at 5.2 GHz (ss_cold), 2.35 dB at 5.3 GHz (ff_cold).
 
 ## Input stage and the Cc/Cgs ratio
 
 Each CG device has its gate driven from the opposite input through Cc, so the gate swings against the source and Gm,eff rises above gm. doc/cc_sweep.md sweeps Cc/Cgs and compares the simulated inverting gain A and Gm,eff with the design equations of the source paper (plot in doc/cc_sweep.png, `make cc-sweep`).
 
-At the design point (Cc plates of 16 um, 386.6 fF) Cc/Cgs is 6.13, and the simulated A is 0.549 against 0.860 from the equation, with Gm,eff 22.14 mS against 26.16 mS. The curves part because the far end of Cgs is M1's own source, which swings against the opposite pin, so the simulated A stays below the equation everywhere and turns negative below Cc/Cgs = 1.60. These figures are from the schematic of lna_input at tt, in the runs of `make cc-sweep` on commit 8d5e6e4 that doc/cc_sweep.md names.
+At the design point (Cc plates of 16 um, 386.6 fF) Cc/Cgs is 5.62, and the simulated A is 0.521 against 0.849 from the equation, with Gm,eff 24.72 mS against 29.37 mS. The curves part because the far end of Cgs is M1's own source, which swings against the opposite pin, so the simulated A stays below the equation everywhere and turns negative below Cc/Cgs = 1.60. These figures are from the schematic of lna_input at tt, in the runs of `make cc-sweep` on commit 9213ca4 that doc/cc_sweep.md names.
 
 ![A and Gm,eff/gm against Cc/Cgs](cc_sweep.png)
 
@@ -115,12 +115,12 @@ The selftest bench on the extracted core takes the low margin as rep less det an
 
 | Case | Threshold (mV) | Trip sigma (mV) | Low margin (mV) | Low margin (sigma) | High margin (mV) | High margin (sigma) | Pass |
 |---|---|---|---|---|---|---|---|
-| tt | 189.3 | 5.03 | 135.3 | 26.9 | 428.0 | 85.1 | 1 |
-| ss_hot | 177.9 | 4.15 | 159.8 | 38.5 | 51.2 | 12.3 | 1 |
-| ss_cold | 174.2 | not run | 114.3 |  | 465.2 |  | 1 |
-| ff_cold | 202.7 | 6.19 | 56.4 | 9.1 | 878.2 | 141.8 | 1 |
-| ss_hot, ibias 110 uA |  | 4.86 | 190.6 | 39.2 | 78.5 | 16.2 | 1 |
-| ff_cold, ibias 90 uA |  | 5.33 | 62.9 | 11.8 | 844.8 | 158.5 | 1 |
+| tt | 189.3 | 4.23 | 134.8 | 31.8 | 433.4 | 102.4 | 1 |
+| ss_hot | 177.9 | 3.65 | 160.1 | 43.8 | 47.7 | 13.1 | 1 |
+| ss_cold | 174.2 | not run | 115.0 |  | 456.8 |  | 1 |
+| ff_cold | 202.7 | 5.15 | 50.2 | 9.7 | 882.3 | 171.2 | 1 |
+| ss_hot, ibias 110 uA |  | 4.33 | 191.4 | 44.2 | 69.7 | 16.1 | 1 |
+| ff_cold, ibias 90 uA |  | 4.38 | 57.9 | 13.2 | 867.3 | 198.1 | 1 |
 
 The plot shows the transient at tt from the selftest_trace bench of the same run, on the extracted core. The shaded windows (190 to 228 ns and 390 to 428 ns) are where the selftest bench averages det and rep for the margins, just before each sample.
 
@@ -130,7 +130,7 @@ The plot shows the transient at tt from the selftest_trace bench of the same run
 
 The behavioural model (model/lna.va) stands in for the LNA in system simulations. It is a tanh input stage followed by a tanh gain stage, and the model bench fits its parameters at each corner to the extracted core. Its two-tone IIP3 and output 1 dB point are in the table. doc/iip3.md (`make iip3`) gives the two-tone IIP3 of the extracted core at every corner.
 
-The plot sweeps the model card that the model bench fitted at tt (build/records/datasheet/extracted/spec/model/tt/lna_model.txt), with ngspice on the decks that scripts/datasheet.py writes into build/records/datasheet/linearity. Its lines, taken at -40 dBm a tone, meet at an IIP3 of -9.2 dBm, and the output 1 dB point is -2.2 dBm. The model bench itself reads -9.2 dBm and -2.2 dBm at tt.
+The plot sweeps the model card that the model bench fitted at tt (build/records/datasheet/extracted/spec/model/tt/lna_model.txt), with ngspice on the decks that scripts/datasheet.py writes into build/records/datasheet/linearity. Its lines, taken at -40 dBm a tone, meet at an IIP3 of -9.6 dBm, and the output 1 dB point is -2.5 dBm. The model bench itself reads -9.6 dBm and -2.5 dBm at tt.
 
 ![Model linearity at tt](datasheet_linearity.png)
 
@@ -138,13 +138,13 @@ The plot sweeps the model card that the model bench fitted at tt (build/records/
 
 With gain_step high, lna_ctrl switches an rppd leg across the first tank, which lowers S21 by about 10 dB and leaves the input match almost as it is.
 
-On the extracted core the step is 9.28 to 10.58 dB over the four corners, the worst S11 from 5.0 to 5.4 GHz in low gain is -14.4 dB and the least K is 1143 (sparam bench of the run above).
+On the extracted core the step is 9.34 to 10.66 dB over the four corners, the worst S11 from 5.0 to 5.4 GHz in low gain is -13.0 dB and the least K is 1600 (sparam bench of the run above).
 
 doc/gain_step.md (`make gain-step`) lists S21, NF, S11 and the output 1 dB point in both modes at every corner.
 
 ## Layout
 
-lna_core is 76,911 um² (about 340 by 230 um), as the sign-off of the core measures it on the GDS (`signoff run signoff/bogfern_lna_core.toml`). The inductors, the pads and the self-test blocks are outside this area.
+lna_core is 25,857 um² (about 126 by 206 um), as the sign-off of the core measures it on the GDS (`signoff run signoff/bogfern_lna_core.toml`). The input stage sits at the bottom beside the rfin ports, with Cc1 and Cc2 crossing between the halves and the cascodes right above the input pair. The gain stage is above it with rfout at the top, the decoupling capacitors are on the right and the bias is in two rows underneath on its own tracks. The inductors, the pads and the self-test blocks are outside this area.
 
 ![lna_core layout](lna_core_layout.png)
 
@@ -166,9 +166,9 @@ The design starts from "Design of a Low Power Capacitor Cross-Coupled Common-Gat
 |---|---|---|---|---|
 | Process | 0.18 um CMOS | IHP SG13G2, sg13_lv MOS | IHP SG13G2, sg13_lv MOS | Verilog-A |
 | Supply (V) | 1.8 | 1.2 | 1.2 |  |
-| Gain, S21 at 5.2 GHz (dB) | 17.4 | 16.98 | 15.60 | 16.89 |
-| NF at 5.2 GHz (dB) | 2.7 | 3.19 | 3.42 | 3.19 |
-| S11 at 5.2 GHz (dB) | -13.9 | -17.3 | -17.4 | -18.9 |
-| Supply power (mW) | 5.2 | 7.38 |  |  |
+| Gain, S21 at 5.2 GHz (dB) | 17.4 | 17.22 | 16.39 | 17.07 |
+| NF at 5.2 GHz (dB) | 2.7 | 3.08 | 3.17 | 3.08 |
+| S11 at 5.2 GHz (dB) | -13.9 | -15.1 | -15.2 | -16.5 |
+| Supply power (mW) | 5.2 | 7.71 |  |  |
 
 The paper stacks its CS stage on the CG stage to reuse one current (section II, part 2-4) at 1.8 V, while our two stages draw their own currents from 1.2 V, so our supply power is higher. Our schematic column uses the off-core inductors tuned for the extracted core, so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
