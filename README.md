@@ -51,6 +51,7 @@ The extracted figures come from `signoff run signoff/bogfern_lna.toml` on commit
 | Worst S11 with gain_step high (dB) | at most -8 | -14.4 | -15.8 | -14.3 | -13.0 |
 | Least K, \|delta\| with gain_step high | above 1, below 1 | 1600, 0.744 | 1688, 0.752 | 2480, 0.748 | 1803, 0.747 |
 | NF, stretch (dB) | at most 3.5 at tt | 3.08 | | | |
+| Model IIP3, stretch (dBm) | at least -10 at tt | -9.64 | | | |
 
 In the same run the self-test with gain_step held high passed at ss_hot, and the planted fault of the models configuration (both Cc on their own side, in the schematic and the layout alike) was caught by the s11 row. The resistances cost 0.15 dB of NF at tt and 0.16 dB at ss_hot, and 0.32 dB of S21 (doc/resistance.md, `make resistance` on commit 9213ca4). That is a little more than the 0.15 dB that the plan's budget aims at, while every path is within its budget, and the NF row at ss_hot keeps 0.36 dB in hand.
 
