@@ -7,8 +7,8 @@ E {}
 T {lna_bias: mirrors from ibias into replica stacks, and the gated test-mode sinks} -480 -620 0 0 0.3 0.3 {}
 T {Mb0, Mb1: 25 uA a finger, long L against Vds error} -300 140 0 0 0.2 0.2 {}
 T {Mp: 12.5 uA a finger, Vsd,sat low enough for vb_c1 near 0.9 V at 1.08 V} 60 -560 0 0 0.2 0.2 {}
-T {M1r, M1cr: M1 and M1c over 16 at the same density} 460 -340 0 0 0.2 0.2 {}
-T {R1r: 16 x the Ls loss, repeats its 10 mV drop} 460 -60 0 0 0.2 0.2 {}
+T {M1r, M1cr: M1 over 17.6 and M1c over 18, near their density} 460 -340 0 0 0.2 0.2 {}
+T {R1r: 16 x the Ls loss, 11 mV against its 12 mV drop} 460 -60 0 0 0.2 0.2 {}
 T {M3r, M5r, R3: M3, M5 and Rs scaled by 16, cascode gate at vdd like M5} 860 -340 0 0 0.2 0.2 {}
 T {Mc1: L = 2 um, Vt about 0.22 V under that of M1c, which holds M1 Vds near 0.25 V at full and half ibias} 1260 -340 0 0 0.2 0.2 {}
 T {Mt, Ms: test-mode sinks of 20 uA (detector) and 10 uA (offset, comparator), off with test_on low} 60 340 0 0 0.2 0.2 {}
