@@ -22,7 +22,7 @@ The core (input stage, gain stage and bias) is drawn in Magic as an RF floorplan
 
 ## Results
 
-The extracted figures come from `signoff run signoff/bogfern_lna.toml` on commit 9213ca4, which ended SIGNOFF PASS with 41 of 41 spec items and its three planted faults caught. `.ci/run` on a clean clone of commit d767141 (the same circuits, with documents and record scripts changed) with an empty HOME ended SIGNOFF PASS for both configurations with the same figure in every row, in 1668 s of wall time and 8616 s of CPU on 8 cores that record runs shared at the time. Every row simulates the extraction of lna_core (capacitance only, fingers merged) with the series resistance of its RF paths and gates from the layout's listing (doc/resistance.md), and the schematics of the other blocks, which is why signoff marks each row "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same commit. Both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
+The extracted figures come from `signoff run signoff/bogfern_lna.toml` on commit 9213ca4, which ended SIGNOFF PASS with 41 of 41 spec items and its three planted faults caught. `.ci/run` on a clean clone of commit 7888723 (the same circuits, with documents and record scripts changed) with an empty HOME ended SIGNOFF PASS for both configurations with the same figure in every row, in 1096 s of wall time and 7632 s of CPU on 8 cores. An earlier clean-clone run of d767141, with record runs sharing the cores, gave the same figures in 1668 s of wall time and 8616 s of CPU. The one later commit changes only two text labels of lna_bias, and its netlist is the same. Every row simulates the extraction of lna_core (capacitance only, fingers merged) with the series resistance of its RF paths and gates from the layout's listing (doc/resistance.md), and the schematics of the other blocks, which is why signoff marks each row "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same commit. Both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
 
 | Row | Limit | tt sch. | tt ext. | ss_hot sch. | ss_hot ext. | ss_cold sch. | ss_cold ext. | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ lna_core is 25,857 um² (about 126 by 206 um, `make layout`), drawn as an RF flo
 
 The project needs the sign-off command `signoff`, which is installed on the chip machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with the XSPICE d_cosim shim for Icarus, xschem, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with venv. `make` builds the xschem netlists, the sequencer for co-simulation, the layout of lna_core, its extraction with merged fingers and a Python venv with numpy, scikit-rf, klayout and pytest.
 
-Run the sign-off (about 20 to 28 minutes on 8 cores, about 8,600 s of CPU):
+Run the sign-off (about 18 minutes on 8 cores, about 7,600 s of CPU):
 
     make signoff
 
