@@ -156,20 +156,22 @@ def insert_resistance(lines, listing):
             drain, gate, source = wanted
             match = [index for index, fields in enumerate(parsed) if MOS.match(lines[index])
                      and fields[2] == gate and {fields[1], fields[3]} == {drain, source}]
-            places = {"d": lambda fields: 1 if fields[1] == drain else 3, "g": lambda fields: 2,
-                      "s": lambda fields: 3 if fields[3] == source else 1}
         else:
-            top, bottom = wanted
             match = [index for index, fields in enumerate(parsed) if len(fields) > 3
-                     and fields[3].lower() == "cap_cmim" and fields[1:3] == [top, bottom]]
-            places = {"t": lambda fields: 1, "b": lambda fields: 2}
+                     and fields[3].lower() == "cap_cmim" and fields[1:3] == wanted]
         if len(match) != 1:
             raise NetlistError(f"listing device {device} matches {len(match)} devices of the netlist")
         fields = parsed[match[0]]
+        # a transistor may be extracted with drain and source the other way round
+        if len(wanted) == 3:
+            drain_at = 1 if fields[1] == drain else 3
+            places = {"d": drain_at, "g": 2, "s": 4 - drain_at}
+        else:
+            places = {"t": 1, "b": 2}
         for terminal in "dgstb":
             if (device, terminal) not in totals:
                 continue
-            position = places[terminal](fields)
+            position = places[terminal]
             inner = f"{fields[position]}__{device}_{terminal}"
             series.append(f"Rser_{device}_{terminal} {fields[position]} {inner} "
                           f"{totals[(device, terminal)]:.4g}")
