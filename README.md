@@ -126,7 +126,7 @@ While designing, one bench at one corner is quicker, for example `signoff sim si
 | vb_cg | analog test | the CG gate bias, for probing only; the self-test bench pulls it to vss to check that an unbiased input stage fails |
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground |
 
-The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer captures the comparator on the eighth clk edge after level changes and the detector needs 120 ns, so the sequencer testbench finds the true limit at eight periods less 120 ns, and the rule keeps two periods in hand. At 50 MHz the rule leaves no time for the generator, so a generator that needs 1 us to settle needs clk of 5.3 MHz or slower. The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun, and in `make crossings` the rise at ss_hot fell from 214 to 86 mV and the self-test failed (high margin -86 mV). At tt it still passed, with a rise of 274 mV against 564 mV open.
+The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer captures the comparator on the eighth clk edge after level changes and the detector needs 120 ns, so the sequencer testbench finds the true limit at eight periods less 120 ns, and the rule keeps two periods in hand. At 50 MHz the rule leaves no time for the generator, so a generator that needs 1 us to settle needs clk of 5.3 MHz or slower. The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun, and in `make crossings` on the first drawn core (not rerun since it was redrawn) the rise at ss_hot fell from 214 to 86 mV and the self-test failed (high margin -86 mV). At tt it still passed, with a rise of 274 mV against 564 mV open.
 
 ## How it works
 
