@@ -35,18 +35,34 @@ xref3c ref3b ref3c 0 rppd w=1e-6 l=1.2e-6 b=0
 xref3d ref3c 0 0 rppd w=1e-6 l=1.2e-6 b=0
 
 * The vb_c1 branch has no resistor, so vb_c1 is compared with copies of its
-* generator (Mc1 on Mc2, sizes as in lna_bias) fed with ibias/4 and with 10%
-* more and less. The spread of the outer two turns the voltage error into the
-* branch's current error.
+* generator (Mc1 on the Mc2 array, sizes as in lna_bias) fed with ibias/4 and
+* with 10% more and less. The spread of the outer two turns the voltage error
+* into the branch's current error.
+.subckt vb_c1_copy top vss
+xmc1 top top sc1 vss sg13_lv_nmos w=3u l=2u ng=1
+xa1 sc1 top sc2 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xa2 sc1 top sc2 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xa3 sc1 top sc2 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xa4 sc1 top sc2 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xb1 sc2 top sc3 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xb2 sc2 top sc3 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xb3 sc2 top sc3 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xb4 sc2 top sc3 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xc1 sc3 top sc4 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xc2 sc3 top sc4 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xc3 sc3 top sc4 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xc4 sc3 top sc4 vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xd1 sc4 top vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xd2 sc4 top vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xd3 sc4 top vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xd4 sc4 top vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+.ends
 brefc 0 refc i = 0.25*i(vsense)
-xrefc1 refc refc refc_s 0 sg13_lv_nmos w=2u l=2u ng=1
-xrefc2 refc_s refc 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrefc refc 0 vb_c1_copy
 brefc_hi 0 refc_hi i = 0.275*i(vsense)
-xrefc_hi1 refc_hi refc_hi refc_hi_s 0 sg13_lv_nmos w=2u l=2u ng=1
-xrefc_hi2 refc_hi_s refc_hi 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrefc_hi refc_hi 0 vb_c1_copy
 brefc_lo 0 refc_lo i = 0.225*i(vsense)
-xrefc_lo1 refc_lo refc_lo refc_lo_s 0 sg13_lv_nmos w=2u l=2u ng=1
-xrefc_lo2 refc_lo_s refc_lo 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrefc_lo refc_lo 0 vb_c1_copy
 
 .control
 set num_threads=1
