@@ -4,7 +4,7 @@
 set size {
     M1  {88 0.13 16}  M1c {72 0.13 16}  M3  {80 0.13 16}  M5   {64 0.13 16}  Mst {44 0.13 8}
     Mb  {16 4 4}      Mt1 {3.2 4 1}     Mt2 {1.6 4 1}     Ms   {2 0.13 1}    M1cr {4 0.13 1}
-    M1r {5 0.13 1}    Mc1 {2 2 1}       Mc2 {0.3 0.13 1}
+    M1r {5 0.13 1}    Mc1 {3 2 1}       Mc2 {1 0.13 4}
     Mp0 {192 2 8}     Mp1 {144 2 6}     Mp2 {192 2 8}     Mp3  {48 2 2}
     Cc  {16 16}       Ck  {18 18}       Co  {10.2 10.2}   Cd   {30 30}
     Rb  {0.5 19}      Rp  {1 6.6}       Rs  {1 1.2}       Rst  {1 0.7}       R1r {2 0.82}
@@ -46,14 +46,19 @@ set bias_lower {
     Ms2  Ms   1  47.25 {ib_off test_on t2} Ms3  Ms   1  50.66 {ib_cmp test_on t3}
     Dr1  M1cr 1  54.07 {vss vss vss}       M1cr M1cr 1  57.48 {vb_cg vb_c1 d1r}
     M1r  M1r  1  60.89 {d1r vb_cg s1r}     M5r  M1cr 1  64.30 {vb_cs vdd d3r}
-    M3r  M1r  1  67.71 {d3r vb_cs s3r}     Mc1  Mc1  1  72.06 {vb_c1 vb_c1 sc1}
-    Mc2  Mc2  1  76.41 {sc1 vb_c1 vss}     Dr2  M1cr 1  79.82 {vss vss vss}
+    M3r  M1r  1  67.71 {d3r vb_cs s3r}     Dr2  M1cr 1  71.12 {vss vss vss}
+    Mc1  Mc1  1  75.47 {vb_c1 vb_c1 sc1}   Mc2a Mc2  4  79.00 {sc1 vb_c1 sc2}
+    Mc2b Mc2  4  82.48 {sc2 vb_c1 sc3}
+}
+# the lower two levels of the Mc2 array sit in the lower row, the upper two over them
+set bias_stack {
+    Mc2d Mc2  4  79.00 {vss vb_c1 sc4}     Mc2c Mc2  4  82.48 {sc4 vb_c1 sc3}
 }
 # DC tracks, top down: an upper set for the upper row and the core, a lower set for the lower row,
 # and the nets of both joined at the right end
 set tracks {
     upper {vss vdd vb_cg vb_cs vb_c1 pg s1r s3r r3a r3b r3c}
-    lower {vss vdd vb_cg vb_cs vb_c1 pg s1r s3r ibias test_on t1 t2 t3 ib_det ib_off ib_cmp d1r d3r sc1}
+    lower {vss vdd vb_cg vb_cs vb_c1 pg s1r s3r ibias test_on t1 t2 t3 ib_det ib_off ib_cmp d1r d3r}
 }
 
 drc off
@@ -419,8 +424,8 @@ proc drop {net lo x y} {
     stack 3 4 $x-0.25 $yt-0.3 $x+0.25 $yt+0.3
     dict lappend ::spans $::row,$net $x
 }
-foreach {row base} {upper -70.0 lower -121.0} {
-    foreach {name key nf x nets} [set bias_$row] {
+foreach {row list base} {upper bias_upper -70.0 lower bias_lower -121.0 lower bias_stack -117.0} {
+    foreach {name key nf x nets} [set $list] {
         if {[string match R* $name]} {
             lassign [dict get $size $key] w l
             set y0 [expr {$base + $l / 2.0 + 0.5}]
@@ -440,7 +445,8 @@ foreach {row base} {upper -70.0 lower -121.0} {
         put [cell bias_${key}_$nf $kind [list w $w l $l nf $nf guard 0 topc 0 botc 1 conn_gates 1 \
             viasrc +30 viadrn 0 viagate 0 doports 0]] $x $y0
         lassign $nets drain gate source
-        set pitch [expr {$l + 0.38}]
+        # the generator spaces minimum-length fingers wider once there are several
+        set pitch [expr {$nf > 1 && $l < 0.2 ? 0.57 : $l + 0.38}]
         set reach [expr {$nf * $pitch / 2.0}]
         set yb [expr {$y0 + $w / 2.0 + 0.6}]
         set ys [expr {$y0 - $w / 2.0 - 0.7}]
@@ -455,11 +461,17 @@ foreach {row base} {upper -70.0 lower -121.0} {
         rect m1 $x-$reach-0.85 $yb $x-$reach+2*($nf/2)*$pitch+0.13 $yb+0.5
         rect m2 $x-$reach+$pitch-0.1 $ys-0.5 $x+$reach+0.85 $ys
         rect m1 $x-0.15 $y0-$w/2.0-0.3 $x+0.15 $ys-1.0
-        drop $drain 1 $x-$reach-0.6 $yb+0.25
-        drop $source 2 $x+$reach+0.6 $ys-0.25
         drop $gate 1 $x $ys-1.25
+        if {[dict exists $track $row,$source]} { drop $source 2 $x+$reach+0.6 $ys-0.25 }
+        if {[dict exists $track $row,$drain]} { drop $drain 1 $x-$reach-0.6 $yb+0.25; continue }
+
+        # a net off the tracks joins the source comb of the device on the left
+        rect m2 $x-$reach-0.75 $ys-0.5 $x-$reach-0.45 $yb+0.5
+        stack 1 2 $x-$reach-0.85 $yb $x-$reach-0.35 $yb+0.5
     }
 }
+# sc3 from the lower to the upper half of the Mc2 array
+rect m2 84.07 -121.5 84.37 -117.5
 
 # bias ties: a substrate rail over the lower row, n-well ties above and below the pMOS
 tie p -35.3 -113.0 81.0 -112.4
