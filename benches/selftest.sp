@@ -17,18 +17,21 @@ let done_bit = done_end gt vdd_end/2
 echo "pass = $&pass_bit"
 echo "done = $&done_bit"
 
-* comparator margins at the end of each wait
+* comparator margins over the 38 ns before each capture
+* The sequencer takes cmp into its synchronizer on the clk edge that raises
+* level (230 ns) and on the eighth edge after it (390 ns), so each window ends
+* 2 ns before that edge.
 meas tran det_low avg v(xdut.xtop.det) from=190n to=228n
 meas tran rep_low avg v(xdut.xtop.rep) from=190n to=228n
-meas tran det_high avg v(xdut.xtop.det) from=390n to=428n
-meas tran rep_high avg v(xdut.xtop.rep) from=390n to=428n
+meas tran det_high avg v(xdut.xtop.det) from=350n to=388n
+meas tran rep_high avg v(xdut.xtop.rep) from=350n to=388n
 let low_margin_mv = (rep_low - det_low)*1e3
 let high_margin_mv = (det_high - rep_high)*1e3
 print low_margin_mv high_margin_mv
 
 * output level in the high wait, half the peak to peak into 100 ohm
 let rfout = v(rfout_p) - v(rfout_n)
-meas tran rfout_high_pp pp rfout from=390n to=428n
+meas tran rfout_high_pp pp rfout from=350n to=388n
 let rfout_high_dbm = 10*log10((rfout_high_pp/2)^2/2/100/1e-3)
 print rfout_high_dbm
 let det = v(xdut.xtop.det)

@@ -33,7 +33,7 @@ COLORS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_co
 
 BAND = (5.0e9, 5.4e9)
 SPARAM_PLOT = (1e9, 12e9)
-WINDOWS_NS = ((190, 228), (390, 428))
+WINDOWS_NS = ((190, 228), (350, 388))
 TWO_TONE_DBM = [float(level) for level in range(-40, -9, 2)]
 
 # self-test cases: the corners, then the bias extremes that the specification also judges

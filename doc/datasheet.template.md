@@ -81,7 +81,7 @@ With test_en high the sequencer closes the loopback, which injects the tone into
 
 @selftest@
 
-The plot shows the transient at tt from the selftest_trace bench of the same run, on the extracted core. The shaded windows (190 to 228 ns and 390 to 428 ns) are where the selftest bench averages det and rep for the margins, just before each sample.
+The plot shows the transient at tt from the selftest_trace bench of the same run, on the extracted core. The shaded windows (190 to 228 ns and 350 to 388 ns) are where the selftest bench averages det and rep for the margins. Each ends 2 ns before the clk edge on which the sequencer captures cmp (230 and 390 ns).
 
 @selftest_plot@
 
