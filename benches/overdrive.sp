@@ -29,7 +29,8 @@ ccmp cmp 0 2.3f
 * goes. det then settles through RL, RF, CF and the comparator's gates as it
 * does with the tone, whose 10.4 GHz ripple is far below the step after the
 * filter, and a trial needs no 8 ps step. The divider tops sit at vdd as the
-* tank-fed drains do.
+* tank-fed drains do. dsum is an inner net, so the detector's layout must
+* keep it labelled.
 idc vdd xdet.dsum dc 0
 * t = 0 is the clk edge that raises level, which follows it by 0.5 ns. The tone
 * is settled 40 ns after level, the latest that the sequencer allows at 50 MHz,
