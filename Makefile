@@ -74,14 +74,26 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py layout/rf_resi
 	klayout -zz -rd gds=$@ -rd records=build/layout/lna_core_paths.txt \
 	  -rd out=build/layout/lna_core_resistance.txt -r layout/rf_resistance.py
 
+# Magic's resistance extraction of the core in the kit's high-end style (about 2 s), reduced to
+# every path of the listing
+build/layout/lna_core_magic.txt: build/layout/lna_core.gds build/layout/lna_core_resistance.txt layout/lna_core_rc.tcl scripts/magic_resistance.py build/venv/.done
+	@mkdir -p build/layout/hrhc
+	rm -f $@ build/layout/hrhc/lna_core_hrhc.spice
+	cd build/layout/hrhc && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core_rc.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep -q "hrhc extraction written" build/layout/hrhc/magic.log || { tail -20 build/layout/hrhc/magic.log; exit 1; }
+	$(PYTHON) scripts/magic_resistance.py build/layout/hrhc/lna_core_hrhc.spice build/layout/lna_core_resistance.txt $@
+
 # signoff's extraction of the core with each transistor's fingers merged into one device, and the
-# series resistance of the RF paths from the layout's listing; the bare copy leaves them out
+# series resistance of each RF path at the larger of the listing's and Magic's figure; the bare
+# copy leaves them out
 extracted: build/extracted/lna_core_merged.spice
-build/extracted/lna_core_merged.spice: build/layout/lna_core.gds build/layout/lna_core_resistance.txt $(NETLISTS) scripts/merge_fingers.py build/venv/.done
+build/extracted/lna_core_merged.spice: build/layout/lna_core.gds build/layout/lna_core_resistance.txt build/layout/lna_core_magic.txt $(NETLISTS) scripts/merge_fingers.py build/venv/.done
 	rm -f $@ build/extracted/lna_core_bare.spice
 	signoff extract signoff/bogfern_lna_core.toml lna_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_bare.spice
-	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice $@ build/layout/lna_core_resistance.txt
+	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice $@ build/layout/lna_core_resistance.txt \
+	  build/layout/lna_core_magic.txt
 
 # p and n capacitance of every RF net within 10%
 symmetry: extracted

@@ -126,7 +126,8 @@ proc passive {key} {
 }
 
 # listing records
-proc path {name net device terminal budget} { record path $name $net $device $terminal $budget }
+# a path runs from its start (port, cap or rppd on its net, or DEVICE.terminal) to the device terminal
+proc path {name net device terminal budget start} { record path $name $net $device $terminal $budget $start }
 proc wire {name layer length width count} { record wire $name $layer [expr $length] [expr $width] $count }
 proc main {name layer length width count} {
     wire $name $layer $length $width $count
@@ -265,10 +266,11 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
     }
 
     # listing: paths and their wires, the device lines
-    foreach device $names net [list ${gate}_p ${gate}_n $bias $bias] { path gate_$device $net $device g 2 }
+    foreach device $names net [list ${gate}_p ${gate}_n $bias $bias] { path gate_$device $net $device g 2 poly }
     foreach name [list ${gate}_p ${gate}_n ${bias}_$up_p ${bias}_$up_n] { wire $name m1 $reach/3.0 1.16 8 }
-    foreach net [list ${mid}_p ${mid}_n ${out}_p ${out}_n] up [list $up_p $up_n $up_p $up_n] terminal {s s d d} {
-        path $net $net $up $terminal 2
+    foreach net [list ${mid}_p ${mid}_n ${out}_p ${out}_n] up [list $up_p $up_n $up_p $up_n] terminal {s s d d} \
+            start [list $lo_p.d $lo_n.d cap cap] {
+        path $net $net $up $terminal 2 $start
     }
     foreach side {p n} far {0 3.0} x {14.7 4.9} {
         main ${mid}_$side m2 $mp2-$mp1 2*$half 2
@@ -321,8 +323,8 @@ foreach x {-24.4 -23.0 -21.6 -20.2} { foreach s {1 -1} { put [passive Rs] $s*$x 
 foreach {stage cap top xn1 xn2 out} [list $s1 Ck 27.0 6 20 o1 $s2 Co 78.0 9.5 18.5 o2] {
     lassign $stage sp1 sp2 op1 op2
     foreach {x1 x2 y1 y2 net} [list -25 -17.44 $op1 $op2 ${out}_p $xn1 $xn2 [expr {$op1 + 3}] [expr {$op2 + 3}] ${out}_n] {
-        stack 4 5 $x1 $y1 $x2 $y2 ${net}_$cap d
-        topvia $x1+0.4 $y1+0.06 $x2-0.4 $y2-0.06 ${net}_$cap
+        stack 4 5 $x1 $y1 $x2 $y2 $net d
+        topvia $x1+0.4 $y1+0.06 $x2-0.4 $y2-0.06 $net
         rect m6 $x1 $y1 $x2 $top
         label_port $net m3 0 ($y1+$y2)/2
     }
@@ -503,24 +505,24 @@ foreach net {ibias test_on vb_cg ib_det ib_off ib_cmp} {
 }
 
 # listing: the rest of each path's wire
-foreach {name net device terminal budget layer length width count} [list \
-    rfin_p rfin_p M1 s 1 m3 [both 6.8 35.7] 1.9 3 \
-    rfin_n rfin_n M2 s 1 m3 [both 16.1 25.9] 2.3 4 \
-    rfin_p_Cc2 rfin_p Cc2 b 1 m5 4.2 4.06 1 \
-    rfin_n_Cc1 rfin_n Cc1 b 1 m3 10.0 2.0 2 \
-    g1_p g1_p M1 g 2 m6 [both 8.55 37.95] 1.72 1 \
-    g1_n g1_n M2 g 2 m6 [both 18.35 28.15] 1.72 1 \
-    vb_c1_M1c vb_c1 M1c g 5 m4 [both 24.8 54.2] 1.4 1 \
-    vb_c1_M2c vb_c1 M2c g 5 m4 [both 34.6 44.4] 1.4 1 \
-    g3_p g3_p M3 g 2 m6 [both 12.55 42.05] 1.72 1 \
-    g3_n g3_n M4 g 2 m6 [both 22.35 32.15] 1.72 1 \
-    s3_p s3_p M3 s 2 m3 [both 5.5 34.9] 1.9 3 \
-    s3_n s3_n M4 s 2 m3 [both 15.3 25.1] 2.3 3 \
-    vdd_M5 vdd M5 g 5 m4 [expr {1.0 / (2 / 18.3 + 2 / 47.7)}] 1.4 1 \
-    vdd_M6 vdd M6 g 5 m4 [expr {1.0 / (2 / 28.1 + 2 / 37.9)}] 1.4 1 \
-    rfout_p rfout_p Co1 b 1 m5 10.5 3.5 1 \
-    rfout_n rfout_n Co2 b 1 m5 10.5 3.5 1] {
-    path $name $net $device $terminal $budget
+foreach {name net device terminal budget start layer length width count} [list \
+    rfin_p rfin_p M1 s 1 port m3 [both 6.8 35.7] 1.9 3 \
+    rfin_n rfin_n M2 s 1 port m3 [both 16.1 25.9] 2.3 4 \
+    rfin_p_Cc2 rfin_p Cc2 b 1 port m5 4.2 4.06 1 \
+    rfin_n_Cc1 rfin_n Cc1 b 1 port m3 10.0 2.0 2 \
+    g1_p g1_p M1 g 2 cap m6 [both 8.55 37.95] 1.72 1 \
+    g1_n g1_n M2 g 2 cap m6 [both 18.35 28.15] 1.72 1 \
+    vb_c1_M1c vb_c1 M1c g 5 cap m4 [both 24.8 54.2] 1.4 1 \
+    vb_c1_M2c vb_c1 M2c g 5 cap m4 [both 34.6 44.4] 1.4 1 \
+    g3_p g3_p M3 g 2 cap m6 [both 12.55 42.05] 1.72 1 \
+    g3_n g3_n M4 g 2 cap m6 [both 22.35 32.15] 1.72 1 \
+    s3_p s3_p M3 s 2 rppd m3 [both 5.5 34.9] 1.9 3 \
+    s3_n s3_n M4 s 2 rppd m3 [both 15.3 25.1] 2.3 3 \
+    vdd_M5 vdd M5 g 5 port m4 [expr {1.0 / (2 / 18.3 + 2 / 47.7)}] 1.4 1 \
+    vdd_M6 vdd M6 g 5 port m4 [expr {1.0 / (2 / 28.1 + 2 / 37.9)}] 1.4 1 \
+    rfout_p rfout_p Co1 b 1 port m5 10.5 3.5 1 \
+    rfout_n rfout_n Co2 b 1 port m5 10.5 3.5 1] {
+    path $name $net $device $terminal $budget $start
     main $name $layer $length $width $count
 }
 foreach {name layer length width count} {g1_p m6 8.9 1.7 1 g1_n m6 8.9 1.7 1 g1_p m6 5.0 2.6 1 g1_n m6 5.0 2.6 1

@@ -1,7 +1,12 @@
 # Resistance of the RF paths of lna_core, from the layout script's path records and the cuts in the GDS
 import collections
+import sys
 
 import klayout.db as db
+
+# run by KLayout with -rd gds=... records=... out=..., or by Python with the three as arguments
+if "records" not in globals():
+    gds, records, out = sys.argv[1:4]
 
 SHEET = {"m1": 0.135, "m2": 0.103, "m3": 0.103, "m4": 0.103, "m5": 0.103, "m6": 0.021, "m7": 0.015}
 CUT = {"via1": ((19, 0), 20.0), "via2": ((29, 0), 20.0), "via3": ((49, 0), 20.0), "via4": ((66, 0), 20.0),
@@ -38,6 +43,8 @@ for line in open(records):
     fields = line.split()
     kind, name = fields[0], fields[1]
     if kind == "path":
+        if len(fields) != 7:
+            raise RuntimeError(f"{records}: a path line has net, device, terminal, budget and start: '{line.strip()}'")
         if name not in paths:
             order.append(name)
         paths[name] = fields[2:]
@@ -62,9 +69,15 @@ for line in open(records):
     else:
         raise RuntimeError(f"{records}: unknown record '{line.strip()}'")
 
+# a record of a path with no path line would drop out of the listing unseen
+named = set(wires) | set(mains) | set(gates) | {key[0] for key in cuts} | {key[0] for key in contacts}
+orphans = sorted(named - set(paths))
+if orphans:
+    raise RuntimeError(f"{records}: records of {', '.join(orphans)} but no path line")
+
 rows = []
 for name in order:
-    net, device, terminal, budget = paths[name]
+    net, device, terminal, budget, start = paths[name]
     ohm = wires[name]
     least = None
     for (path, tag, what), found in cuts.items():
@@ -82,11 +95,11 @@ for name in order:
         width, length, fingers = gates[name]
         ohm += GATPOLY * width / (12 * length * fingers)
     length, width = mains.get(name, ("-", "-"))
-    rows.append([name, net, device, terminal, length, width, "-" if least is None else least,
+    rows.append([name, net, device, terminal, start, length, width, "-" if least is None else least,
                  f"{ohm:.2f}", budget])
 
 with open(out, "w") as listing:
-    listing.write("# path net device terminal length_um width_um cuts ohm budget_ohm\n")
+    listing.write("# path net device terminal from length_um width_um cuts ohm budget_ohm\n")
     for row in rows:
         cells = [f"{v:.2f}" if isinstance(v, float) else str(v) for v in row]
         listing.write(" ".join(f"{c:<12}" for c in cells).rstrip() + "\n")

@@ -10,7 +10,9 @@ and perimeters summed and ng set to their count. Every other line is kept.
 The extraction holds capacitance only, so a resistance listing from the
 layout (path, net, device, terminal, ..., ohm) can be given as well: the
 paths that name one device terminal are summed into one resistor, put in
-series at that terminal of the merged device.
+series at that terminal of the merged device. With the comparison of that
+listing against Magic's own resistance extraction, each path is taken at
+the figure the comparison uses.
 """
 
 import re
@@ -89,7 +91,7 @@ def merge(lines):
 
 
 def read_paths(lines):
-    """The paths ({name, net, device, terminal, length, width, cuts, ohm, budget}) and
+    """The paths ({name, net, device, terminal, from, length, width, cuts, ohm, budget}) and
     {device: [nets]} of a resistance listing."""
     paths = []
     devices = {}
@@ -102,12 +104,12 @@ def read_paths(lines):
                 raise NetlistError(f"listing line {line_number}: a device has two or three nets: '{line}'")
             devices[fields[1]] = fields[2:]
             continue
-        if len(fields) != 9:
-            raise NetlistError(f"listing line {line_number}: expected 9 columns: '{line}'")
-        name, net, device, terminal, length, width, cuts, ohm, budget = fields
+        if len(fields) != 10:
+            raise NetlistError(f"listing line {line_number}: expected 10 columns: '{line}'")
+        name, net, device, terminal, start, length, width, cuts, ohm, budget = fields
         if terminal not in ("d", "g", "s", "t", "b"):
             raise NetlistError(f"listing line {line_number}: no terminal '{terminal}'")
-        path = {"name": name, "net": net, "device": device, "terminal": terminal,
+        path = {"name": name, "net": net, "device": device, "terminal": terminal, "from": start,
                 "length": length, "width": width, "cuts": cuts,
                 "ohm": number(ohm), "budget": number(budget)}
         if path["ohm"] < 0:
@@ -122,13 +124,30 @@ def read_paths(lines):
     return paths, devices
 
 
-def read_listing(lines):
-    """{(device, terminal): ohm} and {device: [nets]} from a resistance listing."""
+def read_used(lines):
+    """{path: ohm used} from the comparison of the listing with Magic's extraction."""
+    used = {}
+    for line_number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 7:
+            raise NetlistError(f"comparison line {line_number}: expected 7 columns: '{line}'")
+        used[fields[0]] = number(fields[5])
+    return used
+
+
+def read_listing(lines, comparison=None):
+    """{(device, terminal): ohm} and {device: [nets]} from a resistance listing, each path taken at
+    the figure the comparison uses for it when one is given."""
     paths, devices = read_paths(lines)
+    used = read_used(comparison) if comparison is not None else None
+    if used is not None and set(used) != {path["name"] for path in paths}:
+        raise NetlistError("the comparison and the listing name different paths")
     totals = {}
     for path in paths:
         key = (path["device"], path["terminal"])
-        totals[key] = totals.get(key, 0.0) + path["ohm"]
+        totals[key] = totals.get(key, 0.0) + (path["ohm"] if used is None else used[path["name"]])
     return totals, devices
 
 
@@ -142,9 +161,9 @@ def extracted_net(name, nets):
     return found[0]
 
 
-def insert_resistance(lines, listing):
+def insert_resistance(lines, listing, comparison=None):
     """Put each device terminal's summed path resistance in series at that terminal."""
-    totals, devices = read_listing(listing)
+    totals, devices = read_listing(listing, comparison)
     parsed = [line.split() for line in lines]
     nets = {node for fields in parsed if fields and fields[0][0] in "XxCc"
             for node in fields[1:5] if "=" not in node}
@@ -185,17 +204,19 @@ def insert_resistance(lines, listing):
 
 
 def main():
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: merge_fingers.py EXTRACTED MERGED [RESISTANCE_LISTING]")
+    if len(sys.argv) not in (3, 4, 5):
+        sys.exit("usage: merge_fingers.py EXTRACTED MERGED [RESISTANCE_LISTING [MAGIC_COMPARISON]]")
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
-    listing = Path(sys.argv[3]) if len(sys.argv) == 4 else None
+    listing = Path(sys.argv[3]) if len(sys.argv) >= 4 else None
+    comparison = Path(sys.argv[4]) if len(sys.argv) == 5 else None
     try:
         lines = source.read_text().splitlines()
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError(f"{source} holds no subcircuit")
         merged = merge(lines)
         if listing is not None:
-            merged = insert_resistance(merged, listing.read_text().splitlines())
+            merged = insert_resistance(merged, listing.read_text().splitlines(),
+                                       comparison.read_text().splitlines() if comparison else None)
     except (OSError, UnicodeDecodeError) as error:
         sys.exit(f"merge_fingers.py: cannot read {error.filename or source}: {error}")
     except NetlistError as error:
@@ -203,6 +224,8 @@ def main():
     header = "* generated by scripts/merge_fingers.py from " + source.name
     if listing is not None:
         header += f", with the series resistances of {listing.name}"
+    if comparison is not None:
+        header += f", each path at the larger of its figure there and in {comparison.name}"
     target.write_text("\n".join([header] + merged) + "\n")
 
 
