@@ -72,7 +72,7 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py layout/rf_resi
 	@grep -q "lna_core bbox" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	klayout -zz -rd gds=$@ -r layout/extblock.py
 	klayout -zz -rd gds=$@ -rd records=build/layout/lna_core_paths.txt \
-	  -rd out=build/layout/lna_core_resistance.txt -r layout/rf_resistance.py
+	  -rd out=build/layout/lna_core_resistance.txt -r layout/rf_resistance.py || { rm -f $@; exit 1; }
 
 # Magic's resistance extraction of the core in the kit's high-end style (about 2 s), reduced to
 # every path of the listing

@@ -135,6 +135,8 @@ proc main {name layer length width count} {
 }
 # two branches in parallel, as one length
 proc both {a b} { return [expr {$a * $b / ($a + $b)}] }
+# two halves that each feed half the current into a common end, as one length
+proc shared {a b} { return [expr {($a + $b) / 4.0}] }
 
 # RF half: finger width, length, fingers, reach, ring top, side bar inner and outer x
 proc rfsize {key} {
@@ -211,9 +213,17 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
 
         # plates; n plates reach on into the far bands
         set far [expr {$side eq "n" ? 3.0 : 0.0}]
+        # drain plates widen past the side bars and reach down (p) or up between the bands (n), for their cuts
+        set low [expr {$side eq "p" ? $op1 - 0.4 : $op2 + 0.26}]
         foreach {y1 y2} [list $sp1-$far $sp2 $mp1 $mp2 $op1 $op2+$far] { rect m2 $x-$half $y1 $x+$half $y2 }
         stack 2 3 $x-$half $sp1-$far $x+$half [expr {$side eq "n" ? $sp1 - 0.6 : $sp2}] ${in}_$side b
-        stack 2 3 $x-$half $op1+$far $x+$half $op2+$far ${out}_$side b
+        # the n plates stop short of the o1_p stub to Rst1, the p plates reach in towards it
+        set towards [expr {$x < 0 ? 1 : -1}]
+        lassign [expr {$side eq "p" ? {1.0 3.0} : {0.6 0.6}}] outward inward
+        set x1 [expr {$x - $towards * ($half + $outward)}]
+        set x2 [expr {$x + $towards * ($half + $inward)}]
+        rect m2 $x1 $low $x2 $op2+$far
+        stack 2 5 $x1 $low $x2 $op2+$far ${out}_$side b
         set strap [expr {$side eq "p" ? $mp1 + 0.15 : $mp2 - 0.55}]
         stack 2 3 $x-$half $strap $x+$half $strap+0.4
 
@@ -234,7 +244,16 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
     # bands, the strap pair on the middle plates, the gate buses
     foreach {net y1 y2 from to} [list ${in}_p $sp1 $sp2 -21.5 $edge ${in}_n $sp1-3.0 $sp1-0.6 -$edge 21.5 \
             ${out}_p $op1 $op2 -27.5 $edge ${out}_n $op1+3.0 $op2+3.0 -$edge 27.5] {
-        stack 3 4 $from $y1 $to $y2
+        # output bands: three plain metals, joined only over the halves and at the riser, because
+        # Magic takes a band covered in cuts for a contact and prices it far above its metal
+        # the p bands also reach down to the cascode side bars, Metal3 short of the vss posts
+        if {$net in [list ${out}_p ${out}_n]} {
+            set low [expr {$net eq "${out}_p" ? 0.4 : 0.0}]
+            rect m3 $from $y1-min($low,0.4) $to $y2
+            foreach m {m4 m5} { rect $m $from $y1-$low $to $y2 }
+        } else {
+            stack 3 4 $from $y1 $to $y2
+        }
         if {$net eq "rfin_n"} { stack 2 3 -$edge $y1 $edge $y2 }
         # Metal5 keeps 0.6 um from the wide Cc plates below
         if {$net in [list ${in}_p ${in}_n]} { stack 4 5 $from $y1+0.3 $to $y2 }
@@ -274,7 +293,6 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
     }
     foreach side {p n} far {0 3.0} x {14.7 4.9} {
         main ${mid}_$side m2 $mp2-$mp1 2*$half 2
-        main ${out}_$side m3 [both $x $x] $op2-$op1 2
         wire ${out}_$side m2 $far+0.7 2*$half 2
     }
     foreach side {p n} { record device [set lo_$side] ${mid}_$side ${gate}_$side ${in}_$side }
@@ -319,14 +337,30 @@ foreach {name key x y nets} $parts {
 }
 foreach x {-24.4 -23.0 -21.6 -20.2} { foreach s {1 -1} { put [passive Rs] $s*$x 44.96 } }
 
-# TopMetal1 risers to the next caps, near input band stubs, output labels
-foreach {stage cap top xn1 xn2 out} [list $s1 Ck 27.0 6 20 o1 $s2 Co 78.0 9.5 18.5 o2] {
+# TopMetal1 risers to the next caps, each as tall as the cap plates above allow (Metal5 keeps
+# 0.6 um from them), near input band stubs, output labels
+# The second stage's n riser runs the length of its band under the Co plates, so each n half
+# rises in place and TopMetal1 takes the current to Co2.
+foreach {stage cap top xp1 yp xn1 xn2 yn out} [list $s1 Ck 27.0 -25 23.0 6 20 23.0 o1 $s2 Co 78.0 -27.3 71.1 -5 26 0 o2] {
     lassign $stage sp1 sp2 op1 op2
-    foreach {x1 x2 y1 y2 net} [list -25 -17.44 $op1 $op2 ${out}_p $xn1 $xn2 [expr {$op1 + 3}] [expr {$op2 + 3}] ${out}_n] {
-        stack 4 5 $x1 $y1 $x2 $y2 $net d
-        topvia $x1+0.4 $y1+0.06 $x2-0.4 $y2-0.06 $net
-        rect m6 $x1 $y1 $x2 $top
+    foreach {x1 x2 y1 y2 yr net units} [list $xp1 -17.44 [expr {$op1 - 0.4}] $op2 $yp ${out}_p {-14.7 14.7} \
+            $xn1 $xn2 [expr {$op1 + 3}] [expr {$op2 + 3}] $yn ${out}_n {-4.9 4.9}] {
+        set yr [expr {max($yr, $y2)}]
+        # the halves' own stacks stand in for the riser's cuts where it passes over them
+        set xs [list $x1]
+        foreach u $units {
+            if {$u + 3.44 > $x1 && $u - 3.44 < $x2} { lappend xs [expr {$u - 3.44}] [expr {$u + 3.44}] }
+        }
+        foreach {a b} [concat $xs $x2] {
+            if {$b - $a > 1.0} { stack 3 5 $a $y1 $b $yr $net d }
+        }
+        topvia $x1+0.4 $y1+0.06 $x2-0.4 $yr-0.06 $net
+        # the long riser meets Co2 at the width of its TopMetal1, to leave no notch
+        if {$x2 - $x1 > 20} { rect m6 8.77 $y1 19.23 $top } else { rect m6 $x1 $y1 $x2 $top }
         label_port $net m3 0 ($y1+$y2)/2
+        set ends [lmap u $units {expr {max(0.0, max($x1 - $u, $u - $x2))}}]
+        main $net m3 [shared {*}$ends] $y2-$y1 3
+        if {$x2 - $x1 > 20} { wire $net m6 [shared {*}[lmap u $units {expr {abs($u - 14.0)}}]] $y2-$y1+0.64 1 }
     }
     foreach m {m3 m4} { rect $m -21.5 $sp1-0.3 -17.44 $sp1 }
 }
