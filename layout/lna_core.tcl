@@ -173,11 +173,16 @@ proc rfmos {kind key x y ybot ytop {name ""} {down ""} {up ""} {gate ""}} {
     # source strips never run side by side; a cascode's own coupling made it unstable before.
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x - $reach + $k * $pitch}]
+        # past the diffusion, where no strip of the other terminal runs, a stage strip widens to 0.78 um
+        set x1 [expr {max($xk - 0.39, $x - $reach - 0.1)}]
+        set x2 [expr {min($xk + 0.39, $x + $reach + 0.1)}]
         if {$k % 2 == 0} {
             rect m2 $xk-0.1 $ybot $xk+0.1 $y-$w/2.0+0.3
+            if {$name ne ""} { rect m2 $x1 $ybot $x2 $y-$w/2.0-0.05 }
             lappend ::cuts [corners $xk-0.2 $y+0.1 $xk+0.2 $y+$w/2.0+0.1]
         } else {
             rect m2 $xk-0.1 $y+$w/2.0-0.3 $xk+0.1 $ytop
+            if {$name ne ""} { rect m2 $x1 $y+$w/2.0+0.05 $x2 $ytop }
             lappend ::cuts [corners $xk-0.2 $y-$w/2.0-0.1 $xk+0.2 $y-0.1]
         }
         if {$name eq ""} { continue }
@@ -397,7 +402,11 @@ foreach s {-1 1} net {g3_p g3_n} {
 }
 # s3: near band down to the Rs1 bank, far band over the Rs2 bank
 lassign $s2 sp1 sp2 op1 op2
-stack 3 4 -21.5 45.5 -17.44 $sp1-0.3
+# both reach over every head, so that no head feeds its bank sideways through the via-covered plate
+stack 3 4 -25.4 45.5 -17.44 $sp2 s3_p s
+stack 4 5 -25.4 $sp1+0.3 -21.5 $sp2
+stack 3 4 17.44 $sp1-3.0 25.4 47.05
+stack 4 5 21.5 $sp1-2.7 25.4 $sp1-0.6
 # the Rs heads take a Metal1 plate of their own, so that their small head vias carry no current
 foreach s {-1 1} net {s3_p s3_n} { stack 1 3 $s*29.5 45.4 $s*17.44 47.05 $net r }
 foreach s {-1 1} { rect m2 $s*35.3 43.92 $s*19.7 44.32 }
