@@ -219,16 +219,16 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
         # plates; n plates reach on into the far bands
         set far [expr {$side eq "n" ? 3.0 : 0.0}]
         # drain plates widen past the side bars and reach down (p) or up between the bands (n), for their cuts
-        set low [expr {$side eq "p" ? $op1 - 0.4 : $op2 + 0.26}]
+        set low [expr {$side eq "p" ? $op1 - 0.4 : $op1 + 3.0}]
         foreach {y1 y2} [list $sp1-$far $sp2 $mp1 $mp2 $op1 $op2+$far] { rect m2 $x-$half $y1 $x+$half $y2 }
         stack 2 3 $x-$half $sp1-$far $x+$half [expr {$side eq "n" ? $sp1 - 0.6 : $sp2}] ${in}_$side b
         # the n plates stop short of the o1_p stub to Rst1, the p plates reach in towards it
         set towards [expr {$x < 0 ? 1 : -1}]
-        lassign [expr {$side eq "p" ? {1.0 3.0} : {0.6 0.6}}] outward inward
+        lassign [expr {$side eq "p" ? {1.0 3.0} : {0.6 2.3}}] outward inward
         set x1 [expr {$x - $towards * ($half + $outward)}]
         set x2 [expr {$x + $towards * ($half + $inward)}]
         rect m2 $x1 $low $x2 $op2+$far
-        stack 2 5 $x1 $low $x2 $op2+$far ${out}_$side b
+        stack 2 4 $x1 $low $x2 $op2+$far ${out}_$side b
         set strap [expr {$side eq "p" ? $mp1 + 0.15 : $mp2 - 0.55}]
         stack 2 3 $x-$half $strap $x+$half $strap+0.4
 
@@ -255,7 +255,7 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
         if {$net in [list ${out}_p ${out}_n]} {
             set low [expr {$net eq "${out}_p" ? 0.4 : 0.0}]
             rect m3 $from $y1-min($low,0.4) $to $y2
-            foreach m {m4 m5} { rect $m $from $y1-$low $to $y2 }
+            rect m4 $from $y1-$low $to $y2
         } else {
             stack 3 4 $from $y1 $to $y2
         }
@@ -344,9 +344,7 @@ foreach x {-24.4 -23.0 -21.6 -20.2} { foreach s {1 -1} { put [passive Rs] $s*$x 
 
 # TopMetal1 risers to the next caps, each as tall as the cap plates above allow (Metal5 keeps
 # 0.6 um from them), near input band stubs, output labels
-# The second stage's n riser runs the length of its band under the Co plates, so each n half
-# rises in place and TopMetal1 takes the current to Co2.
-foreach {stage cap top xp1 yp xn1 xn2 yn out} [list $s1 Ck 27.0 -25 23.0 6 20 23.0 o1 $s2 Co 78.0 -27.3 71.1 -5 26 0 o2] {
+foreach {stage cap top xp1 yp xn1 xn2 yn out} [list $s1 Ck 27.0 -25 23.0 6 20 23.0 o1 $s2 Co 78.0 -27.3 71.1 8.2 19.8 0 o2] {
     lassign $stage sp1 sp2 op1 op2
     foreach {x1 x2 y1 y2 yr net units} [list $xp1 -17.44 [expr {$op1 - 0.4}] $op2 $yp ${out}_p {-14.7 14.7} \
             $xn1 $xn2 [expr {$op1 + 3}] [expr {$op2 + 3}] $yn ${out}_n {-4.9 4.9}] {
@@ -356,19 +354,28 @@ foreach {stage cap top xp1 yp xn1 xn2 yn out} [list $s1 Ck 27.0 -25 23.0 6 20 23
         foreach u $units {
             if {$u + 3.44 > $x1 && $u - 3.44 < $x2} { lappend xs [expr {$u - 3.44}] [expr {$u + 3.44}] }
         }
+        set path [expr {$net eq "o2_n" ? "" : $net}]
         foreach {a b} [concat $xs $x2] {
-            if {$b - $a > 1.0} { stack 3 5 $a $y1 $b $yr $net d }
+            if {$b - $a > 1.0} { stack 3 5 $a $y1 $b $yr $path d }
         }
-        topvia $x1+0.4 $y1+0.06 $x2-0.4 $yr-0.06 $net
-        # the long riser meets Co2 at the width of its TopMetal1, to leave no notch
-        if {$x2 - $x1 > 20} { rect m6 8.77 $y1 19.23 $top } else { rect m6 $x1 $y1 $x2 $top }
+        topvia $x1+0.4 $y1+0.06 $x2-0.4 $yr-0.06 $path
+        rect m6 $x1 $y1 $x2 $top
         label_port $net m3 0 ($y1+$y2)/2
-        set ends [lmap u $units {expr {max(0.0, max($x1 - $u, $u - $x2))}}]
-        main $net m3 [shared {*}$ends] $y2-$y1 3
-        if {$x2 - $x1 > 20} { wire $net m6 [shared {*}[lmap u $units {expr {abs($u - 14.0)}}]] $y2-$y1+0.64 1 }
+        set xr [expr {($x1 + $x2) / 2.0}]
+        if {$path ne ""} { main $net m3 [shared {*}[lmap u $units {expr {abs($u - $xr)}}]] $y2-$y1 2 }
     }
     foreach m {m3 m4} { rect $m -21.5 $sp1-0.3 -17.44 $sp1 }
 }
+# Under Co2 the o2_n riser can grow no taller, so each n half also rises in place to a TopMetal1
+# strap into the riser. The listing takes the strap and leaves the band beside it out.
+lassign $s2 sp1 sp2 op1 op2
+foreach {x1 x2} {-6.8 -0.46 0.46 7.64} {
+    stack 4 5 $x1 $op1+3 $x2 $op2+3 o2_n u
+    rect m5 $x1 $op2+3 $x2 $op2+5
+    topvia $x1+0.4 $op1+3.06 $x2-0.4 $op2+4.94 o2_n
+}
+rect m6 -6.72 $op1+2.74 8.6 $op2+5.26
+main o2_n m6 [shared 18.9 9.1] $op2-$op1+0.52 1
 
 # rfin: Cc2 hangs off the near band's left end, Cc1 under the far band
 lassign $s1 sp1 sp2 op1 op2

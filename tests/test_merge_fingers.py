@@ -142,16 +142,59 @@ def test_missing_listing(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("gate_MA g1 MA g - - - 1.5\ndevice MA a g1 vss\n", "expected 9 columns"),
-    ("gate_MA g1 MA g - - - 1.5x 2\ndevice MA a g1 vss\n", "not a number"),
-    ("gate_MA g1 MA q - - - 1.5 2\ndevice MA a g1 vss\n", "no terminal"),
-    ("gate_MA g1 MA g - - - 1.5 2\n", "no device line"),
-    ("plate_CO top CO g - - - 1.5 2\ndevice CO top out\n", "no terminal g"),
-    ("gate_MA g1 MA g - - - 1.5 2\ndevice MA a g2 vss\n", "matches 0 devices"),
-    ("gate_MA g1 MA g - - - 1.5 2\ndevice MA a g9 vss\n", "not in the netlist"),
-    ("gate_MA g1 MA g - - - 1.5 2\ndevice MA a g1\n", "no terminal g"),
+    ("gate_MA g1 MA g poly - - - 1.5\ndevice MA a g1 vss\n", "expected 10 columns"),
+    ("gate_MA g1 MA g - - - 1.5 2\ndevice MA a g1 vss\n", "expected 10 columns"),
+    ("gate_MA g1 MA g poly - - - 1.5x 2\ndevice MA a g1 vss\n", "not a number"),
+    ("gate_MA g1 MA q poly - - - 1.5 2\ndevice MA a g1 vss\n", "no terminal"),
+    ("gate_MA g1 MA g poly - - - 1.5 2\n", "no device line"),
+    ("plate_CO top CO g port - - - 1.5 2\ndevice CO top out\n", "no terminal g"),
+    ("gate_MA g1 MA g poly - - - 1.5 2\ndevice MA a g2 vss\n", "matches 0 devices"),
+    ("gate_MA g1 MA g poly - - - 1.5 2\ndevice MA a g9 vss\n", "not in the netlist"),
+    ("gate_MA g1 MA g poly - - - 1.5 2\ndevice MA a g1\n", "no terminal g"),
 ])
 def test_garbled_listing(tmp_path, text, message):
     result, _ = merge_with_listing(tmp_path, text)
     assert result.returncode != 0
     assert message in result.stderr
+
+
+COMPARISON = ROOT / "tests" / "cases" / "merge" / "series_comparison.txt"
+
+
+def merge_with_comparison(tmp_path, comparison_text=None):
+    comparison = COMPARISON
+    if comparison_text is not None:
+        comparison = tmp_path / "comparison.txt"
+        comparison.write_text(comparison_text)
+    return merge(tmp_path, source=SERIES, listing=[LISTING, comparison])
+
+
+def test_comparison_sets_each_path(tmp_path):
+    result, lines = merge_with_comparison(tmp_path)
+    assert result.returncode == 0, result.stderr
+    # the gate's channel poly and the larger feed figure, which holds the contacts
+    assert resistor(lines, "Rser_MA_g")[2] == 2.5
+    assert resistor(lines, "Rser_MA_d")[2] == 1 and resistor(lines, "Rser_MA_s")[2] == 3
+    assert resistor(lines, "Rser_MB_d") == ("b", "b__MB_d", 4.0)
+    assert resistor(lines, "Rser_MB_s") == ("vss", "vss__MB_s", 1.0)
+    assert "series_comparison.txt" in lines[0]
+
+
+@pytest.mark.parametrize("drop, message", [
+    ("plate_CO", "name different paths"),
+    (None, "expected 7 columns"),
+])
+def test_comparison_must_cover_the_listing(tmp_path, drop, message):
+    text = COMPARISON.read_text().splitlines()
+    if drop:
+        text = [line for line in text if not line.startswith(drop)]
+    else:
+        text.append("extra_MA MA d 1 1")
+    result, _ = merge_with_comparison(tmp_path, "\n".join(text) + "\n")
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_missing_comparison(tmp_path):
+    result, _ = merge(tmp_path, source=SERIES, listing=[LISTING, tmp_path / "none.txt"])
+    assert result.returncode != 0 and "cannot read" in result.stderr
