@@ -5,9 +5,10 @@ resistances cost. With --check, only hold every p and n pair within 10%."""
 import sys
 
 from merge_fingers import NetlistError, extracted_net, number, read_paths
-from records import ROOT, figure, provenance, simulate, write_page
+from records import ROOT, commit, figure, provenance, simulate, write_page
 
 LISTING = ROOT / "build" / "layout" / "lna_core_resistance.txt"
+COMPARISON = ROOT / "build" / "layout" / "lna_core_magic.txt"
 EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
 PAIRS = ["rfin", "g1", "d1", "o1", "st", "g3", "s3", "d3", "o2", "rfout"]
 LIMIT = 0.10
@@ -53,12 +54,29 @@ def check():
     print(f"every pair within {100 * LIMIT:.0f}%")
 
 
+def read_comparison(lines):
+    """{path: (listing, Magic or None, used, budget)} from the comparison with Magic's extraction."""
+    rows = {}
+    for line_number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 7:
+            raise NetlistError(f"comparison line {line_number}: expected 7 columns: '{line}'")
+        rows[fields[0]] = (number(fields[3]), None if fields[4] == "-" else number(fields[4]),
+                           number(fields[5]), number(fields[6]))
+    return rows
+
+
 def main():
     try:
         paths, _ = read_paths(LISTING.read_text().splitlines())
+        compared = read_comparison(COMPARISON.read_text().splitlines())
         pairs = symmetry(EXTRACTED.read_text().splitlines())
     except (OSError, NetlistError) as error:
         sys.exit(f"resistance.py: {error}")
+    if set(compared) != {path["name"] for path in paths}:
+        sys.exit(f"resistance.py: {COMPARISON} and {LISTING} name different paths")
 
     with_r, netlist = simulate("signoff/bogfern_lna.toml", ["sparam", "noise"], CORNERS, "resistance/with")
     bare, bare_netlist = simulate("records/bare.toml", ["sparam", "noise"], CORNERS, "resistance/bare")
@@ -66,11 +84,18 @@ def main():
     path_rows = []
     over = []
     for path in paths:
-        status = "within" if path["ohm"] <= path["budget"] else "over"
+        listing, magic, used, budget = compared[path["name"]]
+        if magic is None:
+            figure, source, held = listing, "channel poly", listing
+        else:
+            figure, source, held = used, "listing" if listing >= magic else "Magic", used
+        status = "within" if held <= budget + 1e-9 else "over"
         if status == "over":
-            over.append(f"{path['name']} ({path['ohm']:.2f} against {path['budget']:g} ohm)")
-        path_rows.append(f"| {path['name']} | {path['device']} {path['terminal']} | {path['length']} | "
-                         f"{path['width']} | {path['cuts']} | {path['ohm']:.2f} | {path['budget']:g} | {status} |")
+            over.append(f"{path['name']} ({held:.2f} against {budget:.2f} ohm)")
+        magic_text = "-" if magic is None else f"{magic:.2f}"
+        path_rows.append(f"| {path['name']} | {path['from']} | {path['device']} {path['terminal']} | "
+                         f"{path['length']} | {path['width']} | {path['cuts']} | {listing:.2f} | {magic_text} | "
+                         f"{used:.2f} | {source} | {budget:.2f} | {status} |")
     verdict = ("Every path is within its budget." if not over else
                "Over budget: " + ", ".join(over) + ".")
 
@@ -87,13 +112,27 @@ def main():
         "resistance of every RF path it draws and the gate resistance of every RF transistor, priced "
         "at the kit's high-end values (GatPoly 7 ohm/sq, poly contact 20 ohm, diffusion contact 22 ohm, "
         "Metal1 0.135 ohm/sq, Metal2 to Metal5 0.103 ohm/sq, TopMetal1 0.021 ohm/sq, Via1 to Via4 "
-        "20 ohm a cut, TopVia1 4 ohm a cut). `make extracted` sums the paths of each device terminal "
-        "and puts that resistor in series at the terminal of the merged extraction, which every row "
-        "of the models configuration simulates. Length and width are those of the main wire, and cuts "
-        "the fewest cuts of any via level on the path.",
-        ["| Path | Device, terminal | Length (um) | Width (um) | Cuts a level | R (ohm) | Budget (ohm) | |",
-         "|---|---|---|---|---|---|---|---|", *path_rows],
-        verdict,
+        "20 ohm a cut, TopVia1 4 ohm a cut). Each path runs from where its RF current comes from "
+        "(a port, the plate of the next capacitor, the Rs heads or the neighbouring device) to the "
+        "device terminal. Length and width are those of the main wire, and cuts the fewest cuts of "
+        "any via level on the path.",
+        "Magic's own resistance extraction of the same GDS in the kit's high-end style "
+        "(`extract style ngspice(hrhc)`) checks the listing. Its resistors above 10 kohm are dropped, "
+        "because they join pieces of a net through the substrate model, and each path is reduced by "
+        "one linear solve with the current shared equally among the fingers or heads at either end. "
+        "The rppd model holds the contacts of its heads in its end resistance, so a path to the Rs "
+        "heads ends on their metal. `make extracted` puts the larger of the two figures in series at "
+        "each device terminal of the merged extraction, which every row of the models configuration "
+        "simulates.",
+        "Magic's gate paths hold the poly contacts but no channel poly. On a gate terminal the "
+        "wiring row therefore carries that gate's contacts in its listing, Magic and budget figures, "
+        "and the gate row adds only the channel poly, 7 W / (12 L nf) for a gate contacted at both "
+        "ends. A gate row is held to its budget at its listing figure, contacts and channel poly.",
+        ["| Path | From | Device, terminal | Length (um) | Width (um) | Cuts a level | Listing (ohm) | "
+         "Magic (ohm) | Used (ohm) | Used from | Budget (ohm) | |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|", *path_rows],
+        f"{verdict} Both figures are from the extracted layout of commit {commit()} "
+        "(`make extracted`, which writes build/layout/lna_core_magic.txt).",
         "## Symmetry",
         f"Total capacitance of each RF net in the sign-off's extraction of lna_core "
         f"(build/extracted/lna_core.spice, every capacitor counted on both its nets). `make symmetry`, "
