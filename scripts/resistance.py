@@ -86,9 +86,9 @@ def main():
     for path in paths:
         listing, magic, used, budget = compared[path["name"]]
         if magic is None:
-            figure, source, held = listing, "channel poly", listing
+            source, held = "channel poly", listing
         else:
-            figure, source, held = used, "listing" if listing >= magic else "Magic", used
+            source, held = "listing" if listing >= magic else "Magic", used
         status = "within" if held <= budget + 1e-9 else "over"
         if status == "over":
             over.append(f"{path['name']} ({held:.2f} against {budget:.2f} ohm)")
