@@ -173,16 +173,11 @@ proc rfmos {kind key x y ybot ytop {name ""} {down ""} {up ""} {gate ""}} {
     # source strips never run side by side; a cascode's own coupling made it unstable before.
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x - $reach + $k * $pitch}]
-        # past the diffusion, where no strip of the other terminal runs, a stage strip widens to 0.78 um
-        set x1 [expr {max($xk - 0.39, $x - $reach - 0.1)}]
-        set x2 [expr {min($xk + 0.39, $x + $reach + 0.1)}]
         if {$k % 2 == 0} {
             rect m2 $xk-0.1 $ybot $xk+0.1 $y-$w/2.0+0.3
-            if {$name ne ""} { rect m2 $x1 $ybot $x2 $y-$w/2.0-0.05 }
             lappend ::cuts [corners $xk-0.2 $y+0.1 $xk+0.2 $y+$w/2.0+0.1]
         } else {
             rect m2 $xk-0.1 $y+$w/2.0-0.3 $xk+0.1 $ytop
-            if {$name ne ""} { rect m2 $x1 $y+$w/2.0+0.05 $x2 $ytop }
             lappend ::cuts [corners $xk-0.2 $y-$w/2.0-0.1 $xk+0.2 $y-0.1]
         }
         if {$name eq ""} { continue }
@@ -218,17 +213,9 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
 
         # plates; n plates reach on into the far bands
         set far [expr {$side eq "n" ? 3.0 : 0.0}]
-        # drain plates widen past the side bars and reach down (p) or up between the bands (n), for their cuts
-        set low [expr {$side eq "p" ? $op1 - 0.4 : $op1 + 3.0}]
         foreach {y1 y2} [list $sp1-$far $sp2 $mp1 $mp2 $op1 $op2+$far] { rect m2 $x-$half $y1 $x+$half $y2 }
         stack 2 3 $x-$half $sp1-$far $x+$half [expr {$side eq "n" ? $sp1 - 0.6 : $sp2}] ${in}_$side b
-        # the n plates stop short of the o1_p stub to Rst1, the p plates reach in towards it
-        set towards [expr {$x < 0 ? 1 : -1}]
-        lassign [expr {$side eq "p" ? {1.0 3.0} : {0.6 2.3}}] outward inward
-        set x1 [expr {$x - $towards * ($half + $outward)}]
-        set x2 [expr {$x + $towards * ($half + $inward)}]
-        rect m2 $x1 $low $x2 $op2+$far
-        stack 2 4 $x1 $low $x2 $op2+$far ${out}_$side b
+        stack 2 4 $x-$half $op1+$far $x+$half $op2+$far ${out}_$side b
         set strap [expr {$side eq "p" ? $mp1 + 0.15 : $mp2 - 0.55}]
         stack 2 3 $x-$half $strap $x+$half $strap+0.4
 
@@ -246,16 +233,14 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
     set edge [expr {[lindex $::units end-1] + $half}]
     set outer [expr {[lindex $::units end-1] + $bo + 0.1}]
 
-    # bands, the strap pair on the middle plates, the gate buses
+    # Bands, the strap pair on the middle plates, the gate buses. The output bands are plain
+    # metal, joined only over the halves and in the risers, because Magic takes a band covered in
+    # cuts for a contact and prices it far above its metal.
     foreach {net y1 y2 from to} [list ${in}_p $sp1 $sp2 -21.5 $edge ${in}_n $sp1-3.0 $sp1-0.6 -$edge 21.5 \
             ${out}_p $op1 $op2 -27.5 $edge ${out}_n $op1+3.0 $op2+3.0 -$edge 27.5] {
-        # output bands: three plain metals, joined only over the halves and at the riser, because
-        # Magic takes a band covered in cuts for a contact and prices it far above its metal
-        # the p bands also reach down to the cascode side bars, Metal3 short of the vss posts
         if {$net in [list ${out}_p ${out}_n]} {
-            set low [expr {$net eq "${out}_p" ? 0.4 : 0.0}]
-            rect m3 $from $y1-min($low,0.4) $to $y2
-            rect m4 $from $y1-$low $to $y2
+            rect m3 $from $y1 $to $y2
+            rect m4 $from $y1 $to $y2
         } else {
             stack 3 4 $from $y1 $to $y2
         }
@@ -342,40 +327,29 @@ foreach {name key x y nets} $parts {
 }
 foreach x {-24.4 -23.0 -21.6 -20.2} { foreach s {1 -1} { put [passive Rs] $s*$x 44.96 } }
 
-# TopMetal1 risers to the next caps, each as tall as the cap plates above allow (Metal5 keeps
-# 0.6 um from them), near input band stubs, output labels
-foreach {stage cap top xp1 yp xn1 xn2 yn out} [list $s1 Ck 27.0 -25 23.0 6 20 23.0 o1 $s2 Co 78.0 -27.3 71.1 8.2 19.8 0 o2] {
+# TopMetal1 risers to the next caps, near input band stubs, output labels. A taller riser or a
+# wider drain plate meets the budget of o1 and o2 but adds their tanks more capacitance than the
+# resistance it saves is worth (note on the output band capacitance).
+foreach {stage cap top xn1 xn2 out} [list $s1 Ck 27.0 6 20 o1 $s2 Co 78.0 9.5 18.5 o2] {
     lassign $stage sp1 sp2 op1 op2
-    foreach {x1 x2 y1 y2 yr net units} [list $xp1 -17.44 [expr {$op1 - 0.4}] $op2 $yp ${out}_p {-14.7 14.7} \
-            $xn1 $xn2 [expr {$op1 + 3}] [expr {$op2 + 3}] $yn ${out}_n {-4.9 4.9}] {
-        set yr [expr {max($yr, $y2)}]
+    foreach {x1 x2 y1 y2 net units} [list -27.3 -17.44 $op1 $op2 ${out}_p {-14.7 14.7} \
+            $xn1 $xn2 [expr {$op1 + 3}] [expr {$op2 + 3}] ${out}_n {-4.9 4.9}] {
         # the halves' own stacks stand in for the riser's cuts where it passes over them
         set xs [list $x1]
         foreach u $units {
-            if {$u + 3.44 > $x1 && $u - 3.44 < $x2} { lappend xs [expr {$u - 3.44}] [expr {$u + 3.44}] }
+            if {$u + 2.44 > $x1 && $u - 2.44 < $x2} { lappend xs [expr {$u - 2.44}] [expr {$u + 2.44}] }
         }
-        set path [expr {$net eq "o2_n" ? "" : $net}]
         foreach {a b} [concat $xs $x2] {
-            if {$b - $a > 1.0} { stack 3 5 $a $y1 $b $yr $path d }
+            if {$b - $a > 1.0} { stack 3 5 $a $y1 $b $y2 $net d }
         }
-        topvia $x1+0.4 $y1+0.06 $x2-0.4 $yr-0.06 $path
+        topvia $x1+0.4 $y1+0.06 $x2-0.4 $y2-0.06 $net
         rect m6 $x1 $y1 $x2 $top
         label_port $net m3 0 ($y1+$y2)/2
         set xr [expr {($x1 + $x2) / 2.0}]
-        if {$path ne ""} { main $net m3 [shared {*}[lmap u $units {expr {abs($u - $xr)}}]] $y2-$y1 2 }
+        main $net m3 [shared {*}[lmap u $units {expr {abs($u - $xr)}}]] $y2-$y1 2
     }
     foreach m {m3 m4} { rect $m -21.5 $sp1-0.3 -17.44 $sp1 }
 }
-# Under Co2 the o2_n riser can grow no taller, so each n half also rises in place to a TopMetal1
-# strap into the riser. The listing takes the strap and leaves the band beside it out.
-lassign $s2 sp1 sp2 op1 op2
-foreach {x1 x2} {-6.8 -0.46 0.46 7.64} {
-    stack 4 5 $x1 $op1+3 $x2 $op2+3 o2_n u
-    rect m5 $x1 $op2+3 $x2 $op2+5
-    topvia $x1+0.4 $op1+3.06 $x2-0.4 $op2+4.94 o2_n
-}
-rect m6 -6.72 $op1+2.74 8.6 $op2+5.26
-main o2_n m6 [shared 18.9 9.1] $op2-$op1+0.52 1
 
 # rfin: Cc2 hangs off the near band's left end, Cc1 under the far band
 lassign $s1 sp1 sp2 op1 op2
