@@ -14,20 +14,20 @@ Magic's gate paths hold the poly contacts but no channel poly. On a gate termina
 | gate_M2 | poly | M2 g | - | - | - | 1.85 | - | 1.54 | channel poly | 2.00 | within |
 | gate_M1c | poly | M1c g | - | - | - | 1.57 | - | 1.26 | channel poly | 2.00 | within |
 | gate_M2c | poly | M2c g | - | - | - | 1.57 | - | 1.26 | channel poly | 2.00 | within |
-| d1_p | M1.d | M1c s | 1.62 | 4.28 | 48 | 1.49 | 1.78 | 1.78 | Magic | 2.00 | within |
-| d1_n | M2.d | M2c s | 1.62 | 4.28 | 48 | 1.49 | 1.78 | 1.78 | Magic | 2.00 | within |
-| o1_p | cap | M1c d | 10.61 | 1.80 | 40 | 1.69 | 1.69 | 1.69 | Magic | 2.00 | within |
-| o1_n | cap | M2c d | 6.50 | 1.40 | 40 | 1.73 | 1.68 | 1.73 | listing | 2.00 | within |
+| d1_p | M1.d | M1c s | 1.62 | 4.28 | 48 | 1.49 | 1.90 | 1.90 | Magic | 2.00 | within |
+| d1_n | M2.d | M2c s | 1.62 | 4.28 | 48 | 1.49 | 1.90 | 1.90 | Magic | 2.00 | within |
+| o1_p | cap | M1c d | 11.19 | 1.40 | 11 | 2.90 | 2.84 | 2.90 | listing | 2.00 | over |
+| o1_n | cap | M2c d | 6.50 | 1.40 | 15 | 2.54 | 2.58 | 2.58 | Magic | 2.00 | over |
 | gate_M3 | poly | M3 g | - | - | - | 1.71 | - | 1.40 | channel poly | 2.00 | within |
 | gate_M4 | poly | M4 g | - | - | - | 1.71 | - | 1.40 | channel poly | 2.00 | within |
 | gate_M5 | poly | M5 g | - | - | - | 1.43 | - | 1.12 | channel poly | 2.00 | within |
 | gate_M6 | poly | M6 g | - | - | - | 1.43 | - | 1.12 | channel poly | 2.00 | within |
-| d3_p | M3.d | M5 s | 2.12 | 4.28 | 48 | 1.60 | 1.87 | 1.87 | Magic | 2.00 | within |
-| d3_n | M4.d | M6 s | 2.12 | 4.28 | 48 | 1.60 | 1.87 | 1.87 | Magic | 2.00 | within |
-| o2_p | cap | M5 d | 11.19 | 1.80 | 40 | 1.86 | 1.83 | 1.86 | listing | 2.00 | within |
-| o2_n | cap | M6 d | 7.00 | 1.92 | 40 | 1.76 | 1.70 | 1.76 | listing | 2.00 | within |
-| rfin_p | port | M1 s | 5.71 | 1.90 | 60 | 0.99 | 1.36 | 1.36 | Magic | 1.00 | over |
-| rfin_n | port | M2 s | 9.93 | 2.30 | 60 | 0.99 | 1.25 | 1.25 | Magic | 1.00 | over |
+| d3_p | M3.d | M5 s | 2.12 | 4.28 | 48 | 1.60 | 1.99 | 1.99 | Magic | 2.00 | within |
+| d3_n | M4.d | M6 s | 2.12 | 4.28 | 48 | 1.60 | 1.99 | 1.99 | Magic | 2.00 | within |
+| o2_p | cap | M5 d | 11.19 | 1.40 | 11 | 2.96 | 2.88 | 2.96 | listing | 2.00 | over |
+| o2_n | cap | M6 d | 7.00 | 1.40 | 10 | 2.93 | 2.84 | 2.93 | listing | 2.00 | over |
+| rfin_p | port | M1 s | 5.71 | 1.90 | 60 | 0.99 | 1.44 | 1.44 | Magic | 1.00 | over |
+| rfin_n | port | M2 s | 9.93 | 2.30 | 60 | 0.99 | 1.33 | 1.33 | Magic | 1.00 | over |
 | rfin_p_Cc2 | port | Cc2 b | 4.20 | 4.06 | 64 | 0.76 | 0.45 | 0.76 | listing | 1.00 | within |
 | rfin_n_Cc1 | port | Cc1 b | 10.00 | 2.00 | 131 | 0.41 | 0.39 | 0.41 | listing | 1.00 | within |
 | g1_p | cap | M1 g | 6.98 | 1.72 | 8 | 1.86 | 2.04 | 2.04 | Magic | 2.31 | within |
@@ -36,14 +36,14 @@ Magic's gate paths hold the poly contacts but no channel poly. On a gate termina
 | vb_c1_M2c | cap | M2c g | 19.45 | 1.40 | 4 | 4.13 | 5.00 | 5.00 | Magic | 5.31 | within |
 | g3_p | cap | M3 g | 9.67 | 1.72 | 8 | 2.15 | 2.42 | 2.42 | Magic | 2.31 | over |
 | g3_n | cap | M4 g | 13.18 | 1.72 | 8 | 2.23 | 2.54 | 2.54 | Magic | 2.31 | over |
-| s3_p | rppd | M3 s | 4.75 | 1.90 | 60 | 1.72 | 1.99 | 1.99 | Magic | 2.00 | within |
-| s3_n | rppd | M4 s | 9.51 | 2.30 | 60 | 1.59 | 2.04 | 2.04 | Magic | 2.00 | over |
+| s3_p | rppd | M3 s | 4.75 | 1.90 | 60 | 1.72 | 2.06 | 2.06 | Magic | 2.00 | over |
+| s3_n | rppd | M4 s | 9.51 | 2.30 | 60 | 1.59 | 2.12 | 2.12 | Magic | 2.00 | over |
 | vdd_M5 | port | M5 g | 6.61 | 1.40 | 30 | 1.89 | 5.07 | 5.07 | Magic | 5.31 | within |
 | vdd_M6 | port | M6 g | 8.07 | 1.40 | 30 | 1.99 | 5.34 | 5.34 | Magic | 5.31 | over |
 | rfout_p | port | Co1 b | 10.50 | 3.50 | - | 0.31 | 0.19 | 0.31 | listing | 1.00 | within |
 | rfout_n | port | Co2 b | 10.50 | 3.50 | - | 0.31 | 0.19 | 0.31 | listing | 1.00 | within |
 
-Over budget: rfin_p (1.36 against 1.00 ohm), rfin_n (1.25 against 1.00 ohm), g3_p (2.42 against 2.31 ohm), g3_n (2.54 against 2.31 ohm), s3_n (2.04 against 2.00 ohm), vdd_M6 (5.34 against 5.31 ohm). Both figures are from the extracted layout of commit e6f22c7 (`make extracted`, which writes build/layout/lna_core_magic.txt).
+Over budget: o1_p (2.90 against 2.00 ohm), o1_n (2.58 against 2.00 ohm), o2_p (2.96 against 2.00 ohm), o2_n (2.93 against 2.00 ohm), rfin_p (1.44 against 1.00 ohm), rfin_n (1.33 against 1.00 ohm), g3_p (2.42 against 2.31 ohm), g3_n (2.54 against 2.31 ohm), s3_p (2.06 against 2.00 ohm), s3_n (2.12 against 2.00 ohm), vdd_M6 (5.34 against 5.31 ohm). Both figures are from the extracted layout of commit 78738f2 (`make extracted`, which writes build/layout/lna_core_magic.txt).
 
 ## Symmetry
 
@@ -51,22 +51,22 @@ Total capacitance of each RF net in the sign-off's extraction of lna_core (build
 
 | Net | p (fF) | n (fF) | Difference |
 |---|---|---|---|
-| rfin | 36.0 | 36.7 | 1.9% |
-| g1 | 34.7 | 34.8 | 0.1% |
-| d1 | 20.7 | 20.6 | 0.8% |
-| o1 | 27.6 | 26.8 | 3.1% |
-| st | 5.7 | 5.9 | 4.1% |
-| g3 | 40.6 | 43.4 | 6.7% |
-| s3 | 33.3 | 35.8 | 7.3% |
-| d3 | 19.1 | 19.0 | 0.9% |
-| o2 | 23.6 | 23.7 | 0.7% |
-| rfout | 4.6 | 4.9 | 6.8% |
+| rfin | 35.7 | 36.2 | 1.3% |
+| g1 | 34.6 | 34.6 | 0.1% |
+| d1 | 20.2 | 20.0 | 1.0% |
+| o1 | 23.3 | 23.4 | 0.6% |
+| st | 5.7 | 5.8 | 2.1% |
+| g3 | 40.3 | 42.8 | 6.0% |
+| s3 | 33.0 | 35.3 | 6.8% |
+| d3 | 18.6 | 18.3 | 1.2% |
+| o2 | 19.3 | 19.3 | 0.0% |
+| rfout | 4.5 | 4.5 | 0.9% |
 
 ## Cost
 
-NF and S21 at 5.2 GHz on the merged extraction without the resistances (records/bare.toml) and with them (the models configuration), from one `make resistance`. Runs of `signoff sim` on commit e6f22c7 (with any uncommitted changes of the work tree). The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/resistance/with/spec" and "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/resistance/bare/spec". lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
+NF and S21 at 5.2 GHz on the merged extraction without the resistances (records/bare.toml) and with them (the models configuration), from one `make resistance`. Runs of `signoff sim` on commit 78738f2 (with any uncommitted changes of the work tree). The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/resistance/with/spec" and "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/resistance/bare/spec". lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
 
 | Corner | NF without (dB) | NF with (dB) | Cost (dB) | S21 without (dB) | S21 with (dB) | Change (dB) |
 |---|---|---|---|---|---|---|
-| tt | 2.94 | 3.11 | +0.18 | 17.32 | 16.94 | -0.38 |
-| ss_hot | 3.69 | 3.88 | +0.19 | 15.16 | 14.78 | -0.38 |
+| tt | 2.93 | 3.12 | +0.18 | 17.54 | 17.13 | -0.41 |
+| ss_hot | 3.68 | 3.88 | +0.20 | 15.49 | 15.08 | -0.41 |

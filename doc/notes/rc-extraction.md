@@ -6,4 +6,4 @@ Cause: the RC netlist splits each net into pieces joined by resistors, and some 
 
 Fix: none in the design, because the command cannot serve here. The resistance of the RF paths comes from our own listing instead, which the layout script writes from the wires and via arrays it draws, priced at the kit's high-end values. `make extracted` puts it in series at the device terminals of the merged netlist, and doc/resistance.md tabulates it. The item stays in signoff/pending as `resistance_extraction`.
 
-On commit 6476df5 the same extraction (`signoff extract` on a copy of the core configuration with `parasitics = "rc"`) still joins five source terminals of rfin_p to the rest of the net through resistors of 11.5 to 12.0 kohm, and ties 21 nets to ground through 1e15 ohm. Magic's extraction of the same GDS in the kit's high-end style (`extract style ngspice(hrhc)`, layout/lna_core_rc.tcl) holds a single resistor above 10 kohm, on vss, and is what `make extracted` checks the listing against.
+On commit 78738f2 the same extraction (`signoff extract` on a copy of the core configuration with `parasitics = "rc"`) still joins five source terminals of rfin_p to the rest of the net through resistors of 13.1 to 13.4 kohm, and ties 21 nets to ground through 1e15 ohm. Magic's extraction of the same GDS in the kit's high-end style (`extract style ngspice(hrhc)`, layout/lna_core_rc.tcl) holds a single resistor above 10 kohm, on vss, and is what `make extracted` checks the listing against.
