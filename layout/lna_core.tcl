@@ -131,7 +131,8 @@ proc passive {key} {
 }
 
 # listing records
-proc path {name net device terminal budget} { record path $name $net $device $terminal $budget }
+# a path runs from its start (port, cap or rppd on its net, or DEVICE.terminal) to the device terminal
+proc path {name net device terminal budget start} { record path $name $net $device $terminal $budget $start }
 proc wire {name layer length width count} { record wire $name $layer [expr $length] [expr $width] $count }
 proc main {name layer length width count} {
     wire $name $layer $length $width $count
@@ -139,6 +140,8 @@ proc main {name layer length width count} {
 }
 # two branches in parallel, as one length
 proc both {a b} { return [expr {$a * $b / ($a + $b)}] }
+# two halves that each feed half the current into a common end, as one length
+proc shared {a b} { return [expr {($a + $b) / 4.0}] }
 
 # RF half: finger width, length, fingers, reach, ring top, side bar inner and outer x
 proc rfsize {key} {
@@ -217,7 +220,7 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
         set far [expr {$side eq "n" ? 3.0 : 0.0}]
         foreach {y1 y2} [list $sp1-$far $sp2 $mp1 $mp2 $op1 $op2+$far] { rect m2 $x-$half $y1 $x+$half $y2 }
         stack 2 3 $x-$half $sp1-$far $x+$half [expr {$side eq "n" ? $sp1 - 0.6 : $sp2}] ${in}_$side b
-        stack 2 3 $x-$half $op1+$far $x+$half $op2+$far ${out}_$side b
+        stack 2 4 $x-$half $op1+$far $x+$half $op2+$far ${out}_$side b
         set strap [expr {$side eq "p" ? $mp1 + 0.15 : $mp2 - 0.55}]
         stack 2 3 $x-$half $strap $x+$half $strap+0.4
 
@@ -235,10 +238,17 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
     set edge [expr {[lindex $::units end-1] + $half}]
     set outer [expr {[lindex $::units end-1] + $bo + 0.1}]
 
-    # bands, the strap pair on the middle plates, the gate buses
+    # Bands, the strap pair on the middle plates, the gate buses. The output bands are plain
+    # metal, joined only over the halves and in the risers, because Magic takes a band covered in
+    # cuts for a contact and prices it far above its metal.
     foreach {net y1 y2 from to} [list ${in}_p $sp1 $sp2 -21.5 $edge ${in}_n $sp1-3.0 $sp1-0.6 -$edge 21.5 \
             ${out}_p $op1 $op2 -27.5 $edge ${out}_n $op1+3.0 $op2+3.0 -$edge 27.5] {
-        stack 3 4 $from $y1 $to $y2
+        if {$net in [list ${out}_p ${out}_n]} {
+            rect m3 $from $y1 $to $y2
+            rect m4 $from $y1 $to $y2
+        } else {
+            stack 3 4 $from $y1 $to $y2
+        }
         if {$net eq "rfin_n"} { stack 2 3 -$edge $y1 $edge $y2 }
         # Metal5 keeps 0.6 um from the wide Cc plates below
         if {$net in [list ${in}_p ${in}_n]} { stack 4 5 $from $y1+0.3 $to $y2 }
@@ -270,14 +280,14 @@ proc stage {ylo yhi lower upper names nets turn reach_bus} {
     }
 
     # listing: paths and their wires, the device lines
-    foreach device $names net [list ${gate}_p ${gate}_n $bias $bias] { path gate_$device $net $device g 2 }
+    foreach device $names net [list ${gate}_p ${gate}_n $bias $bias] { path gate_$device $net $device g 2 poly }
     foreach name [list ${gate}_p ${gate}_n ${bias}_$up_p ${bias}_$up_n] { wire $name m1 $reach/3.0 1.16 8 }
-    foreach net [list ${mid}_p ${mid}_n ${out}_p ${out}_n] up [list $up_p $up_n $up_p $up_n] terminal {s s d d} {
-        path $net $net $up $terminal 2
+    foreach net [list ${mid}_p ${mid}_n ${out}_p ${out}_n] up [list $up_p $up_n $up_p $up_n] terminal {s s d d} \
+            start [list $lo_p.d $lo_n.d cap cap] {
+        path $net $net $up $terminal 2 $start
     }
     foreach side {p n} far {0 3.0} x {14.7 4.9} {
         main ${mid}_$side m2 $mp2-$mp1 2*$half 2
-        main ${out}_$side m3 [both $x $x] $op2-$op1 2
         wire ${out}_$side m2 $far+0.7 2*$half 2
     }
     foreach side {p n} { record device [set lo_$side] ${mid}_$side ${gate}_$side ${in}_$side }
@@ -322,14 +332,26 @@ foreach {name key x y nets} $parts {
 }
 foreach x {-24.4 -23.0 -21.6 -20.2} { foreach s {1 -1} { put [passive Rs] $s*$x 44.96 } }
 
-# TopMetal1 risers to the next caps, near input band stubs, output labels
+# TopMetal1 risers to the next caps, near input band stubs, output labels. A taller riser or a
+# wider drain plate meets the budget of o1 and o2 but adds their tanks more capacitance than the
+# resistance it saves is worth (note on the output band capacitance).
 foreach {stage cap top xn1 xn2 out} [list $s1 Ck 27.0 6 20 o1 $s2 Co 78.0 9.5 18.5 o2] {
     lassign $stage sp1 sp2 op1 op2
-    foreach {x1 x2 y1 y2 net} [list -25 -17.44 $op1 $op2 ${out}_p $xn1 $xn2 [expr {$op1 + 3}] [expr {$op2 + 3}] ${out}_n] {
-        stack 4 5 $x1 $y1 $x2 $y2 ${net}_$cap d
-        topvia $x1+0.4 $y1+0.06 $x2-0.4 $y2-0.06 ${net}_$cap
+    foreach {x1 x2 y1 y2 net units} [list -27.3 -17.44 $op1 $op2 ${out}_p {-14.7 14.7} \
+            $xn1 $xn2 [expr {$op1 + 3}] [expr {$op2 + 3}] ${out}_n {-4.9 4.9}] {
+        # the halves' own stacks stand in for the riser's cuts where it passes over them
+        set xs [list $x1]
+        foreach u $units {
+            if {$u + 2.44 > $x1 && $u - 2.44 < $x2} { lappend xs [expr {$u - 2.44}] [expr {$u + 2.44}] }
+        }
+        foreach {a b} [concat $xs $x2] {
+            if {$b - $a > 1.0} { stack 3 5 $a $y1 $b $y2 $net d }
+        }
+        topvia $x1+0.4 $y1+0.06 $x2-0.4 $y2-0.06 $net
         rect m6 $x1 $y1 $x2 $top
         label_port $net m3 0 ($y1+$y2)/2
+        set xr [expr {($x1 + $x2) / 2.0}]
+        main $net m3 [shared {*}[lmap u $units {expr {abs($u - $xr)}}]] $y2-$y1 2
     }
     foreach m {m3 m4} { rect $m -21.5 $sp1-0.3 -17.44 $sp1 }
 }
@@ -366,7 +388,11 @@ foreach s {-1 1} net {g3_p g3_n} {
 }
 # s3: near band down to the Rs1 bank, far band over the Rs2 bank
 lassign $s2 sp1 sp2 op1 op2
-stack 3 4 -21.5 45.5 -17.44 $sp1-0.3
+# both reach over every head, so that no head feeds its bank sideways through the via-covered plate
+stack 3 4 -25.4 45.5 -17.44 $sp2 s3_p s
+stack 4 5 -25.4 $sp1+0.3 -21.5 $sp2
+stack 3 4 17.44 $sp1-3.0 25.4 47.05
+stack 4 5 21.5 $sp1-2.7 25.4 $sp1-0.6
 # the Rs heads take a Metal1 plate of their own, so that their small head vias carry no current
 foreach s {-1 1} net {s3_p s3_n} { stack 1 3 $s*29.5 45.4 $s*17.44 47.05 $net r }
 foreach s {-1 1} { rect m2 $s*35.3 43.92 $s*19.7 44.32 }
@@ -515,24 +541,24 @@ foreach net {ibias test_on vb_cg ib_det ib_off ib_cmp} {
 }
 
 # listing: the rest of each path's wire
-foreach {name net device terminal budget layer length width count} [list \
-    rfin_p rfin_p M1 s 1 m3 [both 6.8 35.7] 1.9 3 \
-    rfin_n rfin_n M2 s 1 m3 [both 16.1 25.9] 2.3 4 \
-    rfin_p_Cc2 rfin_p Cc2 b 1 m5 4.2 4.06 1 \
-    rfin_n_Cc1 rfin_n Cc1 b 1 m3 10.0 2.0 2 \
-    g1_p g1_p M1 g 2 m6 [both 8.55 37.95] 1.72 1 \
-    g1_n g1_n M2 g 2 m6 [both 18.35 28.15] 1.72 1 \
-    vb_c1_M1c vb_c1 M1c g 5 m4 [both 24.8 54.2] 1.4 1 \
-    vb_c1_M2c vb_c1 M2c g 5 m4 [both 34.6 44.4] 1.4 1 \
-    g3_p g3_p M3 g 2 m6 [both 12.55 42.05] 1.72 1 \
-    g3_n g3_n M4 g 2 m6 [both 22.35 32.15] 1.72 1 \
-    s3_p s3_p M3 s 2 m3 [both 5.5 34.9] 1.9 3 \
-    s3_n s3_n M4 s 2 m3 [both 15.3 25.1] 2.3 3 \
-    vdd_M5 vdd M5 g 5 m4 [expr {1.0 / (2 / 18.3 + 2 / 47.7)}] 1.4 1 \
-    vdd_M6 vdd M6 g 5 m4 [expr {1.0 / (2 / 28.1 + 2 / 37.9)}] 1.4 1 \
-    rfout_p rfout_p Co1 b 1 m5 10.5 3.5 1 \
-    rfout_n rfout_n Co2 b 1 m5 10.5 3.5 1] {
-    path $name $net $device $terminal $budget
+foreach {name net device terminal budget start layer length width count} [list \
+    rfin_p rfin_p M1 s 1 port m3 [both 6.8 35.7] 1.9 3 \
+    rfin_n rfin_n M2 s 1 port m3 [both 16.1 25.9] 2.3 4 \
+    rfin_p_Cc2 rfin_p Cc2 b 1 port m5 4.2 4.06 1 \
+    rfin_n_Cc1 rfin_n Cc1 b 1 port m3 10.0 2.0 2 \
+    g1_p g1_p M1 g 2 cap m6 [both 8.55 37.95] 1.72 1 \
+    g1_n g1_n M2 g 2 cap m6 [both 18.35 28.15] 1.72 1 \
+    vb_c1_M1c vb_c1 M1c g 5 cap m4 [both 24.8 54.2] 1.4 1 \
+    vb_c1_M2c vb_c1 M2c g 5 cap m4 [both 34.6 44.4] 1.4 1 \
+    g3_p g3_p M3 g 2 cap m6 [both 12.55 42.05] 1.72 1 \
+    g3_n g3_n M4 g 2 cap m6 [both 22.35 32.15] 1.72 1 \
+    s3_p s3_p M3 s 2 rppd m3 [both 5.5 34.9] 1.9 3 \
+    s3_n s3_n M4 s 2 rppd m3 [both 15.3 25.1] 2.3 3 \
+    vdd_M5 vdd M5 g 5 port m4 [expr {1.0 / (2 / 18.3 + 2 / 47.7)}] 1.4 1 \
+    vdd_M6 vdd M6 g 5 port m4 [expr {1.0 / (2 / 28.1 + 2 / 37.9)}] 1.4 1 \
+    rfout_p rfout_p Co1 b 1 port m5 10.5 3.5 1 \
+    rfout_n rfout_n Co2 b 1 port m5 10.5 3.5 1] {
+    path $name $net $device $terminal $budget $start
     main $name $layer $length $width $count
 }
 foreach {name layer length width count} {g1_p m6 8.9 1.7 1 g1_n m6 8.9 1.7 1 g1_p m6 5.0 2.6 1 g1_n m6 5.0 2.6 1
