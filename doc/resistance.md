@@ -16,34 +16,34 @@ Magic's gate paths hold the poly contacts but no channel poly. On a gate termina
 | gate_M2c | poly | M2c g | - | - | - | 1.57 | - | 1.26 | channel poly | 2.00 | within |
 | d1_p | M1.d | M1c s | 1.62 | 4.28 | 48 | 1.49 | 1.90 | 1.90 | Magic | 2.00 | within |
 | d1_n | M2.d | M2c s | 1.62 | 4.28 | 48 | 1.49 | 1.90 | 1.90 | Magic | 2.00 | within |
-| o1_p | cap | M1c d | 11.19 | 1.40 | 11 | 2.90 | 2.84 | 2.90 | listing | 2.00 | over |
-| o1_n | cap | M2c d | 6.50 | 1.40 | 15 | 2.54 | 2.58 | 2.58 | Magic | 2.00 | over |
+| o1_p | cap | M1c d | 11.19 | 1.40 | 11 | 2.90 | 2.84 | 2.90 | listing | 2.00 | over, pair costs NF +0.001 dB, S21 -0.007 dB |
+| o1_n | cap | M2c d | 6.50 | 1.40 | 15 | 2.54 | 2.58 | 2.58 | Magic | 2.00 | over, pair costs NF +0.001 dB, S21 -0.007 dB |
 | gate_M3 | poly | M3 g | - | - | - | 1.71 | - | 1.40 | channel poly | 2.00 | within |
 | gate_M4 | poly | M4 g | - | - | - | 1.71 | - | 1.40 | channel poly | 2.00 | within |
 | gate_M5 | poly | M5 g | - | - | - | 1.43 | - | 1.12 | channel poly | 2.00 | within |
 | gate_M6 | poly | M6 g | - | - | - | 1.43 | - | 1.12 | channel poly | 2.00 | within |
 | d3_p | M3.d | M5 s | 2.12 | 4.28 | 48 | 1.60 | 1.99 | 1.99 | Magic | 2.00 | within |
 | d3_n | M4.d | M6 s | 2.12 | 4.28 | 48 | 1.60 | 1.99 | 1.99 | Magic | 2.00 | within |
-| o2_p | cap | M5 d | 11.19 | 1.40 | 11 | 2.96 | 2.88 | 2.96 | listing | 2.00 | over |
-| o2_n | cap | M6 d | 7.00 | 1.40 | 10 | 2.93 | 2.84 | 2.93 | listing | 2.00 | over |
-| rfin_p | port | M1 s | 5.71 | 1.90 | 60 | 0.99 | 1.44 | 1.44 | Magic | 1.00 | over |
-| rfin_n | port | M2 s | 9.93 | 2.30 | 60 | 0.99 | 1.33 | 1.33 | Magic | 1.00 | over |
+| o2_p | cap | M5 d | 11.19 | 1.40 | 11 | 2.96 | 2.88 | 2.96 | listing | 2.00 | over, pair costs NF +0.000 dB, S21 -0.007 dB |
+| o2_n | cap | M6 d | 7.00 | 1.40 | 10 | 2.93 | 2.84 | 2.93 | listing | 2.00 | over, pair costs NF +0.000 dB, S21 -0.007 dB |
+| rfin_p | port | M1 s | 5.71 | 1.90 | 60 | 0.99 | 1.44 | 1.44 | Magic | 1.00 | over, pair costs NF +0.023 dB, S21 -0.037 dB |
+| rfin_n | port | M2 s | 9.93 | 2.30 | 60 | 0.99 | 1.33 | 1.33 | Magic | 1.00 | over, pair costs NF +0.023 dB, S21 -0.037 dB |
 | rfin_p_Cc2 | port | Cc2 b | 4.20 | 4.06 | 64 | 0.76 | 0.45 | 0.76 | listing | 1.00 | within |
 | rfin_n_Cc1 | port | Cc1 b | 10.00 | 2.00 | 131 | 0.41 | 0.39 | 0.41 | listing | 1.00 | within |
 | g1_p | cap | M1 g | 6.98 | 1.72 | 8 | 1.86 | 2.04 | 2.04 | Magic | 2.31 | within |
 | g1_n | cap | M2 g | 11.11 | 1.72 | 8 | 1.91 | 2.16 | 2.16 | Magic | 2.31 | within |
 | vb_c1_M1c | cap | M1c g | 17.01 | 1.40 | 4 | 3.95 | 4.74 | 4.74 | Magic | 5.31 | within |
 | vb_c1_M2c | cap | M2c g | 19.45 | 1.40 | 4 | 4.13 | 5.00 | 5.00 | Magic | 5.31 | within |
-| g3_p | cap | M3 g | 9.67 | 1.72 | 8 | 2.15 | 2.42 | 2.42 | Magic | 2.31 | over |
-| g3_n | cap | M4 g | 13.18 | 1.72 | 8 | 2.23 | 2.54 | 2.54 | Magic | 2.31 | over |
-| s3_p | rppd | M3 s | 4.75 | 1.90 | 60 | 1.72 | 2.06 | 2.06 | Magic | 2.00 | over |
-| s3_n | rppd | M4 s | 9.51 | 2.30 | 60 | 1.59 | 2.12 | 2.12 | Magic | 2.00 | over |
+| g3_p | cap | M3 g | 9.67 | 1.72 | 8 | 2.15 | 2.42 | 2.42 | Magic | 2.31 | over, pair costs NF +0.000 dB, S21 -0.002 dB |
+| g3_n | cap | M4 g | 13.18 | 1.72 | 8 | 2.23 | 2.54 | 2.54 | Magic | 2.31 | over, pair costs NF +0.000 dB, S21 -0.002 dB |
+| s3_p | rppd | M3 s | 4.75 | 1.90 | 60 | 1.72 | 2.06 | 2.06 | Magic | 2.00 | over, pair costs NF +0.000 dB, S21 -0.006 dB |
+| s3_n | rppd | M4 s | 9.51 | 2.30 | 60 | 1.59 | 2.12 | 2.12 | Magic | 2.00 | over, pair costs NF +0.000 dB, S21 -0.006 dB |
 | vdd_M5 | port | M5 g | 6.61 | 1.40 | 30 | 1.89 | 5.07 | 5.07 | Magic | 5.31 | within |
-| vdd_M6 | port | M6 g | 8.07 | 1.40 | 30 | 1.99 | 5.34 | 5.34 | Magic | 5.31 | over |
+| vdd_M6 | port | M6 g | 8.07 | 1.40 | 30 | 1.99 | 5.34 | 5.34 | Magic | 5.31 | over, pair costs NF +0.000 dB, S21 +0.000 dB |
 | rfout_p | port | Co1 b | 10.50 | 3.50 | - | 0.31 | 0.19 | 0.31 | listing | 1.00 | within |
 | rfout_n | port | Co2 b | 10.50 | 3.50 | - | 0.31 | 0.19 | 0.31 | listing | 1.00 | within |
 
-Over budget: o1_p (2.90 against 2.00 ohm), o1_n (2.58 against 2.00 ohm), o2_p (2.96 against 2.00 ohm), o2_n (2.93 against 2.00 ohm), rfin_p (1.44 against 1.00 ohm), rfin_n (1.33 against 1.00 ohm), g3_p (2.42 against 2.31 ohm), g3_n (2.54 against 2.31 ohm), s3_p (2.06 against 2.00 ohm), s3_n (2.12 against 2.00 ohm), vdd_M6 (5.34 against 5.31 ohm). Both figures are from the extracted layout of commit 78738f2 (`make extracted`, which writes build/layout/lna_core_magic.txt).
+Over budget: o1_p (2.90 against 2.00 ohm), o1_n (2.58 against 2.00 ohm), o2_p (2.96 against 2.00 ohm), o2_n (2.93 against 2.00 ohm), rfin_p (1.44 against 1.00 ohm), rfin_n (1.33 against 1.00 ohm), g3_p (2.42 against 2.31 ohm), g3_n (2.54 against 2.31 ohm), s3_p (2.06 against 2.00 ohm), s3_n (2.12 against 2.00 ohm), vdd_M6 (5.34 against 5.31 ohm). Both figures are from the extracted layout of commit bbf73e1 (`make extracted`, which writes build/layout/lna_core_magic.txt). Beside a wiring path over its budget stands what the excess of its pair costs at ss_hot: the rows' netlist against a copy with both paths of the pair held at their budgets, from `signoff sim` of the sparam and noise benches in the same `make resistance`.
 
 ## Symmetry
 
@@ -64,9 +64,9 @@ Total capacitance of each RF net in the sign-off's extraction of lna_core (build
 
 ## Cost
 
-NF and S21 at 5.2 GHz on the merged extraction without the resistances (records/bare.toml) and with them (the models configuration), from one `make resistance`. Runs of `signoff sim` on commit 78738f2 (with any uncommitted changes of the work tree). The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/resistance/with/spec" and "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/resistance/bare/spec". lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
+NF and S21 at 5.2 GHz on the merged extraction without the resistances (records/bare.toml) and with them (the models configuration), from one `make resistance`. Runs of `signoff sim` on commit bbf73e1 (with any uncommitted changes of the work tree). The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/resistance/with/spec" and "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/resistance/bare/spec". lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
 
 | Corner | NF without (dB) | NF with (dB) | Cost (dB) | S21 without (dB) | S21 with (dB) | Change (dB) |
 |---|---|---|---|---|---|---|
-| tt | 2.93 | 3.12 | +0.18 | 17.54 | 17.13 | -0.41 |
+| tt | 2.94 | 3.12 | +0.18 | 17.54 | 17.13 | -0.41 |
 | ss_hot | 3.68 | 3.88 | +0.20 | 15.49 | 15.08 | -0.41 |
