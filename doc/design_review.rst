@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. A review of the first cut added C-1 to C-5, the review of the gain step, the CPU budget and the drawn core added GS-1 to GS-5, and drawing the core added L-1 to L-3. Building the model, the sequencer's testbench and flow, the Cc/Cgs sweep and the IIP3 record added M-1 to M-5. A review of the landed core found R3-1 to R3-5, the review of the resistance budget, the drawn self-test blocks and the modes found RB-1 to RB-5 (of which RB-1, RB-2 and RB-5 are built here, RB-3 and RB-4 wait for the drawn self-test blocks and the modes), and redrawing the core added L-4.
+The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. A review of the first cut added C-1 to C-5, the review of the gain step, the CPU budget and the drawn core added GS-1 to GS-5, and drawing the core added L-1 to L-3. Building the model, the sequencer's testbench and flow, the Cc/Cgs sweep and the IIP3 record added M-1 to M-5. A review of the landed core found R3-1 to R3-5, the review of the resistance budget, the drawn self-test blocks and the modes found RB-1 to RB-5 (of which RB-1, RB-2 and RB-5 are built here, RB-3 and RB-4 wait for the drawn self-test blocks and the modes), and redrawing the core added L-4. The review of the redrawn core found RD-1 to RD-4 and, reading the repairs before they were built, RR-1 to RR-5, and the repairs added L-5.
 
-The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the rows up to M-5 quote the CI run of commit c8a042f, on the first drawn core. Rows R3-1 onwards quote the redrawn core with the series resistance of its RF paths, in the sign-off of commit 9213ca4, which the clean-clone CI run of commit d767141 repeated figure for figure.
+The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the rows up to M-5 quote the CI run of commit c8a042f, on the first drawn core. Rows R3-1 to L-4 quote the redrawn core with the series resistance of its RF paths, in the sign-off of commit 9213ca4, which the clean-clone CI run of commit d767141 repeated figure for figure, except where a row names a later run. Rows RD-1 onwards, RB-2 and L-4 quote the ``signoff run`` of commit bbf73e1 (SIGNOFF PASS, 46 of 46 spec items), in which every path resistance is the larger of the listing's and Magic's.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ The last column says what covers each case and whether that run exists and passe
      - vb_c1 rose with the drop on Rc1, which halves with ibias, so M1 left saturation at half bias. Measured on the schematic, M1 had only 14 mV of Vds above Vdsat at ss_hot even at full bias, and -57 mV at half.
      - high
      - vb_c1 is the Vgs of a 2 um long diode on a minimum-length device in triode with its gate on vb_c1, and the pMOS mirror units are twice as wide for Mp3's headroom (note on the vb_c1 generator).
-     - Rows m1_margin (93.7 mV at ss_hot) and m1_margin_half_bias (66.0 mV at ss_hot with ibias 45 uA). Start-up rows at every corner. Mismatch still moves the half-bias margin (25 to 84 mV over 16 samples on the schematic), which no row judges yet.
+     - Rows m1_margin (88.4 mV at ss_hot), m1_margin_half_bias (72.7 mV at ss_hot with ibias 45 uA) and m1_margin_half_bias_mismatch (least 56.5 mV of 30 samples, RD-2). Start-up rows at every corner.
    * - RB-5
      - g1 was left out of the budget. As first drawn it was about 35 ohm, worth about 0.37 dB at ss_hot.
      - high
@@ -223,4 +223,54 @@ The last column says what covers each case and whether that run exists and passe
      - With the resistances in the rows the loopback path lost 0.3 dB at ss_hot, the high margin there fell from 51.2 to 35.9 mV, and one mismatch sample failed with 19.0 mV of averaged margin.
      - high
      - The injector Rinj went from 105 to 99 ohm, which puts the high margin at ss_hot and the low margin at ff_cold near 48 and 50 mV (note on the loopback level).
-     - Rows selftest_mismatch, selftest_high_margin and selftest_low_margin: in the sign-off of commit 9213ca4 the nominal high margin at ss_hot is 47.7 mV and the low margin at ff_cold 50.2 mV, and every mismatch sample passes (least 30.3 mV high at ss_hot and 41.4 mV low at ff_cold).
+     - Rows selftest_mismatch, selftest_high_margin and selftest_low_margin: in the sign-off of commit 9213ca4 the nominal high margin at ss_hot is 47.7 mV and the low margin at ff_cold 50.2 mV, and every mismatch sample passes (least 30.3 mV high at ss_hot and 41.4 mV low at ff_cold). In that of bbf73e1, with the larger resistances, the windows before the captures and the new comparator, they read 44.2 and 51.6 mV and every sample passes.
+   * - RD-1
+     - The resistance listing ended o1 and o2 at their port labels in the middle of the band, while the RF current goes on to a Ck or Co plate, and layout/rf_resistance.py dropped the riser records without a word. Magic's high-end extraction read more than the listing on every path (o1 4.12, o2 4.18, s3 3.69 to 3.79, rfin 1.25 to 1.35 ohm), so at least eight paths were over budget while doc/resistance.md said that every path was within it.
+     - medium
+     - Every path names where its current comes from and ends there, and a record with no path line fails the listing (note on the resistance listing at the port labels). Magic's extraction in the kit's hrhc style is reduced path by path in ``make extracted``, and each row takes the larger figure (RR-4). The output bands lost the Via3 arrays along their length, which Magic priced as contact tiles (note on bands covered in cuts). o1, o2, rfin, s3, g3 and vdd_M6 stay over budget (L-5).
+     - doc/resistance.md from ``make resistance`` on commit bbf73e1: both figures of every path, and the cost of each pair over its budget at ss_hot (0.02 dB of NF and 0.06 dB of S21 in all). Row nf_ss_hot_resistance, 3.88 dB. tests/test_magic_resistance.py and tests/test_rf_resistance.py.
+   * - RD-2
+     - Mc2 (0.3 by 0.13 um) set vb_c1 with its own threshold mismatch. Over 30 samples at ss_hot with ibias 45 uA, M1's margin read 20.2 to 82.2 mV (sigma 14.2 mV) on the extraction of 655841c, and only the nominal was a row.
+     - medium
+     - Mc2 is a 4 by 4 series-parallel array of 0.25 by 0.13 um units, which keeps the short devices' threshold with 16 times the area, and Mc1 is 3 um wide so that Mp3 keeps its headroom (note on the vb_c1 generator). The array is drawn in the bias rows as four-finger cells (note on the four-finger bias cells).
+     - Row m1_margin_half_bias_mismatch: 56.5 to 85.7 mV over 30 samples, sigma 7.45 mV. Rows m1_margin and m1_margin_half_bias, and the start-up rows.
+   * - RD-3
+     - A mismatch sample at ss_hot failed with 19 mV of averaged high margin, 5.2 offset sigmas. Simulated again, det less rep read 18.7 mV at the high capture, and cmp rose 9.6 ns after it, because the first stage of the comparator swings nb about 0.4 V through MN3's 0.45 pF gate. The window after the capture added only 1 mV, so the slow comparator alone failed the sample.
+     - high
+     - MN3 is 2.8 by 0.7 um (two fingers) and the input pair 4 by 1.5 um a finger. The same sample now decides 79 ns before the capture (note on the comparator decision).
+     - Rows selftest_overdrive_* (RR-1) and the self-test margin and mismatch rows.
+   * - RD-4
+     - The tool row on signoff's rc extraction quoted resistors of 34 kohm to 821 Mohm, figures of an older layout.
+     - low
+     - The row quotes the rc extraction of commit 78738f2: pieces of rfin_p joined through 13.1 to 13.4 kohm, and 21 nets tied to ground through 1e15 ohm (note on the RC extraction).
+     - ``resistance_extraction`` in signoff/pending.
+   * - RR-1
+     - At 10 mV of overdrive the old comparator needed 185 to 265 ns against about 115 ns left in the wait, so no limit of 10 mV on the dynamic overdrive could be met.
+     - high
+     - As RD-3. MN3 alone at a quarter of its area still needed 13 mV. Two effects that the estimate left out also slow the decision: det settles with about 22 ns through RL and the comparator's gates, and at ff_cold the tail kicks rep by about 95 mV when det falls, which the smaller pair reduces.
+     - Rows selftest_overdrive_high_ss_hot, _low_ss_hot, _high_ff_cold and _low_ff_cold, at most 5 mV in every one of 16 samples: 3.5 to 4, 2, 1 and 3 to 3.5 mV, against 34.5 to 61 mV for the old comparator on commit 655841c.
+   * - RR-2
+     - An overdrive measured against det less rep counts the comparator's offset a second time, and 10 mV plus 4.5 sigmas exceeds the 31.5 mV margin rows.
+     - medium
+     - The overdrive is measured beyond each sample's own DC trip and held at 5 mV, which leaves 4.5 sigmas for any trip sigma under 5.9 mV.
+     - The overdrive rows beside the offset rows, whose largest sigma is 5.81 mV at ff_cold. That leaves the low margin row 0.4 mV beyond 5 mV and 4.5 sigmas.
+   * - RR-3
+     - The high margin was averaged over 390 to 428 ns, after the capture at 390 ns. A deck that starts the comparator from its disabled state can never fail the low decision at ff_cold.
+     - medium
+     - Both windows end 2 ns before their captures, 190 to 228 ns and 350 to 388 ns (note on the high margin window). The overdrive bench starts each direction from a settled decision for the other tone and steps det 40 ns after level.
+     - Rows selftest_low_margin, selftest_high_margin and their bias variants, and the overdrive rows.
+   * - RR-4
+     - One scale factor cannot take Magic's default-style resistances to high-end values, Magic's gate paths hold the poly contacts but no channel poly, and shorting a group's terminals prices a 16-strip band only to its nearest tap.
+     - medium
+     - Magic runs in the kit's hrhc style, the current is shared equally among a group's terminals in one nodal solve, and the gate figure is compared with the listing's path plus its contacts, with the channel poly added once.
+     - ``make extracted`` and doc/resistance.md. The tests of scripts/magic_resistance.py solve a series chain, two branches in parallel and a group fed in equal shares, each in both orders, and fail on a garbled or missing netlist.
+   * - RR-5
+     - A search for the dynamic overdrive through the whole macro would run one d_cosim transient a trial, about 2,300 CPU s.
+     - medium
+     - The overdrive bench holds only the bias, detector, replica and comparator, and runs every trial of a sample in one ngspice process.
+     - 228 CPU s for 2 corners and 16 samples on commit 8a5bfe4. The CPU time that .ci/run prints.
+   * - L-5
+     - Layouts that brought o1 and o2 within 2 ohm with wider risers and plates added 5 to 12 fF to the tanks. S21 at ss_hot without resistances fell from 15.51 to 15.16 dB, and the self-test's high margin there to 30.9 mV, under its row, with one mismatch sample failing.
+     - medium
+     - The risers and plates keep their size, and o1 and o2 stay at 2.6 to 3.0 ohm, whose excess costs 0.001 dB of NF and 0.014 dB of S21 at ss_hot. The resistance sits in series with a tank of a few hundred ohms, so it matters much less than the capacitance (note on the wider output risers).
+     - doc/resistance.md, and the self-test rows of the sign-off of commit bbf73e1.

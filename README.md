@@ -2,7 +2,7 @@
 
 bogfern-lna is a 5.2 GHz differential low-noise amplifier hard macro for the 5 GHz WLAN receiver of a wireless microcontroller, on IHP SG13G2 with sg13_lv MOS, cap_cmim and rppd only. Its input is a capacitor cross-coupled common-gate (CCC-CG) pair, followed by a degenerated cascoded common-source stage that drives the 100 ohm mixer input. A gain_step pin lowers the gain by about 10 dB for strong signals. A loopback path, a square-law detector, a comparator and a small sequencer let a production tester check the RF path with a CW tone on a test pin and read a pass bit, with no RF probing.
 
-The core (input stage, gain stage and bias) is drawn in Magic as an RF floorplan, and every RF row is judged on its extraction with the series resistance of its RF paths and gates, which the layout script lists. The loopback, the detector, the comparator and the buffers are simulated from their schematics, and the sequencer is co-simulated from its RTL.
+The core (input stage, gain stage and bias) is drawn in Magic as an RF floorplan, and every RF row is judged on its extraction with the series resistance of its RF paths and gates, each path taken at the larger of the layout script's listing and Magic's own extraction in the kit's high-end style. The loopback, the detector, the comparator and the buffers are simulated from their schematics, and the sequencer is co-simulated from its RTL.
 
 ```
             tone ──► lna_loopback ──┐ (test mode only)
@@ -22,38 +22,39 @@ The core (input stage, gain stage and bias) is drawn in Magic as an RF floorplan
 
 ## Results
 
-The extracted figures come from `signoff run signoff/bogfern_lna.toml` on commit 9213ca4, which ended SIGNOFF PASS with 41 of 41 spec items and its three planted faults caught. `.ci/run` on a clean clone of commit 7888723 (the same circuits, with documents and record scripts changed) with an empty HOME ended SIGNOFF PASS for both configurations with the same figure in every row, in 1096 s of wall time and 7632 s of CPU on 8 cores. An earlier clean-clone run of d767141, with record runs sharing the cores, gave the same figures in 1668 s of wall time and 8616 s of CPU. The one later commit changes only two text labels of lna_bias, and its netlist is the same. Every row simulates the extraction of lna_core (capacitance only, fingers merged) with the series resistance of its RF paths and gates from the layout's listing (doc/resistance.md), and the schematics of the other blocks, which is why signoff marks each row "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same commit. Both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
+The extracted figures come from `signoff run signoff/bogfern_lna.toml` on commit bbf73e1, which ended SIGNOFF PASS with 46 of 46 spec items and its three planted faults caught. The clean-clone CI run of these circuits is named under Getting started. Every row simulates the extraction of lna_core (capacitance only, fingers merged) with the series resistance of its RF paths and gates, each at the larger of the layout's listing and Magic's high-end extraction (doc/resistance.md), and the schematics of the other blocks, which is why signoff marks each row "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same commit. Both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
 
 | Row | Limit | tt sch. | tt ext. | ss_hot sch. | ss_hot ext. | ss_cold sch. | ss_cold ext. | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|
-| S21 at 5.2 GHz (dB) | at least 12 | 16.39 | 17.22 | 14.75 | 15.19 | 16.06 | 16.67 | 17.30 | 18.63 |
-| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5 | 3.17 | 3.08 | 3.94 | 3.84 | 2.64 | 2.55 | 2.44 | 2.36 |
-| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 | -14.2 | -14.1 | -15.2 | -15.1 | -14.0 | -14.0 | -13.1 | -13.0 |
-| Least K, 0.1 to 20 GHz | above 1 | 179 | 287 | 204 | 326 | 304 | 490 | 195 | 313 |
-| Largest \|delta\|, 0.1 to 20 GHz | below 1 | 0.744 | 0.744 | 0.744 | 0.752 | 0.746 | 0.748 | 0.747 | 0.747 |
-| Worst S22, 5.0 to 5.4 GHz (dB) | not a row | -8.9 | -8.7 | -8.1 | -6.2 | -8.0 | -6.1 | -5.3 | -8.0 |
-| Least common-mode K, 0.1 to 20 GHz | not a row | 117 | 156 | 142 | 189 | 183 | 246 | 111 | 150 |
-| Largest common-mode \|delta\| | not a row | 0.837 | 0.854 | 0.856 | 0.871 | 0.852 | 0.867 | 0.820 | 0.836 |
+| S21 at 5.2 GHz (dB) | at least 12 | 16.38 | 17.13 | 14.75 | 15.08 | 16.07 | 16.58 | 17.30 | 18.56 |
+| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5 | 3.17 | 3.12 | 3.94 | 3.88 | 2.63 | 2.58 | 2.44 | 2.39 |
+| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 | -14.2 | -14.3 | -15.2 | -15.3 | -14.0 | -14.2 | -13.1 | -13.2 |
+| Least K, 0.1 to 20 GHz | above 1 | 179 | 288 | 204 | 328 | 306 | 494 | 195 | 314 |
+| Largest \|delta\|, 0.1 to 20 GHz | below 1 | 0.744 | 0.743 | 0.744 | 0.751 | 0.746 | 0.747 | 0.747 | 0.747 |
+| Worst S22, 5.0 to 5.4 GHz (dB) | not a row | -8.9 | -8.5 | -8.1 | -6.1 | -8.0 | -6.0 | -5.3 | -8.0 |
+| Least common-mode K, 0.1 to 20 GHz | not a row | 117 | 158 | 142 | 190 | 184 | 250 | 111 | 151 |
+| Largest common-mode \|delta\| | not a row | 0.837 | 0.853 | 0.855 | 0.870 | 0.852 | 0.867 | 0.820 | 0.837 |
 
 | Row (extracted core with resistances) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| NF with the resistances, project row (dB) | at most 4.2 at ss_hot | | 3.84 | | |
-| Supply power, test mode off (mW) | at most 8.5 at tt | 7.71 | | | |
-| Whole-macro transient gain, -30 dBm (dB) | at least 12 | 17.18 | 15.07 | 16.50 | 18.66 |
+| NF with the resistances, project row (dB) | at most 4.2 at ss_hot | | 3.88 | | |
+| Supply power, test mode off (mW) | at most 8.5 at tt | 7.68 | | | |
+| Whole-macro transient gain, -30 dBm (dB) | at least 12 | 17.08 | 14.96 | 16.40 | 18.58 |
 | Bias settling after the ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
-| Worst bias branch at the end of the run | within 10% | 2.0% | 5.5% | 5.7% | 5.5% |
-| M1's Vds less Vdsat, project row (mV) | at least 50 at ss_hot | | 93.7 | | |
-| M1's Vds less Vdsat at half ibias, project row (mV) | at least 50 at ss_hot | | 66.0 | | |
-| Detector rise, -25 to -15 dBm (mV) | at least 40 | 569 | 210 | 573 | 933 |
+| Worst bias branch at the end of the run | within 10% | 1.9% | 5.2% | 6.0% | 5.5% |
+| M1's Vds less Vdsat, project row (mV) | at least 50 at ss_hot | | 88.4 | | |
+| M1's Vds less Vdsat at half ibias, project row (mV) | at least 50 at ss_hot | | 72.7 | | |
+| The same, least of 30 mismatch samples, project row (mV) | at least 30 at ss_hot | | 56.5 | | |
+| Detector rise, -25 to -15 dBm (mV) | at least 40 | 560 | 205 | 564 | 933 |
 | Self-test pass and done | 1 and 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | Self-test pass, unbiased input (done) | 0 (1) | 0 (1) | 0 (1) | 0 (1) | 0 (1) |
-| S21 step with gain_step high (dB) | 8 to 12 | 10.03 | 9.34 | 9.59 | 10.67 |
-| Worst S11 with gain_step high (dB) | at most -8 | -14.4 | -15.8 | -14.3 | -13.0 |
-| Least K, \|delta\| with gain_step high | above 1, below 1 | 1600, 0.744 | 1688, 0.752 | 2480, 0.748 | 1803, 0.747 |
-| NF, stretch (dB) | at most 3.5 at tt | 3.08 | | | |
+| S21 step with gain_step high (dB) | 8 to 12 | 10.02 | 9.33 | 9.57 | 10.67 |
+| Worst S11 with gain_step high (dB) | at most -8 | -14.6 | -15.9 | -14.5 | -13.2 |
+| Least K, \|delta\| with gain_step high | above 1, below 1 | 1603, 0.743 | 1695, 0.751 | 2482, 0.747 | 1797, 0.747 |
+| NF, stretch (dB) | at most 3.5 at tt | 3.12 | | | |
 | Model IIP3, stretch (dBm) | at least -10 at tt | -9.64 | | | |
 
-In the same run the self-test with gain_step held high passed at ss_hot, and the planted fault of the models configuration (both Cc on their own side, in the schematic and the layout alike) was caught by the s11 row. The resistances cost 0.15 dB of NF at tt and 0.16 dB at ss_hot, and 0.32 dB of S21 (doc/resistance.md, `make resistance` on commit 9213ca4). That is a little more than the 0.15 dB that the plan's budget aims at, while every path is within its budget, and the NF row at ss_hot keeps 0.36 dB in hand.
+In the same run the self-test with gain_step held high passed at ss_hot, and the planted fault of the models configuration (both Cc on their own side, in the schematic and the layout alike) was caught by the s11 row. The resistances cost 0.18 dB of NF at tt and 0.20 dB at ss_hot, and 0.41 dB of S21 (doc/resistance.md, `make resistance` on commit bbf73e1). That is more than the 0.15 dB that the plan's budget aims at. Eleven wiring paths are over their budgets on Magic's figure or the listing's (o1, o2, rfin, s3, g3 and vdd_M6), and held at their budgets they would give back 0.02 dB of NF and 0.06 dB of S21 at ss_hot, which doc/resistance.md gives pair by pair. The NF row at ss_hot keeps 0.32 dB in hand.
 
 ### Self-test margins
 
@@ -61,14 +62,16 @@ The threshold T is where rep sits above det with no tone, and the comparator tri
 
 | Case | Trip sigma, 64 samples (mV) | Low margin (mV) | High margin (mV) | Samples passed | Least low margin in samples (mV) | Least high margin in samples (mV) |
 |---|---|---|---|---|---|---|
-| tt | 4.23 | 134.8 | 433.4 | 16 of 16 | 128.2 | 399.6 |
-| ss_hot | 3.65 | 160.1 | 47.7 | 16 of 16 | 153.8 | 30.3 |
-| ss_hot, ibias 110 uA | 4.33 | 191.4 | 69.7 | 8 of 8 | 184.1 | 52.9 |
-| ss_cold | not run | 115.1 | 456.8 | | | |
-| ff_cold | 5.15 | 50.2 | 882.3 | 16 of 16 | 41.4 | 873.2 |
-| ff_cold, ibias 90 uA | 4.38 | 57.9 | 867.3 | 8 of 8 | 51.4 | 845.3 |
+| tt | 4.81 | 135.3 | 423.5 | 16 of 16 | 127.5 | 352.0 |
+| ss_hot | 4.22 | 160.0 | 44.2 | 16 of 16 | 154.3 | 15.8 |
+| ss_hot, ibias 110 uA | 4.92 | 191.4 | 66.3 | 8 of 8 | 184.6 | 43.9 |
+| ss_cold | not run | 115.5 | 445.7 | | | |
+| ff_cold | 5.81 | 51.6 | 880.7 | 16 of 16 | 37.3 | 861.9 |
+| ff_cold, ibias 90 uA | 4.98 | 59.0 | 860.6 | 8 of 8 | 47.7 | 840.4 |
 
-The margins are averages over the last 38 ns of each wait, from the run above. The transient runs trap at 8 ps, which reads the high margin up to 5 mV low at ss_hot and the low margin at most 1% high (note on the self-test step). The spread of the mismatch samples is wider than the offset bench alone predicts, because mismatch in the RF path also moves the detector's reading, which the offset bench does not see. The tightest cases are the corners themselves, because the threshold follows the detector and not ibias: the high margin is least at ss_hot, where S21 is lowest, and the low margin at ff_cold, where it is highest. When the resistances entered the rows, a sample at ss_hot failed with 19 mV of averaged high margin, so the comparator needs more overdrive in the transient than the offset sigma suggests. The injector was shortened to give the tone level back (note on the loopback level).
+The comparator must also decide in time. The overdrive bench holds the bias, the detector with its replica and the comparator in test mode, steps det through the detector's own filter 40 ns after level from a settled reading of the other tone, and finds for each mismatch sample the least step beyond that sample's own trip at which cmp is right at the capture, in both directions. Over 16 samples it reads 3.5 to 4 mV for the high decision and 2 mV for the low one at ss_hot, and 1 mV and 3 to 3.5 mV at ff_cold, against the project rows' 5 mV. With 5 mV of that and 4.5 sigmas of the trip (5.81 mV at ff_cold, the largest) the 31.5 mV margin rows still hold, though only by 0.4 mV at ff_cold.
+
+The margins are averages of det less rep over the 38 ns before each capture, from the run above. The sequencer takes cmp into its synchronizer on the clk edge that raises level and on the eighth edge after it, at 230 and 390 ns in the self-test bench at 50 MHz, so the windows are 190 to 228 ns and 350 to 388 ns. A window after a capture would read det after the decision had been taken (note on the high margin window). The transient runs trap at 8 ps, which reads the high margin up to 5 mV low at ss_hot and the low margin at most 1% high (note on the self-test step). The spread of the mismatch samples is wider than the offset bench alone predicts, because mismatch in the RF path also moves the detector's reading, which the offset bench does not see. The tightest cases are the corners themselves, because the threshold follows the detector and not ibias: the high margin is least at ss_hot, where S21 is lowest, and the low margin at ff_cold, where it is highest. When the resistances entered the rows, a sample at ss_hot failed with 19 mV of averaged high margin. The injector was shortened to give the tone level back (note on the loopback level), and simulated again that sample showed the cause: det less rep read 18.7 mV at the capture, but cmp rose 9.6 ns after it, because the comparator's first stage had to swing MN3's 0.45 pF gate. MN3 is now 2.8 by 0.7 um and the input pair 4 by 1.5 um a finger, and the same sample decides 79 ns before the capture (note on the comparator decision). The least high margin in the samples at ss_hot, 15.8 mV, passes for the same reason. The mismatch draws changed with the new vb_c1 generator, so the sample set differs from that of earlier runs, and the trip sigmas above read 0.4 to 0.6 mV higher than on the commit before it (4.34, 3.79 and 5.22 mV at tt, ss_hot and ff_cold), which is within what 64 samples can tell apart.
 
 `make long` has not been run on this core. Its last run, on the first drawn core at commit e824894, set pass and done in all 192 samples at tt, ss_hot and ff_cold, and it waits for the drawn self-test blocks.
 
@@ -80,7 +83,7 @@ doc/noise_parts.md lists each device group's share of the noise factor at tt and
 
 ![lna_core](doc/lna_core_layout.png)
 
-lna_core is 25,857 um² (about 126 by 206 um, `make layout`), drawn as an RF floorplan. The input stage sits at the bottom beside the rfin ports, with its cascodes right above the input pair so that d1 is a few microns long, and Cc1 and Cc2 cross between the halves. The gain stage is above it in the same form, with o2 and rfout at the top. The decoupling capacitors are on the right and the bias is in two rows underneath, on its own DC tracks. M1, M2 and M3, M4 are each split into two 8-finger halves in A B B A order with one-finger dummies at the ends, and so are their cascodes. Cc2 is the mirror image of Cc1, and every group has substrate ties beside it. Every RF gate is contacted at both ends with two poly contacts a finger end, and drains leave upwards and sources downwards on Metal2, with Metal1 kept only on the half of each finger strip that holds its vias, so that a cascode's drain and source never run side by side (design review, L-1). doc/resistance.md (`make resistance`) lists the resistance of every RF path against its budget (all within it, the largest share of the budget being rfin at 0.99 ohm against 1 ohm), the p and n capacitance of every RF net (within 6.0%, which `make symmetry` holds within 10% in CI), and what the resistances cost. `signoff run signoff/bogfern_lna_core.toml` passes DRC, LVS, extraction and the core's two rows on its own extraction with each finger apart (Gm,eff 20.9 to 26.5 mS a side against the input stage's budget of 18 to 28 mS, and a differential input resistance of 67 to 78 ohm, over tt, ss_hot and ff_cold), and its planted fault (Cc1 on its own side in the layout) is caught by LVS. `make kit-rules` runs our own check of LU.b and the wide-metal spacing rules on the GDS, which found no violation. layout/lna_core.tcl is 546 lines, longer than we would like, because the hand-drawn wiring of both stages and the bias rows is written out.
+lna_core is 25,857 um² (about 126 by 206 um, `make layout`), drawn as an RF floorplan. The input stage sits at the bottom beside the rfin ports, with its cascodes right above the input pair so that d1 is a few microns long, and Cc1 and Cc2 cross between the halves. The gain stage is above it in the same form, with o2 and rfout at the top. The decoupling capacitors are on the right and the bias is in two rows underneath, on its own DC tracks. M1, M2 and M3, M4 are each split into two 8-finger halves in A B B A order with one-finger dummies at the ends, and so are their cascodes. Cc2 is the mirror image of Cc1, and every group has substrate ties beside it. Every RF gate is contacted at both ends with two poly contacts a finger end, and drains leave upwards and sources downwards on Metal2, with Metal1 kept only on the half of each finger strip that holds its vias, so that a cascode's drain and source never run side by side (design review, L-1). doc/resistance.md (`make resistance`) lists the resistance of every RF path from the listing and from Magic against its budget (o1 and o2 at 2.6 to 3.0 ohm against 2 ohm, rfin at 1.44 and 1.33 ohm against 1 ohm, s3, g3 and vdd_M6 a little over, together worth 0.02 dB of NF at ss_hot), the p and n capacitance of every RF net (within 6.0%, which `make symmetry` holds within 10% in CI), and what the resistances cost. `signoff run signoff/bogfern_lna_core.toml` passes DRC, LVS, extraction and the core's two rows on its own extraction with each finger apart (Gm,eff 20.9 to 26.5 mS a side against the input stage's budget of 18 to 28 mS, and a differential input resistance of 67 to 78 ohm, over tt, ss_hot and ff_cold), and its planted fault (Cc1 on its own side in the layout) is caught by LVS. `make kit-rules` runs our own check of LU.b and the wide-metal spacing rules on the GDS, which found no violation. We kept o1 and o2 over their budgets on purpose. Layouts that met them with wider risers and plates added 5 to 12 fF to the tanks, which cost more S21 at ss_hot than the resistance did and took the self-test's high margin there below its row (note on the wider output risers). rfin cannot reach 1 ohm on Magic's figure, because the ten source strips of each input half alone cost about 0.87 ohm. layout/lna_core.tcl is 584 lines, longer than we would like, because the hand-drawn wiring of both stages and the bias rows is written out.
 
 ## Getting started
 
@@ -105,7 +108,7 @@ While designing, one bench at one corner is quicker, for example `signoff sim si
 | `make kit-rules` | | LU.b and the wide-metal spacing rules on the GDS of lna_core |
 | `make iip3` | doc/iip3.md | two-tone IIP3 of the extracted core at every corner beside the model's, the output 1 dB point at tt, and the output level of the self-test's high step |
 | `make cc-sweep` | doc/cc_sweep.md, doc/cc_sweep.png | A and Gm,eff of lna_input against Cc/Cgs and both equations |
-| `make resistance` | doc/resistance.md | the resistance listing of the RF paths, the p and n capacitance of each RF net, and NF and S21 at tt and ss_hot with and without the resistances |
+| `make resistance` | doc/resistance.md | the resistance of the RF paths from the listing and from Magic, the p and n capacitance of each RF net, NF and S21 at tt and ss_hot with and without the resistances, and what each pair over its budget costs at ss_hot |
 | `make datasheet` | doc/datasheet.md and its plots | every bench at every corner on the extracted core, S-parameters and NF on the schematic, the model, and the offset sigma over 64 samples |
 | `make flow` | build/flow | the sequencer through the kit's OpenROAD flow to detailed routing |
 
@@ -136,7 +139,7 @@ The tester must apply the level that `level` asks for within six clk periods les
 
 **Gain step.** With gain_step high, lna_ctrl turns on the pMOS Mst between two 0.7 um rppd legs (Rst1, Rst2) across the first tank, which lowers S21 by about 10 dB. The legs are the same rppd as Rp, so the step tracks it over the corners, and Mst's on-resistance is 14% of the legs at ss_hot. A NAND of gain_step and test_off drives Mst, so the step is off whenever test_en is high and the self-test always runs at full gain. Switched off, the leg still loads the first tank, which is why Rp is 1.8 kohm (note on the gain-step load).
 
-**Bias.** ibias feeds an nMOS diode and a pMOS mirror of 25 uA units (two 12.5 uA fingers each, wide for headroom at 1.08 V). Each RF device is set by a one-finger replica with a scaled rppd that repeats its source drop (the Ls loss for M1, the degeneration for M3). The M3 replica is at 1/16 of M3's width, and M1 is 17.6 times its replica, so M1 and M2 each carry 13.75 times ibias. vb_c1, the gate of the input cascodes, is the Vgs of a 2 um long diode Mc1 stacked on a minimum-length device Mc2 in triode with its gate on vb_c1. The long diode's threshold sits about 0.22 V below that of the short cascodes, and that difference sets most of M1's drain voltage, so M1 stays saturated when ibias halves. The headroom bench prints M1's Vds less its Vdsat at ss_hot, 94 mV at the corner's ibias and 66 mV at half of it (note on the vb_c1 generator). The test-mode sinks for the detector (20 uA), the threshold offset (10 uA) and the comparator (10 uA) are switched off with test_en low.
+**Bias.** ibias feeds an nMOS diode and a pMOS mirror of 25 uA units (two 12.5 uA fingers each, wide for headroom at 1.08 V). Each RF device is set by a one-finger replica with a scaled rppd that repeats its source drop (the Ls loss for M1, the degeneration for M3). The M3 replica is at 1/16 of M3's width, and M1 is 17.6 times its replica, so M1 and M2 each carry 13.75 times ibias. vb_c1, the gate of the input cascodes, is the Vgs of a 2 um long diode Mc1 stacked on an array of minimum-length devices in triode with their gates on vb_c1 (four levels in series of four 0.25 um units each). The long diode's threshold sits about 0.22 V below that of the short cascodes, and that difference sets most of M1's drain voltage, so M1 stays saturated when ibias halves. The array keeps the short devices' threshold with 16 times the area of one unit, which holds mismatch down: a single 0.3 um device there let M1's margin at half bias fall to 20 mV in one of 30 samples. The headroom bench prints M1's Vds less its Vdsat at ss_hot, 88 mV at the corner's ibias, 73 mV at half of it and at least 56 mV in every one of 30 mismatch samples at half bias (note on the vb_c1 generator). The test-mode sinks for the detector (20 uA), the threshold offset (10 uA) and the comparator (10 uA) are switched off with test_en low.
 
 **Self-test.** With test_en high the sequencer closes the loopback switch, which injects the tone into rfin_p through a 99 ohm rppd (Rinj) while the antenna is open on the tester. Rinj was 105 ohm until the series resistance of the RF paths entered the rows, which cost the loopback path 0.3 dB at ss_hot, and it was shortened to give that back (note on the loopback level). The detector is a pMOS pair in weak inversion, driven from the gain-stage drains through a cap_cmim divider that passes 0.9 of the swing, and its drain current into an rppd load rises with power. The replica is 16 units of that pair into a load 7.5 times smaller, so with no tone rep sits at 2.18 times det and the threshold T at 1.18 times det, whatever ibias and temperature do. The comparator compares det with rep directly. The sequencer asks for the low tone, waits eight clocks, samples, asks for the high tone, waits again, samples, and sets done. pass is set only if the low sample read below the threshold and the high sample above it. test_en or rst_n low clears pass and done at once, even with clk stopped, and the release is synchronized to clk.
 
@@ -144,7 +147,7 @@ The tester must apply the level that `level` asks for within six clk periods les
 
 **Sequencer.** rtl/lna_sequencer.sv is one SystemVerilog module, co-simulated in Icarus through d_cosim in the macro and self-test benches, with the input buffers' pin capacitance of the routed sequencer on its inputs. Its own testbench (benches/sequencer_tb.sv) models the tester and the analog path, with a tone that settles a set time after level changes and 120 ns for the detector, and checks every output on every edge and change: the four combinations of the two samples, a comparator that changes during a wait, rst_n and test_en dropped in every state with clk running or stopped, the test repeated with clk stopped while test_en is low and restarted without rst_n (a fresh measurement, never the stale pass), and the late tone. The reset test (benches/sequencer_reset_tb.sv) holds rst_n low with the other inputs at 0, 1 and X in turn and counts any unknown output. `make flow` takes the sequencer through the kit's stock OpenROAD flow scripts for ihp-sg13g2 to detailed routing at 50 MHz, with the binary state encoding of the RTL kept (Yosys with -nofsm, because the kit's only flop with a set is a scan cell), setup and hold repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% early and late derate, and both corners timed again on the extracted wires. LVS of the sequencer is not part of its rows, because the flow's `make lvs` fails as installed.
 
-**Layout and extraction.** `make layout` runs layout/lna_core.tcl in Magic, which places the kit's device generators at positions written in the script and draws every RF wire by hand. The script also records each RF wire and via stack, and layout/rf_resistance.py prices them at the kit's high-end values, with the cuts counted in the GDS, into a resistance listing of every RF path and every RF gate. `make extracted` takes signoff's own extraction of that GDS and merges each transistor's fingers into one device, because Magic writes every finger on its own, which made the self-test transient many times slower and read S21 4 dB low (note on the extracted fingers). The same step puts the listing's resistances in series at the device terminals, because the extraction holds capacitance only and the kit's standard MOS model has no gate resistance (note on the RF MOS model). The models configuration gives that netlist to every row through its `extracted` key, and signoff checks it against the schematic. signoff's own resistance extraction cannot stand in, because it joins pieces of rfin_p through resistors of up to 821 Mohm (note on the RC extraction). The estimated wire loads outside the core (to the pads, the inductors and the detector) are in lna_top.
+**Layout and extraction.** `make layout` runs layout/lna_core.tcl in Magic, which places the kit's device generators at positions written in the script and draws every RF wire by hand. The script also records each RF wire and via stack, and layout/rf_resistance.py prices them at the kit's high-end values, with the cuts counted in the GDS, into a resistance listing of every RF path and every RF gate. `make extracted` takes signoff's own extraction of that GDS and merges each transistor's fingers into one device, because Magic writes every finger on its own, which made the self-test transient many times slower and read S21 4 dB low (note on the extracted fingers). The same step puts the resistances in series at the device terminals, because the extraction holds capacitance only and the kit's standard MOS model has no gate resistance (note on the RF MOS model). Each path is taken at the larger of two figures. One is the listing. The other comes from Magic's resistance extraction of the same GDS in the kit's high-end style (layout/lna_core_rc.tcl, about 3 s): scripts/magic_resistance.py drops its resistors above 10 kohm and reduces each path by one nodal solve, with the current shared equally among the fingers or heads at its ends, and adds the channel poly that Magic leaves out of a gate. The models configuration gives that netlist to every row through its `extracted` key, and signoff checks it against the schematic. signoff's own resistance extraction cannot stand in, because it joins pieces of rfin_p through resistors of about 13 kohm (note on the RC extraction). The estimated wire loads outside the core (to the pads, the inductors and the detector) are in lna_top.
 
 ## Benches
 
@@ -158,6 +161,7 @@ The tester must apply the level that `level` asks for within six clk periods les
 | selftest | whole macro, antenna open, tester tone stepped by level, trap at 8 ps; Python post for the rise | pass, done, det_rise_mv, low_margin_mv, high_margin_mv, rfout_high_dbm |
 | selftest_unbiased | as selftest with vb_cg held at vss | pass, done |
 | offset | detector, replica, comparator and bias in test mode with no tone, a DC sweep of a source between det and the comparator | trip_mv, threshold_mv, cmp_offset_mv |
+| overdrive | bias, detector, replica and comparator in test mode without the sequencer; the sample's own trip from a DC sweep of a current into the detector's load, then from a settled reading of the other tone det is stepped 40 ns after level and cmp read at the capture, in a search of 8 trials a direction in one ngspice process | overdrive_high_mv, overdrive_low_mv, dc_offset_mv, trip_det_mv |
 | core | lna_core alone with the off-core inductors and pads as fixtures, in the analog configuration | rin_ohm, gm_eff_ms, core_gain_db, input_gain_db, gain_stage_db |
 | headroom | 300 ns transient of the macro without RF, beside a schematic copy of lna_input and lna_bias whose Vdsat is read by name | m1_margin_mv (M1's Vds on the extraction less its Vdsat on the schematic, the worse of M1 and M2), m1_vds_mv, m1_vdsat_mv, m1c_margin_mv |
 | model | command (benches/model.py): AC, .noise and a one-tone transient on the extracted core to fit model/lna.va, then the model's own runs | s21_error_db, iip3_dbm, s21_model_db, s21_db, nf_model_db, nf_db, p1db_out_model_dbm and the fitted parameters |
@@ -170,7 +174,7 @@ The measurement code is in `lna_measure/`, with its tests in `tests/`. Design fa
 
 ## Open items
 
-Everything that is not met is listed with its reason in `signoff/pending`, which CI prints. Every row of the specification is built and met. signoff's own resistance extraction cannot serve the core, so the layout's resistance listing stands in and the item stays on the list as a tool row (note on the RC extraction). The self-test blocks (loopback, detector, comparator and lna_ctrl) are not drawn yet, so the self-test rows still simulate them from their schematics, and that part stays on the list too. The self-test fails at ss_hot with the board's balun left on the antenna pins, so the tester must leave them open (Ports), and that case stays on the list. The self-test's integration step misses the 1% convergence criterion that we set for it (note on the self-test step), and the output match misses -10 dB at ss_hot, ss_cold and ff_cold (note on the output match), neither of which is a row.
+Everything that is not met is listed with its reason in `signoff/pending`, which CI prints. Every row of the specification is built and met. signoff's own resistance extraction cannot serve the core, so the larger of the layout's resistance listing and Magic's own high-end extraction stands in and the item stays on the list as a tool row (note on the RC extraction). Eleven RF wiring paths are over their budgets, with the cost of each pair in doc/resistance.md (0.02 dB of NF at ss_hot in all). The trip sigma at ff_cold (5.81 mV) leaves the low margin row only 0.4 mV beyond 5 mV of overdrive and 4.5 sigmas. The self-test blocks (loopback, detector, comparator and lna_ctrl) are not drawn yet, so the self-test rows still simulate them from their schematics, and that part stays on the list too. The self-test fails at ss_hot with the board's balun left on the antenna pins, so the tester must leave them open (Ports), and that case stays on the list. The self-test's integration step misses the 1% convergence criterion that we set for it (note on the self-test step), and the output match misses -10 dB at ss_hot, ss_cold and ff_cold (note on the output match), neither of which is a row.
 
 ## Source
 
