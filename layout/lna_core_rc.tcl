@@ -8,7 +8,7 @@ load lna_core
 select top cell
 expand
 
-# the same resistance extraction as the sign-off's parasitics = "rc", in the hrhc style
+# resistance extraction, hrhc style
 if {[catch {
 extract style ngspice(hrhc)
 extract do local
