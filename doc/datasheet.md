@@ -62,26 +62,26 @@ The figures below are simulated at the four corners of the specification. The bi
 
 | Row | Limit | tt model | tt sch. | tt ext. | ss_hot model | ss_hot sch. | ss_hot ext. | ss_cold model | ss_cold sch. | ss_cold ext. | ff_cold model | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 5.2 GHz (dB) | at least 12 | 17.07 | 16.39 | 17.22 | 15.00 | 14.75 | 15.19 | 16.52 | 16.06 | 16.67 | 18.52 | 17.30 | 18.63 |
-| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5, at most 3.5 at tt (stretch) | 3.08 | 3.17 | 3.08 | 3.84 | 3.94 | 3.84 | 2.55 | 2.64 | 2.55 | 2.36 | 2.44 | 2.36 |
-| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 |  | -14.2 | -14.1 |  | -15.2 | -15.1 |  | -14.0 | -14.0 |  | -13.1 | -13.0 |
-| Least K, 0.1 to 20 GHz | at least 1 |  | 179 | 287 |  | 204 | 326 |  | 304 | 490 |  | 195 | 313 |
-| Largest \|delta\|, 0.1 to 20 GHz | at most 1 |  | 0.744 | 0.744 |  | 0.744 | 0.752 |  | 0.746 | 0.748 |  | 0.747 | 0.747 |
-| Worst S22, 5.0 to 5.4 GHz (dB) | not a row |  | -8.9 | -8.7 |  | -8.1 | -6.2 |  | -8.0 | -6.1 |  | -5.3 | -8.0 |
-| Supply power, test mode off (mW) | at most 8.5 at tt |  |  | 7.71 |  |  |  |  |  |  |  |  |  |
-| Whole-macro transient gain, -30 dBm (dB) | at least 12 |  |  | 17.18 |  |  | 15.07 |  |  | 16.50 |  |  | 18.66 |
+| S21 at 5.2 GHz (dB) | at least 12 | 16.98 | 16.38 | 17.13 | 14.90 | 14.74 | 15.08 | 16.43 | 16.07 | 16.58 | 18.45 | 17.30 | 18.56 |
+| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5, at most 3.5 at tt (stretch) | 3.12 | 3.17 | 3.12 | 3.88 | 3.94 | 3.88 | 2.58 | 2.63 | 2.58 | 2.39 | 2.44 | 2.39 |
+| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 |  | -14.2 | -14.3 |  | -15.2 | -15.3 |  | -14.0 | -14.2 |  | -13.1 | -13.2 |
+| Least K, 0.1 to 20 GHz | at least 1 |  | 179 | 288 |  | 204 | 328 |  | 306 | 494 |  | 195 | 314 |
+| Largest \|delta\|, 0.1 to 20 GHz | at most 1 |  | 0.744 | 0.743 |  | 0.744 | 0.751 |  | 0.746 | 0.747 |  | 0.747 | 0.747 |
+| Worst S22, 5.0 to 5.4 GHz (dB) | not a row |  | -8.9 | -8.5 |  | -8.1 | -6.1 |  | -8.0 | -6.0 |  | -5.3 | -8.0 |
+| Supply power, test mode off (mW) | at most 8.5 at tt |  |  | 7.68 |  |  |  |  |  |  |  |  |  |
+| Whole-macro transient gain, -30 dBm (dB) | at least 12 |  |  | 17.08 |  |  | 14.96 |  |  | 16.40 |  |  | 18.58 |
 | Start-up settling after the ramp (us) | at most 2 |  |  | 0.00 |  |  | 0.00 |  |  | 0.00 |  |  | 0.00 |
-| Detector rise, -25 to -15 dBm (mV) | at least 40 |  |  | 569 |  |  | 210 |  |  | 573 |  |  | 933 |
+| Detector rise, -25 to -15 dBm (mV) | at least 40 |  |  | 560 |  |  | 205 |  |  | 564 |  |  | 933 |
 | Self-test pass, done | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |
 | Self-test pass, done, input unbiased | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |
-| S21 step with gain_step high (dB) | 8 to 12 |  | 9.33 | 10.03 |  | 8.80 | 9.34 |  | 8.92 | 9.59 |  | 9.84 | 10.66 |
-| Worst S11 with gain_step high (dB) | at most -8 |  | -14.2 | -14.4 |  | -15.5 | -15.8 |  | -14.0 | -14.3 |  | -12.9 | -13.0 |
-| Least K, largest \|delta\|, gain_step high | at least 1, at most 1 |  | 952, 0.744 | 1600, 0.744 |  | 989, 0.744 | 1688, 0.752 |  | 1454, 0.746 | 2480, 0.748 |  | 1101, 0.747 | 1803, 0.747 |
-| Model S21 error against the extracted core (dB) | at most 1 | 0.15 |  |  | 0.18 |  |  | 0.15 |  |  | 0.12 |  |  |
-| Model output 1 dB point (dBm) | not a row | -2.5 |  |  | -6.2 |  |  | -7.0 |  |  | -0.9 |  |  |
-| Model IIP3 (dBm) | at least -10 at tt (stretch) | -9.6 |  |  | -11.3 |  |  | -13.6 |  |  | -9.5 |  |  |
+| S21 step with gain_step high (dB) | 8 to 12 |  | 9.33 | 10.02 |  | 8.80 | 9.33 |  | 8.93 | 9.57 |  | 9.84 | 10.66 |
+| Worst S11 with gain_step high (dB) | at most -8 |  | -14.2 | -14.6 |  | -15.5 | -15.9 |  | -14.0 | -14.5 |  | -12.9 | -13.2 |
+| Least K, largest \|delta\|, gain_step high | at least 1, at most 1 |  | 951, 0.744 | 1602, 0.743 |  | 989, 0.744 | 1695, 0.751 |  | 1459, 0.746 | 2482, 0.747 |  | 1101, 0.747 | 1797, 0.747 |
+| Model S21 error against the extracted core (dB) | at most 1 | 0.15 |  |  | 0.18 |  |  | 0.14 |  |  | 0.11 |  |  |
+| Model output 1 dB point (dBm) | not a row | -2.6 |  |  | -6.3 |  |  | -7.1 |  |  | -1.1 |  |  |
+| Model IIP3 (dBm) | at least -10 at tt (stretch) | -9.6 |  |  | -11.2 |  |  | -13.7 |  |  | -9.6 |  |  |
 
-Runs of `signoff sim` on commit 4fdfbaa (with any uncommitted changes of the work tree), all made by `make datasheet` into build/records/datasheet. The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl, lna_bias; runs in build/records/datasheet/extracted/spec" for the extracted core, "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/typical/spec" for the power and the self-test trace at tt, "Not a sign-off. Schematic of lna_core, lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/schematic/spec" for the schematic (`--schematic`) and "Not a sign-off. Schematic of lna_bias, lna_detector, lna_comparator; runs in build/records/datasheet/offset/spec" for the 64 offset samples. lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
+Runs of `signoff sim` on commit 326d253 (with any uncommitted changes of the work tree), all made by `make datasheet` into build/records/datasheet. The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl, lna_bias; runs in build/records/datasheet/extracted/spec" for the extracted core, "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/typical/spec" for the power and the self-test trace at tt, "Not a sign-off. Schematic of lna_core, lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/schematic/spec" for the schematic (`--schematic`) and "Not a sign-off. Schematic of lna_bias, lna_detector, lna_comparator; runs in build/records/datasheet/offset/spec" for the 64 offset samples. lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
 
 In each corner the ext. column simulates lna_core from its extraction with merged fingers and the series resistance of its RF paths, and the sch. column from its schematic (spice/lna_core.spice). The model column simulates model/lna.va with the parameters that the model bench fitted at that corner to the extracted core. Every other block is simulated from its schematic and the sequencer from its RTL in Icarus, in every column. The quote for the extracted core lists lna_bias because the offset bench holds that block on its own, while the other benches use the bias inside the extracted core. A blank cell was not run, and "failed" marks a run that gave no figure.
 
@@ -91,13 +91,13 @@ The plot shows the differential S21, S11 and S22 of the extracted core at the fo
 
 ![Differential S21, S11 and S22 of the extracted core](datasheet_sparam.png)
 
-The band from 5.0 to 5.4 GHz is shaded. On the extracted core S21 peaks at 5.18 GHz at tt and between 5.08 and 5.28 GHz over the corners that ran.
+The band from 5.0 to 5.4 GHz is shaded. On the extracted core S21 peaks at 5.16 GHz at tt and between 5.08 and 5.28 GHz over the corners that ran.
 
 The noise figure of the extracted core from 3 to 8 GHz comes from the noise_sweep bench in the same runs.
 
 ![NF of the extracted core from 3 to 8 GHz](datasheet_nf.png)
 
-The noise_sweep bench runs the noise bench's circuit from 3 to 8 GHz in 51 points, in the same run as the table. The least NF over 3 to 8 GHz is 3.08 dB at 5.2 GHz (tt), 3.84 dB at 5.2 GHz (ss_hot), 2.55 dB at 5.2 GHz (ss_cold), 2.35 dB at 5.3 GHz (ff_cold).
+The noise_sweep bench runs the noise bench's circuit from 3 to 8 GHz in 51 points, in the same run as the table. The least NF over 3 to 8 GHz is 3.12 dB at 5.2 GHz (tt), 3.88 dB at 5.2 GHz (ss_hot), 2.58 dB at 5.2 GHz (ss_cold), 2.38 dB at 5.3 GHz (ff_cold).
 
 ## Input stage and the Cc/Cgs ratio
 
@@ -115,14 +115,14 @@ The selftest bench on the extracted core takes the low margin as rep less det an
 
 | Case | Threshold (mV) | Trip sigma (mV) | Low margin (mV) | Low margin (sigma) | High margin (mV) | High margin (sigma) | Pass |
 |---|---|---|---|---|---|---|---|
-| tt | 189.3 | 4.23 | 134.8 | 31.8 | 433.4 | 102.4 | 1 |
-| ss_hot | 177.9 | 3.65 | 160.1 | 43.8 | 47.7 | 13.1 | 1 |
-| ss_cold | 174.2 | not run | 115.0 |  | 456.8 |  | 1 |
-| ff_cold | 202.7 | 5.15 | 50.2 | 9.7 | 882.3 | 171.2 | 1 |
-| ss_hot, ibias 110 uA |  | 4.33 | 191.4 | 44.2 | 69.7 | 16.1 | 1 |
-| ff_cold, ibias 90 uA |  | 4.38 | 57.9 | 13.2 | 867.3 | 198.1 | 1 |
+| tt | 189.6 | 4.81 | 135.3 | 28.1 | 423.5 | 88.0 | 1 |
+| ss_hot | 179.0 | 4.22 | 160.0 | 37.9 | 44.2 | 10.5 | 1 |
+| ss_cold | 176.1 | not run | 115.5 |  | 445.7 |  | 1 |
+| ff_cold | 203.0 | 5.81 | 51.6 | 8.9 | 880.8 | 151.6 | 1 |
+| ss_hot, ibias 110 uA |  | 4.92 | 191.4 | 38.9 | 66.3 | 13.5 | 1 |
+| ff_cold, ibias 90 uA |  | 4.98 | 59.0 | 11.8 | 860.6 | 172.7 | 1 |
 
-The plot shows the transient at tt from the selftest_trace bench of the same run, on the extracted core. The shaded windows (190 to 228 ns and 390 to 428 ns) are where the selftest bench averages det and rep for the margins, just before each sample.
+The plot shows the transient at tt from the selftest_trace bench of the same run, on the extracted core. The shaded windows (190 to 228 ns and 350 to 388 ns) are where the selftest bench averages det and rep for the margins. Each ends 2 ns before the clk edge on which the sequencer captures cmp (230 and 390 ns).
 
 ![Self-test transient at tt](datasheet_selftest.png)
 
@@ -130,7 +130,7 @@ The plot shows the transient at tt from the selftest_trace bench of the same run
 
 The behavioural model (model/lna.va) stands in for the LNA in system simulations. It is a tanh input stage followed by a tanh gain stage, and the model bench fits its parameters at each corner to the extracted core. Its two-tone IIP3 and output 1 dB point are in the table. doc/iip3.md (`make iip3`) gives the two-tone IIP3 of the extracted core at every corner.
 
-The plot sweeps the model card that the model bench fitted at tt (build/records/datasheet/extracted/spec/model/tt/lna_model.txt), with ngspice on the decks that scripts/datasheet.py writes into build/records/datasheet/linearity. Its lines, taken at -40 dBm a tone, meet at an IIP3 of -9.6 dBm, and the output 1 dB point is -2.5 dBm. The model bench itself reads -9.6 dBm and -2.5 dBm at tt.
+The plot sweeps the model card that the model bench fitted at tt (build/records/datasheet/extracted/spec/model/tt/lna_model.txt), with ngspice on the decks that scripts/datasheet.py writes into build/records/datasheet/linearity. Its lines, taken at -40 dBm a tone, meet at an IIP3 of -9.6 dBm, and the output 1 dB point is -2.6 dBm. The model bench itself reads -9.6 dBm and -2.6 dBm at tt.
 
 ![Model linearity at tt](datasheet_linearity.png)
 
@@ -138,7 +138,7 @@ The plot sweeps the model card that the model bench fitted at tt (build/records/
 
 With gain_step high, lna_ctrl switches an rppd leg across the first tank, which lowers S21 by about 10 dB and leaves the input match almost as it is.
 
-On the extracted core the step is 9.34 to 10.66 dB over the four corners, the worst S11 from 5.0 to 5.4 GHz in low gain is -13.0 dB and the least K is 1600 (sparam bench of the run above).
+On the extracted core the step is 9.33 to 10.66 dB over the four corners, the worst S11 from 5.0 to 5.4 GHz in low gain is -13.2 dB and the least K is 1602 (sparam bench of the run above).
 
 doc/gain_step.md (`make gain-step`) lists S21, NF, S11 and the output 1 dB point in both modes at every corner.
 
@@ -166,9 +166,9 @@ The design starts from "Design of a Low Power Capacitor Cross-Coupled Common-Gat
 |---|---|---|---|---|
 | Process | 0.18 um CMOS | IHP SG13G2, sg13_lv MOS | IHP SG13G2, sg13_lv MOS | Verilog-A |
 | Supply (V) | 1.8 | 1.2 | 1.2 |  |
-| Gain, S21 at 5.2 GHz (dB) | 17.4 | 17.22 | 16.39 | 17.07 |
-| NF at 5.2 GHz (dB) | 2.7 | 3.08 | 3.17 | 3.08 |
-| S11 at 5.2 GHz (dB) | -13.9 | -15.1 | -15.2 | -16.5 |
-| Supply power (mW) | 5.2 | 7.71 |  |  |
+| Gain, S21 at 5.2 GHz (dB) | 17.4 | 17.13 | 16.38 | 16.98 |
+| NF at 5.2 GHz (dB) | 2.7 | 3.12 | 3.17 | 3.12 |
+| S11 at 5.2 GHz (dB) | -13.9 | -15.3 | -15.2 | -16.8 |
+| Supply power (mW) | 5.2 | 7.68 |  |  |
 
 The paper stacks its CS stage on the CG stage to reuse one current (section II, part 2-4) at 1.8 V, while our two stages draw their own currents from 1.2 V, so our supply power is higher. Our schematic column uses the off-core inductors tuned for the extracted core, so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
