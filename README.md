@@ -22,7 +22,7 @@ The core (input stage, gain stage and bias) is drawn in Magic as an RF floorplan
 
 ## Results
 
-The extracted figures come from `signoff run signoff/bogfern_lna.toml` on commit bbf73e1, which ended SIGNOFF PASS with 46 of 46 spec items and its three planted faults caught. The clean-clone CI run of these circuits is named under Getting started. Every row simulates the extraction of lna_core (capacitance only, fingers merged) with the series resistance of its RF paths and gates, each at the larger of the layout's listing and Magic's high-end extraction (doc/resistance.md), and the schematics of the other blocks, which is why signoff marks each row "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same commit. Both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
+The extracted figures come from `signoff run signoff/bogfern_lna.toml` on commit bbf73e1, which ended SIGNOFF PASS with 46 of 46 spec items and its three planted faults caught. `.ci/run` on a clean clone of commit 6ab4b5b (the same circuits, with records and documents rerun) with an empty HOME ended SIGNOFF PASS for both configurations with the same figure in every row, in 1175 s of wall time and 8152 s of CPU on 8 cores. The later commits change only documents and comments. Every row simulates the extraction of lna_core (capacitance only, fingers merged) with the series resistance of its RF paths and gates, each at the larger of the layout's listing and Magic's high-end extraction (doc/resistance.md), and the schematics of the other blocks, which is why signoff marks each row "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on the same commit. Both use the off-core inductors tuned for the extracted core (Ld 5.2 nH, Lo 3.85 nH), so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
 
 | Row | Limit | tt sch. | tt ext. | ss_hot sch. | ss_hot ext. | ss_cold sch. | ss_cold ext. | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ lna_core is 25,857 um² (about 126 by 206 um, `make layout`), drawn as an RF flo
 
 The project needs the sign-off command `signoff`, which is installed on the chip machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with the XSPICE d_cosim shim for Icarus, xschem, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with venv. `make` builds the xschem netlists, the sequencer for co-simulation, the layout of lna_core, its extraction with merged fingers and a Python venv with numpy, scikit-rf, klayout and pytest.
 
-Run the sign-off (about 18 minutes on 8 cores, about 7,600 s of CPU):
+Run the sign-off (about 20 minutes on 8 cores, about 8,100 s of CPU):
 
     make signoff
 
