@@ -124,24 +124,24 @@ def read_paths(lines):
     return paths, devices
 
 
-def read_used(lines):
-    """{path: ohm used} from the comparison of the listing with Magic's extraction."""
-    used = {}
+def read_comparison(lines):
+    """{path: (listing, Magic or None, used, budget)} from the comparison with Magic's extraction."""
+    rows = {}
     for line_number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
         if len(fields) != 7:
             raise NetlistError(f"comparison line {line_number}: expected 7 columns: '{line}'")
-        used[fields[0]] = number(fields[5])
-    return used
+        rows[fields[0]] = (number(fields[3]), None if fields[4] == "-" else number(fields[4]),
+                           number(fields[5]), number(fields[6]))
+    return rows
 
 
-def read_listing(lines, comparison=None):
+def read_listing(lines, used=None):
     """{(device, terminal): ohm} and {device: [nets]} from a resistance listing, each path taken at
-    the figure the comparison uses for it when one is given."""
+    its figure in used ({path: ohm}) when that is given."""
     paths, devices = read_paths(lines)
-    used = read_used(comparison) if comparison is not None else None
     if used is not None and set(used) != {path["name"] for path in paths}:
         raise NetlistError("the comparison and the listing name different paths")
     totals = {}
@@ -161,9 +161,9 @@ def extracted_net(name, nets):
     return found[0]
 
 
-def insert_resistance(lines, listing, comparison=None):
+def insert_resistance(lines, listing, used=None):
     """Put each device terminal's summed path resistance in series at that terminal."""
-    totals, devices = read_listing(listing, comparison)
+    totals, devices = read_listing(listing, used)
     parsed = [line.split() for line in lines]
     nets = {node for fields in parsed if fields and fields[0][0] in "XxCc"
             for node in fields[1:5] if "=" not in node}
@@ -215,8 +215,11 @@ def main():
             raise NetlistError(f"{source} holds no subcircuit")
         merged = merge(lines)
         if listing is not None:
-            merged = insert_resistance(merged, listing.read_text().splitlines(),
-                                       comparison.read_text().splitlines() if comparison else None)
+            used = None
+            if comparison is not None:
+                compared = read_comparison(comparison.read_text().splitlines())
+                used = {name: row[2] for name, row in compared.items()}
+            merged = insert_resistance(merged, listing.read_text().splitlines(), used)
     except (OSError, UnicodeDecodeError) as error:
         sys.exit(f"merge_fingers.py: cannot read {error.filename or source}: {error}")
     except NetlistError as error:
