@@ -334,7 +334,7 @@ foreach x {-24.4 -23.0 -21.6 -20.2} { foreach s {1 -1} { put [passive Rs] $s*$x 
 
 # TopMetal1 risers to the next caps, near input band stubs, output labels. A taller riser or a
 # wider drain plate meets the budget of o1 and o2 but adds their tanks more capacitance than the
-# resistance it saves is worth (note on the output band capacitance).
+# resistance it saves is worth (note on the wider output risers).
 foreach {stage cap top xn1 xn2 out} [list $s1 Ck 27.0 6 20 o1 $s2 Co 78.0 9.5 18.5 o2] {
     lassign $stage sp1 sp2 op1 op2
     foreach {x1 x2 y1 y2 net units} [list -27.3 -17.44 $op1 $op2 ${out}_p {-14.7 14.7} \
