@@ -63,7 +63,8 @@ kit-rules:
 # lna_core from the kit's Magic generators; Magic leaves EXTBlock off rppd, so KLayout adds it.
 # The resistance listing counts the cuts that Magic wrote under each RF path the script recorded.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/lna_core.gds
+SELFTEST := lna_loopback lna_detector lna_comparator lna_ctrl
+layout: build/layout/lna_core.gds $(SELFTEST:%=build/layout/%.gds)
 build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py layout/rf_resistance.py
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag
@@ -73,6 +74,16 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py layout/rf_resi
 	klayout -zz -rd gds=$@ -r layout/extblock.py
 	klayout -zz -rd gds=$@ -rd records=build/layout/lna_core_paths.txt \
 	  -rd out=build/layout/lna_core_resistance.txt -r layout/rf_resistance.py || { rm -f $@; exit 1; }
+
+# the self-test blocks, each drawn in a folder of its own so that their device cells never meet
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout/$*
+	rm -f build/layout/$*/*.mag $@
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep -q "$* bbox" build/layout/$*/magic.log || { tail -20 build/layout/$*/magic.log; exit 1; }
+	mv build/layout/$*/$*.gds $@
+	klayout -zz -rd gds=$@ -r layout/extblock.py
 
 # Magic's resistance extraction of the core in the kit's high-end style (about 2 s), reduced to
 # every path of the listing
