@@ -65,7 +65,7 @@ kit-rules:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SELFTEST := lna_loopback lna_detector lna_comparator lna_ctrl
 layout: build/layout/lna_core.gds $(SELFTEST:%=build/layout/%.gds)
-build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py layout/rf_resistance.py
+build/layout/lna_core.gds: layout/lna_core.tcl layout/draw.tcl layout/extblock.py layout/rf_resistance.py
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
@@ -76,7 +76,7 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py layout/rf_resi
 	  -rd out=build/layout/lna_core_resistance.txt -r layout/rf_resistance.py || { rm -f $@; exit 1; }
 
 # the self-test blocks, each drawn in a folder of its own so that their device cells never meet
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/layout/$*
 	rm -f build/layout/$*/*.mag $@
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 \
