@@ -64,7 +64,7 @@ kit-rules:
 # The resistance listing counts the cuts that Magic wrote under each RF path the script recorded.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SELFTEST := lna_loopback lna_detector lna_comparator lna_ctrl
-layout: build/layout/lna_core.gds $(SELFTEST:%=build/layout/%.gds)
+layout: build/layout/lna_core.gds $(SELFTEST:%=build/layout/%.gds) $(SELFTEST:%=build/lef/%.lef) build/lef/lna_core.lef
 build/layout/lna_core.gds: layout/lna_core.tcl layout/draw.tcl layout/extblock.py layout/rf_resistance.py
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag
@@ -84,6 +84,15 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@grep -q "$* bbox" build/layout/$*/magic.log || { tail -20 build/layout/$*/magic.log; exit 1; }
 	mv build/layout/$*/$*.gds $@
 	klayout -zz -rd gds=$@ -r layout/extblock.py
+
+# LEF abstracts for an integrator, read back from each cell's GDS
+build/lef/%.lef: build/layout/%.gds layout/lef.tcl
+	@mkdir -p build/lef/$*
+	rm -f $@
+	cd build/lef/$* && CELL=$* GDS=$(CURDIR)/$< magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep -q "$* lef written" build/lef/$*/magic.log || { tail -20 build/lef/$*/magic.log; exit 1; }
+	mv build/lef/$*/$*.lef $@
 
 # Magic's resistance extraction of the core in the kit's high-end style (about 2 s), reduced to
 # every path of the listing
