@@ -143,6 +143,11 @@ iip3: all
 resistance: all
 	$(PYTHON) scripts/resistance.py
 
+# the self-test on copies of the netlists, each with one defect, at tt and ss_hot
+.PHONY: coverage
+coverage: all
+	$(PYTHON) scripts/coverage.py
+
 .PHONY: cc-sweep
 cc-sweep: all
 	$(PYTHON) scripts/cc_sweep.py
