@@ -33,6 +33,8 @@ vstep step_drive 0 {low_gain*vdd}
 rstep step_drive gain_step 50
 vrst rst_drive 0 pwl(0 0 20n 0 20.2n {vdd})
 rrst rst_drive rst_n 50
-vclk clk_drive 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+* clk at 50 MHz unless a record sets clk_period
+.param clk_period=20n
+vclk clk_drive 0 pulse(0 {vdd} 10n 200p 200p {clk_period/2-200p} {clk_period})
 rclk clk_drive clk 50
 xdut rfin_p rfin_n rfout_p rfout_n tone ibias test_en gain_step rst_n clk level pass done vb_cg vdd 0 lna_macro
