@@ -107,13 +107,19 @@ build/layout/lna_core_magic.txt: build/layout/lna_core.gds build/layout/lna_core
 # signoff's extraction of the core with each transistor's fingers merged into one device, and the
 # series resistance of each RF path at the larger of the listing's and Magic's figure; the bare
 # copy leaves them out
-extracted: build/extracted/lna_core_merged.spice
+extracted: build/extracted/lna_core_merged.spice $(SELFTEST:%=build/extracted/%_merged.spice)
 build/extracted/lna_core_merged.spice: build/layout/lna_core.gds build/layout/lna_core_resistance.txt build/layout/lna_core_magic.txt $(NETLISTS) scripts/merge_fingers.py build/venv/.done
 	rm -f $@ build/extracted/lna_core_bare.spice
 	signoff extract signoff/bogfern_lna_core.toml lna_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_bare.spice
 	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice $@ build/layout/lna_core_resistance.txt \
 	  build/layout/lna_core_magic.txt
+
+# the self-test blocks' extractions, fingers merged as the core's
+build/extracted/%_merged.spice: build/layout/%.gds $(NETLISTS) scripts/merge_fingers.py build/venv/.done
+	rm -f $@
+	signoff extract signoff/bogfern_lna_selftest.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # p and n capacitance of every RF net within 10%
 symmetry: extracted

@@ -11,6 +11,7 @@ CROSSINGS = {
     "ff_cold_wcs": "ff, 1.32 V, -40 C, wcs passives, 110 uA",
 }
 BALUN = {"tt": "tt, 1.2 V, 27 C, 100 uA", "ss_hot": "ss, 1.08 V, 85 C, wcs passives, 90 uA"}
+SLOW_CLOCK = {"ff_cold": "ff, 1.32 V, -40 C, bcs passives, 110 uA"}
 LIMITS = {"s21_db": (12, None), "nf_db": (None, 4.5), "s11_max_db": (None, -8),
           "k_min": (1, None), "delta_max": (None, 1), "settle_us": (None, 2),
           "gain_db": (12, None), "det_rise_mv": (40, None), "pass": (1, None), "done": (1, None)}
@@ -34,6 +35,8 @@ def main():
                                 corners, "crossings/corners", "--samples", "0")
     balun, _ = simulate(CONFIG, ["selftest"], list(BALUN), "crossings/balun",
                         "--at", "antenna_ohm=50", "--samples", "0")
+    slow, _ = simulate(CONFIG, ["selftest"], list(SLOW_CLOCK), "crossings/slow_clock",
+                       "--at", "clk_period=200e-9", "--samples", "0")
 
     rows = []
     for corner in corners:
@@ -58,6 +61,14 @@ def main():
                           f"{mark('pass', passed)} | {low:.1f} | {high:.1f} | "
                           f"{h_over_t(rise, high):.2f} |")
 
+    slow_rows = []
+    for corner, words in SLOW_CLOCK.items():
+        point = {"clk_period": 200e-9}
+        cells = [figure(slow, "selftest", corner, name, **point)
+                 for name in ("det_rise_mv", "pass", "low_margin_mv", "high_margin_mv")]
+        slow_rows.append(f"| {corner} | {words} | {mark('det_rise_mv', cells[0])} | "
+                         f"{mark('pass', cells[1])} | {cells[2]:.1f} | {cells[3]:.1f} |")
+
     write_page("crossings", "Crossings", "crossings", [
         "The sign-off corners pair slow transistors with wcs passives and fast ones with bcs. "
         "These runs take each block's shortest bench once to the corners that the specification's "
@@ -78,6 +89,13 @@ def main():
         ["| Corner | Conditions | Rise (mV) | Pass | Low margin (mV) | High margin (mV) | H/T |",
          "|---|---|---|---|---|---|---|",
          *balun_rows],
+        "## Self-test with clk at 5 MHz",
+        "At ff_cold the low decision binds. With clk at 5 MHz every wait is ten times longer, so "
+        "the low reading has settled fully before its capture and the low margin is the detector's "
+        "settled one.",
+        ["| Corner | Conditions | Rise (mV) | Pass | Low margin (mV) | High margin (mV) |",
+         "|---|---|---|---|---|---|",
+         *slow_rows],
     ])
 
 
