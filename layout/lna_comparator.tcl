@@ -1,15 +1,11 @@
-# lna_comparator: placed below the detector, left of the core, with cmp towards lna_ctrl
-
-# Three rows, top down: the input pair in its own n-well on tail, the pMOS mirror, the nMOS loads.
-# det and rep enter on the top, ib_cmp on the right (from the core's bias ports), en, enb and cmp
-# leave at the bottom.
+# lna_comparator: the macro places it under the detector, left of the core, with lna_ctrl below
 
 drc off
 undo disable
 source [file join [file dirname [info script]] draw.tcl]
 
-# One device cell, placed with its active area centred at y. side 1 puts the gate contact on top,
-# -1 below. Returns the x of each source and drain strip, the strips' y span and the gate bar's.
+# Device cell with its active area centred at y, gate contact on top (side 1) or below (-1).
+# Returns the strips' x, the strips' y span and the gate bar's, as the generator draws them.
 proc mos {kind w l nf x y side} {
     set x [expr $x]; set y [expr $y]
     set name [string map {. p} ${kind}_${w}_${l}_${nf}_[expr {$side > 0 ? "t" : "b"}]]
@@ -19,12 +15,12 @@ proc mos {kind w l nf x y side} {
     set pitch [expr {$l + 0.38}]
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} { lappend strips [expr {$x - $nf * $pitch / 2.0 + $k * $pitch}] }
-    set edge [expr {$y + $side * $w / 2.0}]
+    set bar [expr {$y + $side * ($w / 2.0 + 0.22)}]
     return [list $strips [expr {$y - $w / 2.0 + 0.07}] [expr {$y + $w / 2.0 - 0.07}] \
-        [expr {min($edge + $side * 0.14, $edge + $side * 0.3)}] [expr {max($edge + $side * 0.14, $edge + $side * 0.3)}]]
+        [expr {$bar - 0.08}] [expr {$bar + 0.08}]]
 }
 
-# Metal1 strip extension, Metal1 to Metal2 pad, Metal2 drop onto a Metal3 track
+# strip extension, pad, drop onto a track
 proc strip {x y1 y2} { rect m1 $x-0.13 $y1 $x+0.13 $y2 }
 proc pad {x1 y1 x2 y2} { stack 1 2 $x1 $y1 $x2 $y2 }
 proc drop {x y1 y2} {
@@ -79,12 +75,11 @@ tie n -7.6 -7.2 10.2 -6.6
 foreach x {-7.6 9.6} { tie n $x -11.8 $x+0.6 -6.6 }
 set track {ib_cmp -13.15 en -14.05 o1 -14.95 cmp -15.85 enb -16.75}
 
-# MPS0 and MP0 on ib_cmp (MP0 a diode), MP1 the tail source, MP4 the second-stage load
+# pMOS devices, sources up to the tie
 foreach {device w l nf x} {MPS0 1 0.13 1 -6.0 MP0 4 1 1 -3.6 MP1 8 1 2 0.0 MP4 8 1 2 4.0 MPS1 1 0.13 1 6.6 MP5 2 0.13 1 8.6} {
     set finger [expr {double($w) / $nf}]
     lassign [mos pmos $finger $l $nf $x $yt-$finger/2.0 -1] strips s1 s2 g1 g2
     set $device [list $strips $s1 $s2 $g1 $g2]
-    # sources up to the tie: the left strip, or both outer strips
     foreach k [expr {$nf == 2 ? {0 2} : {0}}] { strip [lindex $strips $k] $s2-0.1 -7.2 }
 }
 
@@ -98,7 +93,7 @@ foreach {device gate drain} {MPS0 en ib_cmp MPS1 en o1 MP5 o1 cmp} {
     pad $xg-0.2 $g1-0.34 $xg+0.2 $g2-0.06
     drop $xg $g1-0.14 [dict get $track $gate]
 }
-# long devices: MP0's drain joins its gate bar, MP1's middle strip rises to the tail bar
+# long devices; MP0's drain joins its gate bar
 lassign $MP0 strips s1 s2 g1 g2
 rect m1 [lindex $strips 1]-0.13 $g1 [lindex $strips 1]+0.13 $s1+0.1
 foreach {device xg} {MP0 -3.6 MP1 0.0 MP4 3.2} {
@@ -106,6 +101,7 @@ foreach {device xg} {MP0 -3.6 MP1 0.0 MP4 3.2} {
     pad $xg-0.2 $g1-0.35 $xg+0.2 $g2-0.06
     drop $xg $g1-0.15 [dict get $track ib_cmp]
 }
+# tail strap from MP1's middle strip
 lassign $MP1 strips s1 s2
 pad -0.4 $s2-0.8 0.4 $s2
 rect m2 -0.4 $s2-0.8 0.4 -3.3
@@ -119,7 +115,8 @@ set yb -23.9
 tie p -10.5 -25.1 17.2 -24.5
 foreach x {9.6 16.6} { tie p $x -24.5 $x+0.6 -21.5 }
 
-# MN1 and MN2 side by side between short dummies of their width (5.6 by 1 um, area only)
+# nMOS devices, MN1 and MN2 side by side between dummies, sources down to the rail.
+# The dummies are 5.6 by 1 um: the loads' width, shorter to save area.
 foreach {device w l nf x sources} {Dl 5.6 1 1 -8.1 {0 1} MN1 5.6 5.6 1 -3.5 0 MN2 5.6 5.6 1 3.5 1
         Dr 5.6 1 1 8.1 {0 1} MNS1 1 0.13 1 11.2 0 MN3 1.4 0.7 2 13.4 {0 2} MN5 1 0.13 1 15.6 0} {
     lassign [mos nmos $w $l $nf $x $yb+$w/2.0 1] strips s1 s2 g1 g2
@@ -131,12 +128,12 @@ foreach {device w l nf x sources} {Dl 5.6 1 1 -8.1 {0 1} MN1 5.6 5.6 1 -3.5 0 MN
     }
 }
 
-# the mirror: MN1's drain to the joined gate bars, na and nb pads where the Metal4 drops land
+# mirror, with the na and nb landings
 lassign $MN1 strips s1 s2 g1 g2
 rect m1 [lindex $strips 1]-0.13 $s2-0.1 [lindex $strips 1]+0.13 $g2
 rect m1 -0.51 $g1 0.51 $g2
 foreach x {-0.51 0.51} { stack 1 4 $x-0.25 -19.2 $x+0.25 -18.7 }
-# nb on Metal3 to MNS1's drain and MN3's gate
+# nb on to MNS1 and MN3
 rect m3 0.26 -19.2 12.9 -18.7
 
 lassign $MNS1 strips s1 s2 g1 g2
