@@ -75,6 +75,9 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/draw.tcl layout/extblock.p
 	klayout -zz -rd gds=$@ -rd records=build/layout/lna_core_paths.txt \
 	  -rd out=build/layout/lna_core_resistance.txt -r layout/rf_resistance.py || { rm -f $@; exit 1; }
 
+build/layout/lna_core_resistance.txt: build/layout/lna_core.gds
+	@test -f $@
+
 # the self-test blocks, each drawn in a folder of its own so that their device cells never meet
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/layout/$*
