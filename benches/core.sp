@@ -27,8 +27,8 @@ xls2 rfin_n 0 lna_inductor l=2.7n
 * inductors as in lna_top
 xld1 vdd o1_p lna_inductor l=5.2n
 xld2 vdd o1_n lna_inductor l=5.2n
-xlo1 vdd o2_p lna_inductor l=3.85n
-xlo2 vdd o2_n lna_inductor l=3.85n
+xlo1 vdd o2_p lna_inductor l=3.65n
+xlo2 vdd o2_n lna_inductor l=3.65n
 cpad1 rfin_p 0 150f
 cpad2 rfin_n 0 150f
 rload rfout_p rfout_n 100

@@ -5,6 +5,8 @@
 .include ../spice/lna_cells.spice
 .include ../spice/lna_macro.spice
 .param vdd=1.2 ibias=100e-6
+* KLU, because the extracted blocks' coupling fills in the default solver's matrix
+.options klu
 * -30 dBm available from 100 ohm: 28.3 mV peak differential EMF, 14.1 mV a side
 .param vsrc=14.14e-3
 

@@ -4,6 +4,8 @@
 .lib cornerCAP.lib cap_typ
 .include ../spice/lna_cells.spice
 .param vdd=1.2 ibias=100e-6
+* KLU, because the extracted blocks' coupling fills in the default solver's matrix
+.options klu
 
 * det at the opposite tone, as distances from the trip in mV, from the selftest
 * bench at the corner

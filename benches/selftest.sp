@@ -2,8 +2,9 @@
 .include selftest_setup.spice
 
 * trap, because gear damps the 5.2 GHz swing; 8 ps keeps CI within its CPU
-* budget at 1 to 2% of error, as the note Self-test integration step shows
-.options method=trap
+* budget at 1 to 2% of error, as the note Self-test integration step shows;
+* KLU, because the extracted blocks' coupling fills in the default solver's matrix
+.options method=trap klu
 
 .csparam clk_period={clk_period}
 .control

@@ -1,8 +1,8 @@
 * bogfern-lna self-test transient, det, rep and the sequencer pins
 .include selftest_setup.spice
 
-* trap at 8 ps, as in the selftest bench
-.options method=trap
+* trap at 8 ps and KLU, as in the selftest bench
+.options method=trap klu
 
 .control
 set num_threads=1

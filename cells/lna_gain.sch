@@ -11,7 +11,7 @@ T {Rb: 10 kohm gate feed} -300 10 0 0 0.2 0.2 {}
 T {M3, M4: 1.6 mA, gm about 17 mS} 60 40 0 0 0.2 0.2 {}
 T {Rs: four 380 ohm units in parallel, 95 ohm, sets the gain} 60 240 0 0 0.2 0.2 {}
 T {M5, M6: gates at vdd, same density as the bias replica} 60 -160 0 0 0.2 0.2 {}
-T {Co: 155 fF series match, Lo of 3.85 nH centres its reactance} 60 -390 0 0 0.2 0.2 {}
+T {Co: 155 fF series match, Lo of 3.65 nH centres its reactance} 60 -390 0 0 0.2 0.2 {}
 T {Rst: 260 ohm gain-step leg, same rppd as Rp so the 10 dB step tracks it} 660 -560 0 0 0.2 0.2 {}
 T {Mst: on with step_b low, 65 ohm at ss_hot, 14% of Rst1 plus Rst2} 660 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -150 -400 0 0 {name=Rp1 w=1e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

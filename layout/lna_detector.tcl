@@ -111,12 +111,13 @@ proc series {key x0 step ytop {flip 0}} {
     return [list $x0 [expr {$yc - $side * $yh}] $xl [expr {$yc + $last * $yh}]]
 }
 
-proc capacitor {side} {
-    set name cap_[string map {. p} $side]
-    if {$side > 2} { return [cell $name cap [list w $side l $side doports 0]] }
+proc capacitor {side {length {}}} {
+    if {$length eq {}} { set length $side }
+    set name cap_[string map {. p} $side]_[string map {. p} $length]
+    if {$side > 2} { return [cell $name cap [list w $side l $length doports 0]] }
     # the kit's generator leaves the Vmim out of a 1.2 um cap, so it is painted here
     if {$name ni [cellname list allcells]} {
-        cell $name cap [list w $side l $side doports 0]
+        cell $name cap [list w $side l $length doports 0]
         load $name -silent
         setbox -0.6 -0.6 0.6 0.6
         paint mimcc
@@ -149,9 +150,10 @@ foreach s {1 -1} {
     rect m3 -$s*11.0 $s*1.005-0.23 $s*21.0 $s*1.005+0.23
 }
 
-# divider: C1 of each side, its C2 and the replica's caps in a column outside it, mirrored
+# divider: C1 of each side, its C2 and the replica's caps in a column outside it, mirrored.
+# C1 is 24 um tall for the 15 fF that the drawn wiring puts on gp and gn.
 foreach s {1 -1} gate {gp gn} replica {grp grn} {
-    put [capacitor 14] $s*9.0 23.5
+    put [capacitor 14 24] $s*9.0 28.5
     put [capacitor 1.2] $s*19.0 30.0
     put [capacitor 1.2] $s*19.0 24.0
     put [capacitor 1.2] $s*19.0 18.0
@@ -201,15 +203,15 @@ foreach s {1 -1} gate {gp gn} replica {grp grn} {
 
 # supplies: vdd on Metal5 and vss on Metal4 down both edges
 foreach s {1 -1} {
-    rect m5 $s*21.6 -62.5 $s*22.6 40.0
-    rect m4 $s*22.9 -62.5 $s*23.9 40.0
+    rect m5 $s*21.6 -62.5 $s*22.6 50.0
+    rect m4 $s*22.9 -62.5 $s*23.9 50.0
 }
 
 # gain-stage drains on TopMetal1 to the C1 top plates, the same turns on both sides
-rect m6 2.2 35.0 24.2 36.64
-rect m6 2.2 30.0 3.84 36.64
-rect m6 -3.84 38.3 24.2 39.94
-rect m6 -3.84 30.0 -2.2 39.94
+rect m6 2.2 45.0 24.2 46.64
+rect m6 2.2 40.0 3.84 46.64
+rect m6 -3.84 48.3 24.2 49.94
+rect m6 -3.84 40.0 -2.2 49.94
 
 # bias lines between the array and MB, out to the east edge
 rect m3 -18.2 -15.2 24.2 -14.8
@@ -323,8 +325,8 @@ foreach s {-1 1} net {det rep} {
 rect m3 -11.5 -62.2 11.5 -61.8
 
 # ports
-label_port gd_p m6 23.9 35.82
-label_port gd_n m6 23.9 39.12
+label_port gd_p m6 23.9 45.82
+label_port gd_n m6 23.9 49.12
 label_port en m3 23.9 $y0+1.4
 label_port ib_det m3 23.9 -15.0
 label_port ib_off m3 23.9 -15.8

@@ -10,8 +10,8 @@ xls1 rfin_p vss lna_inductor l=2.7n
 xls2 rfin_n vss lna_inductor l=2.7n
 xld1 vdd o1_p lna_inductor l=5.2n
 xld2 vdd o1_n lna_inductor l=5.2n
-xlo1 vdd o2_p lna_inductor l=3.85n
-xlo2 vdd o2_n lna_inductor l=3.85n
+xlo1 vdd o2_p lna_inductor l=3.65n
+xlo2 vdd o2_n lna_inductor l=3.65n
 
 * wires from the core to the pads, inductors and detector, estimated
 cw1 rfin_p vss 15f
