@@ -42,15 +42,15 @@ foreach {role x} {dummy -7.0 A -4.2 B -1.4 B 1.4 A 4.2 dummy 7.0} {
         continue
     }
     lappend tail_strips $outer
-    # gates up to the det and rep lines, drains down to the na and nb bars
+    # gates up to the det and rep lines, drains down to the na and nb bars, 0.75 um apart
     set yg [expr {$role eq "A" ? 3.05 : 2.15}]
     rect m1 $x-0.25 $g1 $x+0.25 $yg+0.25
     pad $x-0.25 $yg-0.25 $x+0.25 $yg+0.25
-    set yd [expr {$role eq "A" ? -1.75 : -2.55}]
+    set yd [expr {$role eq "A" ? -1.55 : -2.8}]
     strip $inner $yd $s1
     pad $inner-0.25 $yd-0.25 $inner+0.25 $yd+0.25
 }
-foreach y {3.05 2.15 -1.75 -2.55} { rect m2 -4.45 $y-0.25 4.45 $y+0.25 }
+foreach y {3.05 2.15 -1.55 -2.8} { rect m2 -4.45 $y-0.25 4.45 $y+0.25 }
 foreach x $tail_strips { strip $x -3.4 -1.0 }
 
 # tail: the bar under the pair is the well's own tie, with ties up both sides
@@ -58,10 +58,12 @@ rect nwell -9.5 -4.3 9.5 1.6
 tie n -9.1 -3.9 9.1 -3.3
 foreach s {-1 1} { tie n $s*8.6 -3.9 $s*9.1 1.2 }
 
-# na and nb: mirror-image Metal4 drops from the bars to the loads, the same length
-foreach x {-0.51 0.51} ybar {-1.75 -2.55} {
+# na and nb: mirror-image Metal4 drops from the bars to the loads, 4 um apart and clear of the
+# tail strap, because nb is the first stage's slow node
+foreach x {-2.0 2.0} ybar {-1.55 -2.8} {
     stack 2 4 $x-0.25 $ybar-0.25 $x+0.25 $ybar+0.25
-    rect m4 $x-0.25 -19.2 $x+0.25 -1.5
+    rect m4 $x-0.25 -19.2 $x+0.25 $ybar+0.25
+    stack 3 4 $x-0.25 -19.2 $x+0.25 -18.7
 }
 
 # substrate tie between the wells, and down the left side to the vss rail
@@ -118,7 +120,7 @@ foreach x {9.6 16.6} { tie p $x -24.5 $x+0.6 -21.5 }
 # nMOS devices, MN1 and MN2 side by side between dummies, sources down to the rail.
 # The dummies are 5.6 by 1 um: the loads' width, shorter to save area.
 foreach {device w l nf x sources} {Dl 5.6 1 1 -8.1 {0 1} MN1 5.6 5.6 1 -3.5 0 MN2 5.6 5.6 1 3.5 1
-        Dr 5.6 1 1 8.1 {0 1} MNS1 1 0.13 1 11.2 0 MN3 1.4 0.7 2 13.4 {0 2} MN5 1 0.13 1 15.6 0} {
+        Dr 5.6 1 1 8.1 {0 1} MNS1 1 0.13 1 11.2 0 MN3 1 0.5 2 13.4 {0 2} MN5 1 0.13 1 15.6 0} {
     lassign [mos nmos $w $l $nf $x $yb+$w/2.0 1] strips s1 s2 g1 g2
     set $device [list $strips $s1 $s2 $g1 $g2]
     foreach k $sources { strip [lindex $strips $k] -24.5 $s1+0.1 }
@@ -132,8 +134,9 @@ foreach {device w l nf x sources} {Dl 5.6 1 1 -8.1 {0 1} MN1 5.6 5.6 1 -3.5 0 MN
 lassign $MN1 strips s1 s2 g1 g2
 rect m1 [lindex $strips 1]-0.13 $s2-0.1 [lindex $strips 1]+0.13 $g2
 rect m1 -0.51 $g1 0.51 $g2
-foreach x {-0.51 0.51} { stack 1 4 $x-0.25 -19.2 $x+0.25 -18.7 }
-# nb on to MNS1 and MN3
+foreach x {-0.51 0.51} { stack 1 3 $x-0.25 -19.2 $x+0.25 -18.7 }
+# na across to its drop; nb on to its drop, MNS1 and MN3
+rect m3 -2.25 -19.2 -0.26 -18.7
 rect m3 0.26 -19.2 12.9 -18.7
 
 lassign $MNS1 strips s1 s2 g1 g2

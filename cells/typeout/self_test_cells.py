@@ -47,7 +47,7 @@ comparator = [
     ('nmos', 'MN1', ['na', 'na', 'vss', 'vss'], ('5.6u', '5.6u', 1), 'long load, low gm, twice the area'),
     ('nmos', 'MN2', ['nb', 'na', 'vss', 'vss'], ('5.6u', '5.6u', 1), 'matches MN1'),
     ('nmos', 'MNS1', ['nb', 'enb', 'vss', 'vss'], ('1u', '0.13u', 1), 'second stage off with en low'),
-    ('nmos', 'MN3', ['o1', 'nb', 'vss', 'vss'], ('2.8u', '0.7u', 2), 'short, so nb swings a gate of 2 um2 only, W/L 4 because the short device has a higher threshold than MN1'),
+    ('nmos', 'MN3', ['o1', 'nb', 'vss', 'vss'], ('2u', '0.5u', 2), 'short, so nb swings a gate of 1 um2 only beside its 10 fF of drawn wiring, W/L 4 because the short device has a higher threshold than MN1'),
     ('pmos', 'MP4', ['vdd', 'ib_cmp', 'o1', 'vdd'], ('8u', '1u', 2), 'second stage load, 20 uA'),
     ('pmos', 'MPS1', ['vdd', 'en', 'o1', 'vdd'], ('1u', '0.13u', 1), 'holds cmp low with en low'),
     ('pmos', 'MP5', ['vdd', 'o1', 'cmp', 'vdd'], ('2u', '0.13u', 1), 'output inverter'),
