@@ -26,3 +26,11 @@ Two details of the tools were checked on the way.
 
 - A `.options method=trap` line in a deck overrides the `[spice] options = "method=gear"` of the configuration. Signoff writes its own `.option` line at the top of run.sp and the deck's lines after it. On the schematic core, a deck with `.options method=trap` gave exactly the figures of one that set `option method=trap` in its control block (146.54 and 483.46 mV at 6 ps), and not those of gear.
 - Without its fourth argument, `tran 12p 450n` gave exactly the figures of `tran 12p 450n 0 12p`, so the largest internal step is already tstep in these decks. The decks still give it, to make the step plain.
+
+## On the drawn self-test blocks
+
+Before the self-test rows ran on the four drawn blocks, we timed one self-test at tt on their merged extractions (commit 075ca00, `signoff sim signoff/bogfern_lna.toml selftest --corner tt --samples 0 -j 1`, which runs tt, the gain step and the two bias extremes one after another). The tt run took 185 s of wall time, beside a two-core sign-off of the self-test configuration for its first two minutes, and the four runs took 731 s of user time, about 183 s a run. With the loopback, comparator and lna_ctrl drawn and the detector from its schematic, a run had taken about 150 s, and the estimate from the table above for trap at 8 ps on the schematics is about 105 s. At 183 s the 77 self-test runs of a sign-off alone would take about 14,000 s of CPU.
+
+Cause: the coupling capacitances of the drawn detector fill in the default sparse solver's matrix. On a 60 ns copy of the tt deck with `rusage everything`, the matrix had 5,793 fill-in non-zeroes, factoring took 8.3 s of the 20.8 s and the number of time points did not change (7,544). Without the detector's coupling capacitances the fill-in was 1,686 and the run took 12.1 s, and with the detector from its schematic 11.9 s. The same deck with `.options klu` took 11.7 s with 1,027 fill-in non-zeroes.
+
+Choice: the selftest, selftest_unbiased, selftest_trace, macro and overdrive decks use KLU. At ss_hot the selftest deck read the same rise (186.01 mV) and margins (164.152 and 20.1789 mV) with KLU as with the sparse solver, on the drawn blocks before the detector's divider was mended. The noise decks keep the sparse solver, because KLU breaks `.noise`. On commit 12500a8 the same four-run command took 407 s of user time, about 102 s a run.
