@@ -29,7 +29,7 @@ Two details of the tools were checked on the way.
 
 ## On the drawn self-test blocks
 
-Before the self-test rows ran on the four drawn blocks, we timed one self-test at tt on their merged extractions (commit 075ca00, `signoff sim signoff/bogfern_lna.toml selftest --corner tt --samples 0 -j 1`, which runs tt, the gain step and the two bias extremes one after another). The tt run took 185 s of wall time, beside a two-core sign-off of the self-test configuration for its first two minutes, and the four runs took 731 s of user time, about 183 s a run. With the loopback, comparator and lna_ctrl drawn and the detector from its schematic, a run had taken about 150 s, and the estimate from the table above for trap at 8 ps on the schematics is about 105 s. At 183 s the 77 self-test runs of a sign-off alone would take about 14,000 s of CPU.
+Before the self-test rows ran on the four drawn blocks, we timed one self-test at tt on their merged extractions (commit 075ca00, `signoff sim signoff/bogfern_lna.toml selftest --corner tt --samples 0 -j 1`, which runs tt, the gain step and the two bias extremes one after another). The tt run took 185 s of wall time, beside a two-core sign-off of the self-test configuration for its first two minutes, and the four runs took 731 s of user time, about 183 s a run. With the loopback, comparator and lna_ctrl drawn and the detector from its schematic, a run had taken about 150 s, and the table above, which has no CPU figure for trap at 8 ps, puts a run on the schematics between 140 s (6 ps) and 71 s (12 ps). At 183 s the 77 self-test runs of a sign-off alone would take about 14,000 s of CPU.
 
 Cause: the coupling capacitances of the drawn detector fill in the default sparse solver's matrix. On a 60 ns copy of the tt deck with `rusage everything`, the matrix had 5,793 fill-in non-zeroes, factoring took 8.3 s of the 20.8 s and the number of time points did not change (7,544). Without the detector's coupling capacitances the fill-in was 1,686 and the run took 12.1 s, and with the detector from its schematic 11.9 s. The same deck with `.options klu` took 11.7 s with 1,027 fill-in non-zeroes.
 
