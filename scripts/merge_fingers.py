@@ -5,7 +5,9 @@ Magic writes every finger of a multi-finger transistor as its own device,
 which almost triples the device count of lna_core and the time of every
 transient. Fingers with the same model, length, gate, bulk and pair of
 source and drain nets become one device with their widths, junction areas
-and perimeters summed and ng set to their count. Every other line is kept.
+and perimeters summed and ng set to their count. A dummy with all four
+terminals on one net carries no current and no charge, so it is left out,
+and the header says how many were. Every other line is kept.
 
 The extraction holds capacitance only, so a resistance listing from the
 layout (path, net, device, terminal, ..., ohm) can be given as well: the
@@ -51,6 +53,7 @@ def merge(lines):
     groups = {}
     order = []
     kept = []
+    dropped = 0
     for line_number, line in enumerate(lines, 1):
         match = MOS.match(line)
         if not match:
@@ -60,6 +63,9 @@ def merge(lines):
             continue
         name, drain, gate, source, bulk, model, rest = match.groups()
         values = parameters(rest, line_number)
+        if drain == gate == source == bulk:
+            dropped += 1
+            continue
         if number(values.get("ng", "1")) != 1:
             raise NetlistError(f"line {line_number}: {name} already has several fingers")
         key = (model.lower(), values["l"], gate, bulk, frozenset((drain, source)))
@@ -87,7 +93,7 @@ def merge(lines):
                        f"ad={group['area'][drain] * 1e12:.6g}p as={group['area'][source] * 1e12:.6g}p "
                        f"pd={group['perimeter'][drain] * 1e6:.6g}u ps={group['perimeter'][source] * 1e6:.6g}u "
                        f"pre_layout=0")
-    return kept
+    return kept, dropped
 
 
 def read_paths(lines):
@@ -213,7 +219,7 @@ def main():
         lines = source.read_text().splitlines()
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError(f"{source} holds no subcircuit")
-        merged = merge(lines)
+        merged, dropped = merge(lines)
         if listing is not None:
             used = None
             if comparison is not None:
@@ -229,6 +235,7 @@ def main():
         header += f", with the series resistances of {listing.name}"
     if comparison is not None:
         header += f", each path at the larger of its figure there and in {comparison.name}"
+    header += f"; {dropped} dummy fingers with every terminal on one net left out"
     target.write_text("\n".join([header] + merged) + "\n")
 
 

@@ -79,7 +79,7 @@ def main():
         paths, _ = read_paths(listing_lines)
         compared = read_comparison(COMPARISON.read_text().splitlines())
         pairs = symmetry(extracted_lines)
-        merged = merge(extracted_lines)
+        merged, _ = merge(extracted_lines)
     except (OSError, NetlistError) as error:
         sys.exit(f"resistance.py: {error}")
     if set(compared) != {path["name"] for path in paths}:

@@ -51,9 +51,17 @@ def test_other_length_stays_apart(tmp_path):
 
 def test_shorted_dummies_keep_their_total_area(tmp_path):
     _, lines = merge(tmp_path)
-    _, values = device(lines, "X4")
+    nodes, values = device(lines, "X8")
+    assert nodes == ["x", "vss", "x", "vss"]
     assert values["w"] == "2u" and values["ng"] == "2"
     assert values["ad"] == "4p" and values["as"] == "4p"
+
+
+def test_dummies_with_every_terminal_on_one_net_left_out(tmp_path):
+    result, lines = merge(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert not any(line.startswith(("X4 ", "X5 ")) for line in lines)
+    assert "2 dummy fingers with every terminal on one net left out" in lines[0]
 
 
 def test_passives_and_capacitance_kept(tmp_path):

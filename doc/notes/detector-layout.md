@@ -9,3 +9,5 @@ Fix: each resistor's segments now sum to exactly its schematic length (RF is 7 s
 The supplies were first drawn as a vdd strip on Metal5 over a vss strip on Metal4 at the same place on both edges. The array's n-well ties reach the vdd strip through a Metal3 to Metal5 stack, which would have shorted vdd to vss through the Metal4 under it. The vss strips now run 0.3 um outside the vdd strips, so that every stack to vdd lands clear of them.
 
 On the extraction, `signoff sim signoff/bogfern_lna_selftest.toml detector` reads a rise of 528 mV at tt, 402 mV at ss_hot and 724 mV at ff_cold, against 547, 418 and 746 mV on the schematic. The extraction adds about 15 fF of wiring to gp and to gn against the divider's 0.3 pF, which costs about 2.3% of the rise. The rest comes from the sign-off extraction's one device a finger. With the fingers merged (`make build/extracted/lna_detector_merged.spice`), the same deck reads 535 mV at tt and 408 mV at ss_hot. T moves the other way, from 197 to 199 mV at tt, with RL's and RLR's heads.
+
+These figures are of the first drawing, with C1 at 14 by 14 um and Lo at 3.85 nH; the note on the detector's divider and the output tank gives those of the redrawn one.
