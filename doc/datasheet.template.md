@@ -20,7 +20,7 @@ bogfern-lna is our 5.2 GHz differential low-noise amplifier, a hard macro on IHP
                                  lna_ctrl ──► switches, enables, output pins
 ```
 
-Ls (2.7 nH), Ld (5.2 nH) and Lo (3.85 nH) are placed outside lna_core, which holds the input stage, the gain stage and the bias.
+Ls (2.7 nH), Ld (5.2 nH) and Lo (3.65 nH) are placed outside lna_core, which holds the input stage, the gain stage and the bias. The loopback, the detector, the comparator and lna_ctrl are drawn as blocks of their own.
 
 ## Pins
 
@@ -49,7 +49,7 @@ Ls (2.7 nH), Ld (5.2 nH) and Lo (3.85 nH) are placed outside lna_core, which hol
 | clk, test mode only | | | 50 | MHz |
 | Tester tone at the tone pin, available from 50 ohm | -25 | | -15 | dBm |
 
-The figures below are simulated at the four corners of the specification. The bias current comes from the chip and moves with the corner, so each corner also sets ibias. The extracted netlist of lna_core carries the series resistance of its RF paths and gates, which the layout script lists and doc/resistance.md tabulates, because the extraction itself holds capacitance only.
+The figures below are simulated at the four corners of the specification. The bias current comes from the chip and moves with the corner, so each corner also sets ibias. Every figure marked extracted simulates the merged extractions of lna_core and of the four self-test blocks. The netlist of lna_core carries the series resistance of its RF paths and gates, which the layout script lists and doc/resistance.md tabulates, because the extraction itself holds capacitance only; the self-test blocks carry their capacitance only. The wires between the blocks are estimated loads.
 
 @corners@
 
@@ -105,9 +105,20 @@ lna_core is 25,857 um² (about 126 by 206 um), as the sign-off of the core measu
 
 ![lna_core layout](lna_core_layout.png)
 
+The self-test blocks, from left to right below at one scale, each pass DRC, LVS, extraction, the LEF check and one row of their own (`signoff run signoff/bogfern_lna_selftest.toml`, whose figures the areas are).
+
+| Block | Size (um) | Area (um²) | Place in the macro |
+|---|---|---|---|
+| lna_loopback | 15.1 by 17.9 | 265 | left of the core beside rfin_p and the tone pin |
+| lna_detector | 48.1 by 112.5 | 5,411 | left of the core beside the gain-stage drains |
+| lna_comparator | 30.6 by 28.5 | 868 | under the detector |
+| lna_ctrl | 42.9 by 9.7 | 413 | at the bottom beside the sequencer |
+
+![self-test blocks](selftest_layout.png)
+
 ## Integration and tester conditions
 
-- The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun. In `make crossings` on the extracted core (doc/crossings.md) the rise at ss_hot then fell from 214 to 86 mV and the self-test failed with a high margin of -86 mV.
+- The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun. doc/crossings.md (`make crossings`) gives the rise and margins with the balun left on at tt and ss_hot; on the first drawn core the rise at ss_hot fell from 214 to 86 mV that way and the self-test failed with a high margin of -86 mV.
 - The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer captures the comparator on the eighth clk edge after level changes and the detector needs 120 ns, so the real limit is eight periods less 120 ns, which the late-tone checks of the sequencer testbench (benches/sequencer_tb.sv) find. The two periods are our margin. At 50 MHz the rule leaves the generator no time (the true limit is 40 ns), and a generator that needs 1 us to settle needs clk of 5.3 MHz or slower.
 - ibias takes 100 uA within 10%, which the macro sinks to vss, so the chip's bias generator must source it from vdd. The corners already cover both ends of that range.
 - gain_step is ignored while test_en is high, so the self-test always runs at full gain.
@@ -121,4 +132,4 @@ The design starts from "Design of a Low Power Capacitor Cross-Coupled Common-Gat
 
 @comparison@
 
-The paper stacks its CS stage on the CG stage to reuse one current (section II, part 2-4) at 1.8 V, while our two stages draw their own currents from 1.2 V, so our supply power is higher. Our schematic column uses the off-core inductors tuned for the extracted core, so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
+The paper stacks its CS stage on the CG stage to reuse one current (section II, part 2-4) at 1.8 V, while our two stages draw their own currents from 1.2 V, so our supply power is higher. Our schematic column uses the off-core inductors tuned for the drawn blocks, so the schematic's tanks peak away from 5.2 GHz and it reads lower than it would if tuned on its own.
