@@ -224,14 +224,21 @@ def run(name, edits, merged):
                              "--samples", "0", "--out", str(folder / "build" / "run")],
                             cwd=folder, capture_output=True, text=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
+    return read(name)
+
+
+def read(name):
+    """Figures at each corner and the netlist line, from the sim.log of a case's run."""
+    path = ROOT / "build" / "coverage" / name / "sim.log"
+    text = path.read_text() if path.exists() else ""
     figures = {}
     for corner in CORNERS:
-        line = re.search(rf"^selftest {corner}: (.*)$", result.stdout, re.MULTILINE)
+        line = re.search(rf"^selftest {corner}: (.*)$", text, re.MULTILINE)
         values = dict(item.split("=", 1) for item in line.group(1).split(", ")) if line else {}
         figures[corner] = {key: float(values[key]) for key in
                            ("pass", "done", "high_margin_mv", "det_rise_mv") if key in values}
-    netlist = result.stdout.strip().splitlines()[-1] if result.stdout.strip() else ""
-    return figures, netlist
+    lines = [line for line in text.strip().splitlines() if line.startswith("Not a sign-off")]
+    return figures, lines[-1] if lines else ""
 
 
 def verdict(figures):
@@ -246,8 +253,14 @@ def main():
     merged = extracted_paths(CONFIG)
     jobs = max(1, int(os.environ.get("JOBS", "4")) // len(CORNERS))
     cases = [("none", "no defect", [])] + DEFECTS
-    with ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(lambda case: run(case[0], case[2], merged), cases))
+    if sys.argv[1:] == ["--page"]:
+        # the page again from the runs of the last make coverage, for the reasons written after it
+        results = [read(case[0]) for case in cases]
+    elif sys.argv[1:]:
+        sys.exit("usage: coverage.py [--page]")
+    else:
+        with ThreadPoolExecutor(jobs) as pool:
+            results = list(pool.map(lambda case: run(case[0], case[2], merged), cases))
 
     rows = ["| Defect | tt | ss_hot |", "|---|---|---|"]
     rows += [f"| {where} | {verdict(figures['tt'])} | {verdict(figures['ss_hot'])} |"
