@@ -18,7 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-from records import provenance, write_page  # noqa: E402
+from records import commit, provenance, write_page  # noqa: E402
 
 CONFIG = "records/long.toml"
 CORNERS = ("tt", "ss_hot")
@@ -71,8 +71,35 @@ DEFECTS = [
      [("cell", "lna_detector", "drop", "XC1P"), ("extracted", "lna_detector", "drop", C1P)]),
 ]
 
-# why each defect that clears pass somewhere escapes the self-test, written after reading its run
-ESCAPES = {}
+# why each defect that clears pass somewhere escapes the self-test, written after reading its runs
+# (make coverage on commit c281f6e). At tt the high margin is about the rise less 147 mV, so a
+# defect is caught there only when it takes the rise from 576 mV under about 147 mV.
+TT_NEEDS = ("the self-test at tt passes while the rise stays above about 147 mV, a quarter of its "
+            "576 mV, because the window must also pass ss_hot, where the sound circuit reads 219 mV")
+ESCAPES = {
+    "cc1_open": "the tone enters at rfin_p alone and the self-test reads only the detector's rise, so a "
+                "missing boost capacitor, which sets the input match and noise, does not lower the "
+                "loopback gain: the rise reads 588 mV at tt and 235 mV at ss_hot, a little above the "
+                "sound circuit's",
+    "cc2_open": "as Cc1: with M2's gate no longer driven from rfin_p the rise goes up, to 722 mV at tt "
+                "and 286 mV at ss_hot",
+    "m1_drain_open": f"{TT_NEEDS}; with M1's drain open the rise reads 424 mV at tt",
+    "m1_source_open": f"{TT_NEEDS}; with M1's source open it reads 270 mV",
+    "m1_gate_source_short": f"{TT_NEEDS}; with M1's gate on its source it reads 380 mV",
+    "ls1_open": f"{TT_NEEDS}; with Ls1 open it reads 315 mV",
+    "co1_open": f"Co lies after the detector's tap on o2_p, so only the change of the tank reaches det, "
+                f"and {TT_NEEDS}; with Co1 open it reads 225 mV",
+    "rs1_short": "a defect that raises the gain is caught only where the low tone then lifts det past "
+                 "the threshold. With one side's degeneration shorted that happens at tt (low margin "
+                 "-356 mV) but not at ss_hot, the slowest corner, where the low margin is still 68 mV "
+                 "with a rise of 784 mV: the window bounds the gain from above only as widely as the "
+                 "corners spread it",
+    "c1p_open": "in the self-test det reads mostly the o2_n side: with C1P open the rise is 563 mV at tt "
+                "and 223 mV at ss_hot, against 576 and 219 mV. The detector bench, with equal drives, "
+                "reads 320 mV at tt from gd_n alone against 580 mV from both, so the gain-stage drains "
+                "must swing unequally with the tone on rfin_p alone. We have not looked at the drains "
+                "in the self-test to confirm that",
+}
 
 
 def base(node):
@@ -236,35 +263,45 @@ def read(name):
         line = re.search(rf"^selftest {corner}: (.*)$", text, re.MULTILINE)
         values = dict(item.split("=", 1) for item in line.group(1).split(", ")) if line else {}
         figures[corner] = {key: float(values[key]) for key in
-                           ("pass", "done", "high_margin_mv", "det_rise_mv") if key in values}
+                           ("pass", "done", "low_margin_mv", "high_margin_mv", "det_rise_mv")
+                           if key in values}
     lines = [line for line in text.strip().splitlines() if line.startswith("Not a sign-off")]
     return figures, lines[-1] if lines else ""
 
 
-def verdict(figures):
+def verdict(figures, defect=True):
     if "pass" not in figures or "done" not in figures:
         return "no result"
-    word = "caught" if figures["pass"] < 0.5 else "**escapes**"
-    return (f"{word} (done {figures['done']:.0f}, rise {figures.get('det_rise_mv', float('nan')):.0f} mV, "
-            f"high margin {figures.get('high_margin_mv', float('nan')):.0f} mV)")
+    if defect:
+        word = "caught" if figures["pass"] < 0.5 else "**escapes**"
+    else:
+        word = "fails" if figures["pass"] < 0.5 else "passes"
+    nan = float("nan")
+    return (f"{word} (done {figures['done']:.0f}, rise {figures.get('det_rise_mv', nan):.0f} mV, "
+            f"low margin {figures.get('low_margin_mv', nan):.0f} mV, "
+            f"high margin {figures.get('high_margin_mv', nan):.0f} mV)")
 
 
 def main():
     merged = extracted_paths(CONFIG)
     jobs = max(1, int(os.environ.get("JOBS", "4")) // len(CORNERS))
     cases = [("none", "no defect", [])] + DEFECTS
-    if sys.argv[1:] == ["--page"]:
-        # the page again from the runs of the last make coverage, for the reasons written after it
+    ran_on = None
+    if len(sys.argv) == 3 and sys.argv[1] == "--page":
+        # the page again from the runs of the last make coverage, made on commit ran_on, for the
+        # reasons written after reading them
+        ran_on = sys.argv[2]
         results = [read(case[0]) for case in cases]
     elif sys.argv[1:]:
-        sys.exit("usage: coverage.py [--page]")
+        sys.exit("usage: coverage.py [--page COMMIT_OF_THE_RUNS]")
     else:
         with ThreadPoolExecutor(jobs) as pool:
             results = list(pool.map(lambda case: run(case[0], case[2], merged), cases))
 
     rows = ["| Defect | tt | ss_hot |", "|---|---|---|"]
-    rows += [f"| {where} | {verdict(figures['tt'])} | {verdict(figures['ss_hot'])} |"
-             for (_, where, _), (figures, _) in zip(cases, results)]
+    rows += [f"| {where} | {verdict(figures['tt'], name != 'none')} | "
+             f"{verdict(figures['ss_hot'], name != 'none')} |"
+             for (name, where, _), (figures, _) in zip(cases, results)]
     missed = []
     for (name, where, _), (figures, _) in zip(cases[1:], results[1:]):
         cleared = [corner for corner in CORNERS if figures[corner].get("pass", 0) > 0.5]
@@ -280,7 +317,9 @@ def main():
         "test. Defects inside a drawn block are put into its schematic netlist and its merged "
         f"extraction alike, so that the copy still matches ({drawn} are simulated from their "
         "extraction). Ld, Ls and the short across Rp are put into lna_top, outside the drawn blocks.",
-        provenance(results[0][1]),
+        provenance(results[0][1]) if ran_on is None else
+        provenance(results[0][1]).replace(f"on commit {commit()} ", f"on commit {ran_on} ", 1)
+        + f" This page was written again from those runs on commit {commit()}.",
         rows,
         "## Defects that escape",
         missed or ["None."],

@@ -126,7 +126,7 @@ While designing, one bench at one corner is quicker, for example `signoff sim si
 | `make crossings` | doc/crossings.md | each block's shortest bench at the crossing corners, and the self-test with the balun left on the antenna pins |
 | `make noise-parts` | doc/noise_parts.md | the noise factor by device group |
 | `make long` | build/long | 64 mismatch samples of the self-test at tt, ss_hot and ff_cold (192 runs) |
-| `make coverage` | doc/coverage.md | the self-test at tt and ss_hot on copies of the netlists, each with one manufacturing defect of the plan's list |
+| `make coverage` | doc/coverage.md | the self-test at tt and ss_hot on copies of the netlists, each with one manufacturing defect of the plan's list; `scripts/coverage.py --page COMMIT` writes the page again from those runs |
 | `make kit-rules` | | LU.b and the wide-metal spacing rules on the GDS of lna_core |
 | `make iip3` | doc/iip3.md | two-tone IIP3 of the extracted core at every corner beside the model's, the output 1 dB point at tt, and the output level of the self-test's high step |
 | `make cc-sweep` | doc/cc_sweep.md, doc/cc_sweep.png | A and Gm,eff of lna_input against Cc/Cgs and both equations |
@@ -169,7 +169,7 @@ The tester must apply the level that `level` asks for within six clk periods les
 
 **Sequencer.** rtl/lna_sequencer.sv is one SystemVerilog module, co-simulated in Icarus through d_cosim in the macro and self-test benches, with the input buffers' pin capacitance of the routed sequencer on its inputs. Its own testbench (benches/sequencer_tb.sv) models the tester and the analog path, with a tone that settles a set time after level changes and 120 ns for the detector, and checks every output on every edge and change: the four combinations of the two samples, a comparator that changes during a wait, rst_n and test_en dropped in every state with clk running or stopped, the test repeated with clk stopped while test_en is low and restarted without rst_n (a fresh measurement, never the stale pass), and the late tone. The reset test (benches/sequencer_reset_tb.sv) holds rst_n low with the other inputs at 0, 1 and X in turn and counts any unknown output. `make flow` takes the sequencer through the kit's stock OpenROAD flow scripts for ihp-sg13g2 to detailed routing at 50 MHz, with the binary state encoding of the RTL kept (Yosys with -nofsm, because the kit's only flop with a set is a scan cell), setup and hold repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% early and late derate, and both corners timed again on the extracted wires. LVS of the sequencer is not part of its rows, because the flow's `make lvs` fails as installed.
 
-**Layout and extraction.** `make layout` runs layout/lna_core.tcl in Magic, which places the kit's device generators at positions written in the script and draws every RF wire by hand. The script also records each RF wire and via stack, and layout/rf_resistance.py prices them at the kit's high-end values, with the cuts counted in the GDS, into a resistance listing of every RF path and every RF gate. `make extracted` takes signoff's own extraction of that GDS and merges each transistor's fingers into one device, because Magic writes every finger on its own, which made the self-test transient many times slower and read S21 4 dB low (note on the extracted fingers). The same step puts the resistances in series at the device terminals, because the extraction holds capacitance only and the kit's standard MOS model has no gate resistance (note on the RF MOS model). Each path is taken at the larger of two figures. One is the listing. The other comes from Magic's resistance extraction of the same GDS in the kit's high-end style (layout/lna_core_rc.tcl, about 3 s): scripts/magic_resistance.py drops its resistors above 10 kohm and reduces each path by one nodal solve, with the current shared equally among the fingers or heads at its ends, and adds the channel poly that Magic leaves out of a gate. The models configuration gives that netlist to every row through its `extracted` key, and signoff checks it against the schematic. signoff's own resistance extraction cannot stand in, because it joins pieces of rfin_p through resistors of about 13 kohm (note on the RC extraction). The four self-test blocks are extracted and merged by the same steps and reach the rows through their own `extracted` keys, without series resistances, because their nets carry DC or the filtered detector output. The wires between the blocks are not drawn yet, so their loads are still estimates in lna_top: 15 fF on each of rfin_p, rfin_n, o1_p, o1_n, o2_p, o2_n, rfout_p and rfout_n (cw1 to cw8, the wires to the pads, the inductors and the detector) and 10 fF on vb_cg (cw9).
+**Layout and extraction.** `make layout` runs layout/lna_core.tcl in Magic, which places the kit's device generators at positions written in the script and draws every RF wire by hand, and the four scripts of the self-test blocks in the same way, each in a folder of its own so that their device cells never meet. It then writes a LEF abstract of each of the five cells from its GDS (layout/lef.tcl), which signoff's lef check judges in the core's and the self-test's configurations. The script also records each RF wire and via stack, and layout/rf_resistance.py prices them at the kit's high-end values, with the cuts counted in the GDS, into a resistance listing of every RF path and every RF gate. `make extracted` takes signoff's own extraction of that GDS and merges each transistor's fingers into one device (and leaves out dummy fingers with every terminal on one net), because Magic writes every finger on its own, which made the self-test transient many times slower and read S21 4 dB low (note on the extracted fingers). The same step puts the resistances in series at the device terminals, because the extraction holds capacitance only and the kit's standard MOS model has no gate resistance (note on the RF MOS model). Each path is taken at the larger of two figures. One is the listing. The other comes from Magic's resistance extraction of the same GDS in the kit's high-end style (layout/lna_core_rc.tcl, about 3 s): scripts/magic_resistance.py drops its resistors above 10 kohm and reduces each path by one nodal solve, with the current shared equally among the fingers or heads at its ends, and adds the channel poly that Magic leaves out of a gate. The models configuration gives that netlist to every row through its `extracted` key, and signoff checks it against the schematic. signoff's own resistance extraction cannot stand in, because it joins pieces of rfin_p through resistors of about 13 kohm (note on the RC extraction). The four self-test blocks are extracted and merged by the same steps and reach the rows through their own `extracted` keys, without series resistances, because their nets carry DC or the filtered detector output. The wires between the blocks are not drawn yet, so their loads are still estimates in lna_top: 15 fF on each of rfin_p, rfin_n, o1_p, o1_n, o2_p, o2_n, rfout_p and rfout_n (cw1 to cw8, the wires to the pads, the inductors and the detector) and 10 fF on vb_cg (cw9).
 
 ## Benches
 
