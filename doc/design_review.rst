@@ -294,3 +294,8 @@ The last column says what covers each case and whether that run exists and passe
      - medium
      - None in the design yet. The nominal low margin at ff_cold, 53.7 mV, still holds 5 mV and 4.5 sigmas (35.4 mV), and every mismatch sample passes there (least 37.3 mV). The README's open items say so.
      - Rows selftest_offset (6.75 mV at ff_cold against 7 mV), selftest_low_margin and selftest_mismatch.
+   * - L-9
+     - In the defect coverage, C1P open (the detector divider on o2_p) passes the self-test at tt and ss_hot with the rise within 3% of the sound circuit's, while the detector bench with equal drives reads 55% of the rise from one side alone. det therefore reads mostly o2_n in test mode, so a fault on the o2_p side of the detector, or on that drain, is seen only through what it does to the other side.
+     - medium
+     - None yet. The coverage page lists it as an escape with that reason; why the two drains swing unequally with the tone on rfin_p alone has not been looked into.
+     - doc/coverage.md (``make coverage`` on commit c281f6e).

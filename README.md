@@ -74,6 +74,10 @@ The margins are averages of det less rep over the 38 ns before each capture. The
 
 LONG_SENTENCE
 
+### Defect coverage
+
+doc/coverage.md (`make coverage`, runs on commit c281f6e) puts each of the 13 manufacturing defects of the plan's list into a copy of the netlists, the drawn blocks' merged extractions included, and runs the self-test at tt and ss_hot. Ten are caught at one corner at least: Ld1 open, Rp1 shorted, M3's drain open and the loopback switch stuck open at both, M1's drain or source open, M1's gate on its source, Ls1 open and Co1 open at ss_hot only, and Rs1 shorted at tt only. A defect that costs gain is caught at tt only when it takes the rise under about a quarter of its value, because the window must also pass ss_hot. Three escape at both corners: either Cc open, which the one-sided loopback tone does not see (the rise goes up), and C1P open, because in the self-test det reads mostly the o2_n side, which we have not yet looked into.
+
 ### Noise contributors
 
 doc/noise_parts.md lists each device group's share of the noise factor at tt and ss_hot, on the schematic and the extraction with resistances (`make noise-parts` on commit 9213ca4). On the extraction at ss_hot F is 2.42: the input pair takes 0.47, the first tanks 0.28, the input cascodes 0.22, the gain stage with its degeneration and cascodes 0.22, the source inductors 0.07 and the series resistances of the RF paths 0.05. Against the first drawn core (F = 2.54), the input pair's share fell by 0.03, the tanks' by 0.03 and the cascodes' by 0.06, the last mostly because d1 now carries 20 fF instead of 33 to 38 fF.

@@ -20,7 +20,7 @@ bogfern-lna is our 5.2 GHz differential low-noise amplifier, a hard macro on IHP
                                  lna_ctrl ──► switches, enables, output pins
 ```
 
-Ls (2.7 nH), Ld (5.2 nH) and Lo (3.85 nH) are placed outside lna_core, which holds the input stage, the gain stage and the bias.
+Ls (2.7 nH), Ld (5.2 nH) and Lo (3.65 nH) are placed outside lna_core, which holds the input stage, the gain stage and the bias. The loopback, the detector, the comparator and lna_ctrl are drawn as blocks of their own.
 
 ## Pins
 
@@ -49,7 +49,7 @@ Ls (2.7 nH), Ld (5.2 nH) and Lo (3.85 nH) are placed outside lna_core, which hol
 | clk, test mode only | | | 50 | MHz |
 | Tester tone at the tone pin, available from 50 ohm | -25 | | -15 | dBm |
 
-The figures below are simulated at the four corners of the specification. The bias current comes from the chip and moves with the corner, so each corner also sets ibias. The extracted netlist of lna_core carries the series resistance of its RF paths and gates, which the layout script lists and doc/resistance.md tabulates, because the extraction itself holds capacitance only.
+The figures below are simulated at the four corners of the specification. The bias current comes from the chip and moves with the corner, so each corner also sets ibias. Every figure marked extracted simulates the merged extractions of lna_core and of the four self-test blocks. The netlist of lna_core carries the series resistance of its RF paths and gates, which the layout script lists and doc/resistance.md tabulates, because the extraction itself holds capacitance only; the self-test blocks carry their capacitance only. The wires between the blocks are estimated loads.
 
 | Corner | MOS | vdd (V) | Temperature (C) | rppd and cap_cmim | ibias (uA) |
 |---|---|---|---|---|---|
@@ -62,26 +62,26 @@ The figures below are simulated at the four corners of the specification. The bi
 
 | Row | Limit | tt model | tt sch. | tt ext. | ss_hot model | ss_hot sch. | ss_hot ext. | ss_cold model | ss_cold sch. | ss_cold ext. | ff_cold model | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 5.2 GHz (dB) | at least 12 | 16.98 | 16.38 | 17.13 | 14.90 | 14.74 | 15.08 | 16.43 | 16.07 | 16.58 | 18.45 | 17.30 | 18.56 |
-| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5, at most 3.5 at tt (stretch) | 3.12 | 3.17 | 3.12 | 3.88 | 3.94 | 3.88 | 2.58 | 2.63 | 2.58 | 2.39 | 2.44 | 2.39 |
-| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 |  | -14.2 | -14.3 |  | -15.2 | -15.3 |  | -14.0 | -14.2 |  | -13.1 | -13.2 |
-| Least K, 0.1 to 20 GHz | at least 1 |  | 179 | 288 |  | 204 | 328 |  | 306 | 494 |  | 195 | 314 |
-| Largest \|delta\|, 0.1 to 20 GHz | at most 1 |  | 0.744 | 0.743 |  | 0.744 | 0.751 |  | 0.746 | 0.747 |  | 0.747 | 0.747 |
-| Worst S22, 5.0 to 5.4 GHz (dB) | not a row |  | -8.9 | -8.5 |  | -8.1 | -6.1 |  | -8.0 | -6.0 |  | -5.3 | -8.0 |
+| S21 at 5.2 GHz (dB) | at least 12 | 16.61 | 15.94 | 16.76 | 14.51 | 14.61 | 14.69 | 16.04 | 15.88 | 16.19 | 18.17 | 16.48 | 18.29 |
+| NF at 5.2 GHz, source at 290 K (dB) | at most 4.5, at most 3.5 at tt (stretch) | 3.12 | 3.18 | 3.12 | 3.89 | 3.94 | 3.89 | 2.58 | 2.63 | 2.58 | 2.39 | 2.44 | 2.39 |
+| Worst S11, 5.0 to 5.4 GHz (dB) | at most -8 |  | -14.2 | -14.2 |  | -15.2 | -15.2 |  | -13.9 | -14.1 |  | -13.1 | -13.2 |
+| Least K, 0.1 to 20 GHz | at least 1 |  | 187 | 311 |  | 212 | 354 |  | 319 | 535 |  | 204 | 340 |
+| Largest \|delta\|, 0.1 to 20 GHz | at most 1 |  | 0.744 | 0.744 |  | 0.744 | 0.753 |  | 0.746 | 0.749 |  | 0.747 | 0.747 |
+| Worst S22, 5.0 to 5.4 GHz (dB) | not a row |  | -6.2 | -7.7 |  | -9.2 | -5.7 |  | -8.5 | -5.7 |  | -3.8 | -9.6 |
 | Supply power, test mode off (mW) | at most 8.5 at tt |  |  | 7.68 |  |  |  |  |  |  |  |  |  |
-| Whole-macro transient gain, -30 dBm (dB) | at least 12 |  |  | 17.08 |  |  | 14.96 |  |  | 16.40 |  |  | 18.58 |
+| Whole-macro transient gain, -30 dBm (dB) | at least 12 |  |  | 16.71 |  |  | 14.57 |  |  | 16.00 |  |  | 18.29 |
 | Start-up settling after the ramp (us) | at most 2 |  |  | 0.00 |  |  | 0.00 |  |  | 0.00 |  |  | 0.00 |
-| Detector rise, -25 to -15 dBm (mV) | at least 40 |  |  | 560 |  |  | 205 |  |  | 564 |  |  | 933 |
+| Detector rise, -25 to -15 dBm (mV) | at least 40 |  |  | 576 |  |  | 219 |  |  | 597 |  |  | 935 |
 | Self-test pass, done | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |  |  | 1, 1 |
 | Self-test pass, done, input unbiased | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |  |  | 0, 1 |
-| S21 step with gain_step high (dB) | 8 to 12 |  | 9.33 | 10.02 |  | 8.80 | 9.33 |  | 8.93 | 9.57 |  | 9.84 | 10.66 |
-| Worst S11 with gain_step high (dB) | at most -8 |  | -14.2 | -14.6 |  | -15.5 | -15.9 |  | -14.0 | -14.5 |  | -12.9 | -13.2 |
-| Least K, largest \|delta\|, gain_step high | at least 1, at most 1 |  | 951, 0.744 | 1602, 0.743 |  | 989, 0.744 | 1695, 0.751 |  | 1459, 0.746 | 2482, 0.747 |  | 1101, 0.747 | 1797, 0.747 |
-| Model S21 error against the extracted core (dB) | at most 1 | 0.15 |  |  | 0.18 |  |  | 0.14 |  |  | 0.11 |  |  |
-| Model output 1 dB point (dBm) | not a row | -2.6 |  |  | -6.3 |  |  | -7.1 |  |  | -1.1 |  |  |
-| Model IIP3 (dBm) | at least -10 at tt (stretch) | -9.6 |  |  | -11.2 |  |  | -13.7 |  |  | -9.6 |  |  |
+| S21 step with gain_step high (dB) | 8 to 12 |  | 9.39 | 10.01 |  | 8.86 | 9.33 |  | 8.97 | 9.57 |  | 9.89 | 10.64 |
+| Worst S11 with gain_step high (dB) | at most -8 |  | -14.2 | -14.5 |  | -15.5 | -15.8 |  | -14.0 | -14.4 |  | -12.9 | -13.2 |
+| Least K, largest \|delta\|, gain_step high | at least 1, at most 1 |  | 985, 0.744 | 1777, 0.744 |  | 1024, 0.744 | 1864, 0.753 |  | 1514, 0.746 | 2760, 0.749 |  | 1141, 0.747 | 2022, 0.747 |
+| Model S21 error against the extracted core (dB) | at most 1 | 0.15 |  |  | 0.18 |  |  | 0.15 |  |  | 0.11 |  |  |
+| Model output 1 dB point (dBm) | not a row | -2.8 |  |  | -6.6 |  |  | -7.5 |  |  | -1.6 |  |  |
+| Model IIP3 (dBm) | at least -10 at tt (stretch) | -9.5 |  |  | -11.2 |  |  | -13.6 |  |  | -9.9 |  |  |
 
-Runs of `signoff sim` on commit 326d253 (with any uncommitted changes of the work tree), all made by `make datasheet` into build/records/datasheet. The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl, lna_bias; runs in build/records/datasheet/extracted/spec" for the extracted core, "Not a sign-off. Schematic of lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/typical/spec" for the power and the self-test trace at tt, "Not a sign-off. Schematic of lna_core, lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/schematic/spec" for the schematic (`--schematic`) and "Not a sign-off. Schematic of lna_bias, lna_detector, lna_comparator; runs in build/records/datasheet/offset/spec" for the 64 offset samples. lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
+Runs of `signoff sim` on commit 187b460 (with any uncommitted changes of the work tree), all made by `make datasheet` into build/records/datasheet. The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_bias; runs in build/records/datasheet/extracted/spec" for the extracted core, "Not a sign-off. Configured netlists; runs in build/records/datasheet/typical/spec" for the power and the self-test trace at tt, "Not a sign-off. Schematic of lna_core, lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/schematic/spec" for the schematic (`--schematic`) and "Not a sign-off. Schematic of lna_bias; runs in build/records/datasheet/offset/spec" for the 64 offset samples. lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
 
 In each corner the ext. column simulates lna_core from its extraction with merged fingers and the series resistance of its RF paths, and the sch. column from its schematic (spice/lna_core.spice). The model column simulates model/lna.va with the parameters that the model bench fitted at that corner to the extracted core. Every other block is simulated from its schematic and the sequencer from its RTL in Icarus, in every column. The quote for the extracted core lists lna_bias because the offset bench holds that block on its own, while the other benches use the bias inside the extracted core. A blank cell was not run, and "failed" marks a run that gave no figure.
 
@@ -91,13 +91,13 @@ The plot shows the differential S21, S11 and S22 of the extracted core at the fo
 
 ![Differential S21, S11 and S22 of the extracted core](datasheet_sparam.png)
 
-The band from 5.0 to 5.4 GHz is shaded. On the extracted core S21 peaks at 5.16 GHz at tt and between 5.08 and 5.28 GHz over the corners that ran.
+The band from 5.0 to 5.4 GHz is shaded. On the extracted core S21 peaks at 5.13 GHz at tt and between 5.06 and 5.23 GHz over the corners that ran.
 
 The noise figure of the extracted core from 3 to 8 GHz comes from the noise_sweep bench in the same runs.
 
 ![NF of the extracted core from 3 to 8 GHz](datasheet_nf.png)
 
-The noise_sweep bench runs the noise bench's circuit from 3 to 8 GHz in 51 points, in the same run as the table. The least NF over 3 to 8 GHz is 3.12 dB at 5.2 GHz (tt), 3.88 dB at 5.2 GHz (ss_hot), 2.58 dB at 5.2 GHz (ss_cold), 2.38 dB at 5.3 GHz (ff_cold).
+The noise_sweep bench runs the noise bench's circuit from 3 to 8 GHz in 51 points, in the same run as the table. The least NF over 3 to 8 GHz is 3.12 dB at 5.2 GHz (tt), 3.89 dB at 5.2 GHz (ss_hot), 2.58 dB at 5.2 GHz (ss_cold), 2.39 dB at 5.3 GHz (ff_cold).
 
 ## Input stage and the Cc/Cgs ratio
 
@@ -115,12 +115,12 @@ The selftest bench on the extracted core takes the low margin as rep less det an
 
 | Case | Threshold (mV) | Trip sigma (mV) | Low margin (mV) | Low margin (sigma) | High margin (mV) | High margin (sigma) | Pass |
 |---|---|---|---|---|---|---|---|
-| tt | 189.6 | 4.81 | 135.3 | 28.1 | 423.5 | 88.0 | 1 |
-| ss_hot | 179.0 | 4.22 | 160.0 | 37.9 | 44.2 | 10.5 | 1 |
-| ss_cold | 176.1 | not run | 115.5 |  | 445.7 |  | 1 |
-| ff_cold | 203.0 | 5.81 | 51.6 | 8.9 | 880.8 | 151.6 | 1 |
-| ss_hot, ibias 110 uA |  | 4.92 | 191.4 | 38.9 | 66.3 | 13.5 | 1 |
-| ff_cold, ibias 90 uA |  | 4.98 | 59.0 | 11.8 | 860.6 | 172.7 | 1 |
+| tt | 193.0 | 4.68 | 143.1 | 30.6 | 429.1 | 91.7 | 1 |
+| ss_hot | 182.0 | 4.11 | 172.2 | 41.9 | 42.5 | 10.3 | 1 |
+| ss_cold | 179.2 | not run | 139.1 |  | 448.5 |  | 1 |
+| ff_cold | 206.9 | 5.76 | 53.7 | 9.3 | 879.1 | 152.7 | 1 |
+| ss_hot, ibias 110 uA |  | 4.77 | 206.0 | 43.2 | 64.6 | 13.5 | 1 |
+| ff_cold, ibias 90 uA |  | 4.91 | 61.0 | 12.4 | 874.9 | 178.1 | 1 |
 
 The plot shows the transient at tt from the selftest_trace bench of the same run, on the extracted core. The shaded windows (190 to 228 ns and 350 to 388 ns) are where the selftest bench averages det and rep for the margins. Each ends 2 ns before the clk edge on which the sequencer captures cmp (230 and 390 ns).
 
@@ -130,7 +130,7 @@ The plot shows the transient at tt from the selftest_trace bench of the same run
 
 The behavioural model (model/lna.va) stands in for the LNA in system simulations. It is a tanh input stage followed by a tanh gain stage, and the model bench fits its parameters at each corner to the extracted core. Its two-tone IIP3 and output 1 dB point are in the table. doc/iip3.md (`make iip3`) gives the two-tone IIP3 of the extracted core at every corner.
 
-The plot sweeps the model card that the model bench fitted at tt (build/records/datasheet/extracted/spec/model/tt/lna_model.txt), with ngspice on the decks that scripts/datasheet.py writes into build/records/datasheet/linearity. Its lines, taken at -40 dBm a tone, meet at an IIP3 of -9.6 dBm, and the output 1 dB point is -2.6 dBm. The model bench itself reads -9.6 dBm and -2.6 dBm at tt.
+The plot sweeps the model card that the model bench fitted at tt (build/records/datasheet/extracted/spec/model/tt/lna_model.txt), with ngspice on the decks that scripts/datasheet.py writes into build/records/datasheet/linearity. Its lines, taken at -40 dBm a tone, meet at an IIP3 of -9.5 dBm, and the output 1 dB point is -2.8 dBm. The model bench itself reads -9.5 dBm and -2.8 dBm at tt.
 
 ![Model linearity at tt](datasheet_linearity.png)
 
@@ -138,7 +138,7 @@ The plot sweeps the model card that the model bench fitted at tt (build/records/
 
 With gain_step high, lna_ctrl switches an rppd leg across the first tank, which lowers S21 by about 10 dB and leaves the input match almost as it is.
 
-On the extracted core the step is 9.33 to 10.66 dB over the four corners, the worst S11 from 5.0 to 5.4 GHz in low gain is -13.2 dB and the least K is 1602 (sparam bench of the run above).
+On the extracted core the step is 9.33 to 10.64 dB over the four corners, the worst S11 from 5.0 to 5.4 GHz in low gain is -13.2 dB and the least K is 1777 (sparam bench of the run above).
 
 doc/gain_step.md (`make gain-step`) lists S21, NF, S11 and the output 1 dB point in both modes at every corner.
 
@@ -148,9 +148,20 @@ lna_core is 25,857 um² (about 126 by 206 um), as the sign-off of the core measu
 
 ![lna_core layout](lna_core_layout.png)
 
+The self-test blocks, from left to right below at one scale, each pass DRC, LVS, extraction, the LEF check and one row of their own (`signoff run signoff/bogfern_lna_selftest.toml`, whose figures the areas are).
+
+| Block | Size (um) | Area (um²) | Place in the macro |
+|---|---|---|---|
+| lna_loopback | 15.1 by 17.9 | 265 | left of the core beside rfin_p and the tone pin |
+| lna_detector | 48.1 by 112.5 | 5,411 | left of the core beside the gain-stage drains |
+| lna_comparator | 30.6 by 28.5 | 868 | under the detector |
+| lna_ctrl | 42.9 by 9.7 | 413 | at the bottom beside the sequencer |
+
+![self-test blocks](selftest_layout.png)
+
 ## Integration and tester conditions
 
-- The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun. In `make crossings` on the extracted core (doc/crossings.md) the rise at ss_hot then fell from 214 to 86 mV and the self-test failed with a high margin of -86 mV.
+- The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun. doc/crossings.md (`make crossings`) gives the rise and margins with the balun left on at tt and ss_hot; on the first drawn core the rise at ss_hot fell from 214 to 86 mV that way and the self-test failed with a high margin of -86 mV.
 - The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer captures the comparator on the eighth clk edge after level changes and the detector needs 120 ns, so the real limit is eight periods less 120 ns, which the late-tone checks of the sequencer testbench (benches/sequencer_tb.sv) find. The two periods are our margin. At 50 MHz the rule leaves the generator no time (the true limit is 40 ns), and a generator that needs 1 us to settle needs clk of 5.3 MHz or slower.
 - ibias takes 100 uA within 10%, which the macro sinks to vss, so the chip's bias generator must source it from vdd. The corners already cover both ends of that range.
 - gain_step is ignored while test_en is high, so the self-test always runs at full gain.
@@ -166,9 +177,9 @@ The design starts from "Design of a Low Power Capacitor Cross-Coupled Common-Gat
 |---|---|---|---|---|
 | Process | 0.18 um CMOS | IHP SG13G2, sg13_lv MOS | IHP SG13G2, sg13_lv MOS | Verilog-A |
 | Supply (V) | 1.8 | 1.2 | 1.2 |  |
-| Gain, S21 at 5.2 GHz (dB) | 17.4 | 17.13 | 16.38 | 16.98 |
-| NF at 5.2 GHz (dB) | 2.7 | 3.12 | 3.17 | 3.12 |
-| S11 at 5.2 GHz (dB) | -13.9 | -15.3 | -15.2 | -16.8 |
+| Gain, S21 at 5.2 GHz (dB) | 17.4 | 16.76 | 15.94 | 16.61 |
+| NF at 5.2 GHz (dB) | 2.7 | 3.12 | 3.18 | 3.12 |
+| S11 at 5.2 GHz (dB) | -13.9 | -15.2 | -15.2 | -16.8 |
 | Supply power (mW) | 5.2 | 7.68 |  |  |
 
-The paper stacks its CS stage on the CG stage to reuse one current (section II, part 2-4) at 1.8 V, while our two stages draw their own currents from 1.2 V, so our supply power is higher. Our schematic column uses the off-core inductors tuned for the extracted core, so the schematic peaks above 5.2 GHz and reads lower than it would if tuned on its own.
+The paper stacks its CS stage on the CG stage to reuse one current (section II, part 2-4) at 1.8 V, while our two stages draw their own currents from 1.2 V, so our supply power is higher. Our schematic column uses the off-core inductors tuned for the drawn blocks, so the schematic's tanks peak away from 5.2 GHz and it reads lower than it would if tuned on its own.
