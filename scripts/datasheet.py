@@ -471,8 +471,10 @@ def selftest_block(specs, extracted, sigmas):
         f"rise of det over its no-tone level at which the comparator trips (trip_mv of the offset "
         f"bench, nominal devices). The sigma is that of the same trip over {OFFSET_SAMPLES} mismatch "
         f"samples (`signoff sim {CONFIG} offset --samples {OFFSET_SAMPLES}`), as the sign-off judges "
-        f"it. The offset bench holds only lna_bias, lna_detector and lna_comparator, from their "
-        f"schematics. All of these come from the runs named under the table of figures.",
+        f"it. The offset bench holds only lna_bias, from its schematic, and lna_detector and "
+        f"lna_comparator, from their merged extractions. The mismatch draws follow the order of "
+        f"the devices in the netlists, so a sample set from another commit's netlists differs. "
+        f"All of these come from the runs named under the table of figures.",
         "",
         "| Case | Threshold (mV) | Trip sigma (mV) | Low margin (mV) | Low margin (sigma) "
         "| High margin (mV) | High margin (sigma) | Pass |",
@@ -602,11 +604,12 @@ def main():
         f'(`--schematic`) and {quote(offset.netlist)} for the {OFFSET_SAMPLES} offset samples',
         ", all made by `make datasheet` into build/records/datasheet")
     columns = ("In each corner the ext. column simulates lna_core from its extraction with merged "
-               "fingers and the series resistance of its RF paths, and the sch. column from its "
-               "schematic (spice/lna_core.spice). The model column simulates model/lna.va with "
-               "the parameters that the model bench fitted at that corner to the extracted core. "
-               "Every other block is simulated from its schematic and the sequencer from its RTL "
-               "in Icarus, in every column. The quote for the extracted core lists lna_bias because "
+               "fingers and the series resistance of its RF paths, and the loopback, detector, "
+               "comparator and lna_ctrl from their merged extractions. The sch. column simulates "
+               "all five from their schematics (spice/lna_core.spice and the xschem netlists). The "
+               "model column simulates model/lna.va with the parameters that the model bench fitted "
+               "at that corner to the extracted core. The sequencer is simulated from its RTL in "
+               "Icarus in every column. The quote for the extracted core lists lna_bias because "
                "the offset bench holds that block on its own, while the other benches use the bias "
                "inside the extracted core. A blank cell was not run, and \"failed\" marks a run "
                "that gave no figure.")
