@@ -108,7 +108,7 @@ The last column says what covers each case and whether that run exists and passe
      - Output match and common-mode stability were not printed. Sdd22 was -7.2 dB at ss_hot and -7.1 dB at ss_cold.
      - medium
      - The sparam post prints s22_max_db, k_cm_min and delta_cm_max. The output match was recentred (Co 10.2 um square, Lo 3.85 nH), which lifts the worst corner, but -10 dB at every corner is out of reach because cap_cmim moves the series reactance by about 40 ohm between ss and ff (note on the output match). S22 is not gated.
-     - Printed at every corner: S22 -10.0 dB at tt and -7.0 dB at ss_hot, ss_cold and ff_cold on the extraction, common-mode K at least 136 and |delta| at most 0.87. S22 misses -10 dB at three corners (note on the output match).
+     - Printed at every corner: S22 -10.0 dB at tt and -7.0 dB at ss_hot, ss_cold and ff_cold on the extraction, common-mode K at least 136 and \|delta\| at most 0.87. S22 misses -10 dB at three corners (note on the output match).
    * - C-5
      - Resized detector and comparator devices were labelled "retune" instead of giving their reason.
      - low
