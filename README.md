@@ -68,7 +68,7 @@ The threshold T is where rep sits above det with no tone, and the comparator tri
 | ff_cold | 6.75 | 53.7 | 879.1 | 16 of 16 | 37.3 | 855.1 |
 | ff_cold, ibias 90 uA | 5.88 | 61.0 | 874.9 | 8 of 8 | 53.1 | 839.3 |
 
-The comparator must also decide in time. The overdrive bench holds the bias, the detector with its replica and the comparator in test mode, steps det through the detector's own filter 40 ns after level from a settled reading of the other tone, and finds for each mismatch sample the least step beyond that sample's own trip at which cmp is right at the capture, in both directions. Over 16 samples it reads 5 mV for the high decision and 2 mV for the low one at ss_hot, and 1 mV and 4.5 to 5 mV at ff_cold, against the project rows' 5 mV, so two of the four rows sit at their limit (note on the comparator's decision on the drawn comparator). The rows were set so that 5 mV of overdrive and 4.5 trip sigmas fit inside the 31.5 mV margin rows for any sigma under 5.9 mV. On the drawn blocks the trip sigma at ff_cold reads 6.75 mV, so that budget no longer closes at the rows, though the nominal low margin there (53.7 mV) still holds 5 mV and 4.5 sigmas (35.4 mV).
+The comparator must also decide in time. The overdrive bench holds the bias, the detector with its replica and the comparator in test mode, steps det through the detector's own filter 40 ns after level from a settled reading of the other tone, and finds for each mismatch sample the least step beyond that sample's own trip at which cmp is right at the capture, in both directions. Over 16 samples it reads 5 mV for the high decision and 2 mV for the low one at ss_hot, and 1 mV and 4.5 to 5 mV at ff_cold, against the project rows' 5 mV, so two of the four rows sit at their limit (note on the comparator's decision on the drawn comparator). The rows were set so that 5 mV of overdrive and 4.5 trip sigmas fit inside the 31.5 mV margin rows for any sigma under 5.9 mV. On the drawn blocks the trip sigma at ff_cold reads 6.75 mV, so that budget no longer closes at the rows, though the nominal low margin there (53.7 mV) still holds 5 mV and 4.5 sigmas (35.4 mV). With clk at 5 MHz, where the low reading has settled fully before its capture, the low margin at ff_cold is 50.6 mV (doc/crossings.md).
 
 The margins are averages of det less rep over the 38 ns before each capture. The sequencer takes cmp into its synchronizer on the clk edge that raises level and on the eighth edge after it, at 230 and 390 ns in the self-test bench at 50 MHz, so the windows are 190 to 228 ns and 350 to 388 ns. A window after a capture would read det after the decision had been taken (note on the high margin window). The transient runs trap at 8 ps, which reads the high margin up to 5 mV low at ss_hot and the low margin at most 1% high (note on the self-test step). The spread of the mismatch samples is wider than the offset bench alone predicts, because mismatch in the RF path also moves the detector's reading, which the offset bench does not see. The tightest cases are the corners themselves, because the threshold follows the detector and not ibias: the high margin is least at ss_hot, where S21 is lowest, and the low margin at ff_cold, where it is highest. The least high margin in the samples at ss_hot, 9.4 mV, still passes, because the comparator decides within 5 mV of its own trip (note on the comparator decision). The trip sigmas read 0.5 to 1 mV higher than on the schematics (4.81, 4.22 and 5.81 mV at tt, ss_hot and ff_cold on commit bbf73e1), partly because the drawn blocks draw other mismatch samples and 64 samples tell sigma only to about 9%.
 
@@ -155,7 +155,7 @@ While designing, one bench at one corner is quicker, for example `signoff sim si
 | vb_cg | analog test | the CG gate bias, for probing only; the self-test bench pulls it to vss to check that an unbiased input stage fails |
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground |
 
-The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer captures the comparator on the eighth clk edge after level changes and the detector needs 120 ns, so the sequencer testbench finds the true limit at eight periods less 120 ns, and the rule keeps two periods in hand. At 50 MHz the rule leaves no time for the generator, so a generator that needs 1 us to settle needs clk of 5.3 MHz or slower. The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun, and in `make crossings` on the first drawn core (not rerun since it was redrawn) the rise at ss_hot fell from 214 to 86 mV and the self-test failed (high margin -86 mV). At tt it still passed, with a rise of 274 mV against 564 mV open.
+The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer captures the comparator on the eighth clk edge after level changes and the detector needs 120 ns, so the sequencer testbench finds the true limit at eight periods less 120 ns, and the rule keeps two periods in hand. At 50 MHz the rule leaves no time for the generator, so a generator that needs 1 us to settle needs clk of 5.3 MHz or slower. The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun, and in `make crossings` on the drawn blocks (doc/crossings.md) the rise at ss_hot fell from 219 to 104 mV and the self-test failed (high margin -82 mV). At tt it still passed, with a rise of 300 mV against 576 mV open.
 
 ## How it works
 
