@@ -81,9 +81,9 @@ The figures below are simulated at the four corners of the specification. The bi
 | Model output 1 dB point (dBm) | not a row | -2.8 |  |  | -6.6 |  |  | -7.5 |  |  | -1.6 |  |  |
 | Model IIP3 (dBm) | at least -10 at tt (stretch) | -9.5 |  |  | -11.2 |  |  | -13.6 |  |  | -9.9 |  |  |
 
-Runs of `signoff sim` on commit 187b460 (with any uncommitted changes of the work tree), all made by `make datasheet` into build/records/datasheet. The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_bias; runs in build/records/datasheet/extracted/spec" for the extracted core, "Not a sign-off. Configured netlists; runs in build/records/datasheet/typical/spec" for the power and the self-test trace at tt, "Not a sign-off. Schematic of lna_core, lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/schematic/spec" for the schematic (`--schematic`) and "Not a sign-off. Schematic of lna_bias; runs in build/records/datasheet/offset/spec" for the 64 offset samples. lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
+Runs of `signoff sim` on commit 1694b86 (with any uncommitted changes of the work tree), all made by `make datasheet` into build/records/datasheet. The sign-off command said of the netlists: "Not a sign-off. Schematic of lna_bias; runs in build/records/datasheet/extracted/spec" for the extracted core, "Not a sign-off. Configured netlists; runs in build/records/datasheet/typical/spec" for the power and the self-test trace at tt, "Not a sign-off. Schematic of lna_core, lna_loopback, lna_detector, lna_comparator, lna_ctrl; runs in build/records/datasheet/schematic/spec" for the schematic (`--schematic`) and "Not a sign-off. Schematic of lna_bias; runs in build/records/datasheet/offset/spec" for the 64 offset samples. lna_core is simulated from its extraction with merged fingers wherever that quote does not list it as schematic.
 
-In each corner the ext. column simulates lna_core from its extraction with merged fingers and the series resistance of its RF paths, and the sch. column from its schematic (spice/lna_core.spice). The model column simulates model/lna.va with the parameters that the model bench fitted at that corner to the extracted core. Every other block is simulated from its schematic and the sequencer from its RTL in Icarus, in every column. The quote for the extracted core lists lna_bias because the offset bench holds that block on its own, while the other benches use the bias inside the extracted core. A blank cell was not run, and "failed" marks a run that gave no figure.
+In each corner the ext. column simulates lna_core from its extraction with merged fingers and the series resistance of its RF paths, and the loopback, detector, comparator and lna_ctrl from their merged extractions. The sch. column simulates all five from their schematics (spice/lna_core.spice and the xschem netlists). The model column simulates model/lna.va with the parameters that the model bench fitted at that corner to the extracted core. The sequencer is simulated from its RTL in Icarus in every column. The quote for the extracted core lists lna_bias because the offset bench holds that block on its own, while the other benches use the bias inside the extracted core. A blank cell was not run, and "failed" marks a run that gave no figure.
 
 ## Frequency response
 
@@ -111,7 +111,7 @@ At the design point (Cc plates of 16 um, 386.6 fF) Cc/Cgs is 5.62, and the simul
 
 With test_en high the sequencer closes the loopback, which injects the tone into rfin_p, and asks the tester for the low tone (level low). Eight clk periods later it samples the comparator, asks for the high tone, waits eight periods again and samples once more. It then sets done, and sets pass only if the low sample read below the threshold and the high sample above it. The comparator compares det, the detector output, with rep, the output of a scaled replica of the detector. With no tone rep sits at 2.18 times det, so the threshold is 1.18 times the no-tone det whatever ibias and temperature do.
 
-The selftest bench on the extracted core takes the low margin as rep less det and the high margin as det less rep, each averaged over the last 38 ns before the sample. Each must be at least 31.5 mV, which is 4.5 times the bound of 7 mV on the trip sigma. The threshold is the rise of det over its no-tone level at which the comparator trips (trip_mv of the offset bench, nominal devices). The sigma is that of the same trip over 64 mismatch samples (`signoff sim signoff/bogfern_lna.toml offset --samples 64`), as the sign-off judges it. The offset bench holds only lna_bias, lna_detector and lna_comparator, from their schematics. All of these come from the runs named under the table of figures.
+The selftest bench on the extracted core takes the low margin as rep less det and the high margin as det less rep, each averaged over the last 38 ns before the sample. Each must be at least 31.5 mV, which is 4.5 times the bound of 7 mV on the trip sigma. The threshold is the rise of det over its no-tone level at which the comparator trips (trip_mv of the offset bench, nominal devices). The sigma is that of the same trip over 64 mismatch samples (`signoff sim signoff/bogfern_lna.toml offset --samples 64`), as the sign-off judges it. The offset bench holds only lna_bias, from its schematic, and lna_detector and lna_comparator, from their merged extractions. The mismatch draws follow the order of the devices in the netlists, so a sample set from another commit's netlists differs. All of these come from the runs named under the table of figures.
 
 | Case | Threshold (mV) | Trip sigma (mV) | Low margin (mV) | Low margin (sigma) | High margin (mV) | High margin (sigma) | Pass |
 |---|---|---|---|---|---|---|---|
