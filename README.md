@@ -22,7 +22,7 @@ The core (input stage, gain stage and bias) is drawn in Magic as an RF floorplan
 
 ## Results
 
-The extracted figures come from `signoff run signoff/bogfern_lna.toml` on commit 7b03e72, in which all 46 spec items passed. Its faults check stopped with an error, because the planted patch that swaps Ld and Lo still named Lo at its former 3.85 nH; commit c281f6e mends the patch. CI_SENTENCE Every row simulates the merged extractions of all five drawn cells: lna_core, with the series resistance of its RF paths and gates, each at the larger of the layout's listing and Magic's high-end extraction (doc/resistance.md), and the loopback, detector, comparator and lna_ctrl, capacitance only. The offset, overdrive and headroom benches also hold lna_bias from its schematic (the first two hold the bias without the core, and the headroom bench reads Vdsat from a schematic copy), so signoff marks those rows "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on commit c281f6e. Both use the off-core inductors tuned for the drawn blocks (Ld 5.2 nH, Lo 3.65 nH), so the schematic's tanks peak away from 5.2 GHz and it reads lower than it would if tuned on its own.
+The extracted figures come from `.ci/run` on a clean clone of commit 1694b86 with an empty HOME, which ended SIGNOFF PASS for all three configurations, with 46 of 46 spec items and the three planted faults caught in the models configuration, in 1859 s of wall time and 7962 s of CPU on 8 cores (beside `make long`, which took four of the cores). The later commits change only documents and records. Every row simulates the merged extractions of all five drawn cells: lna_core, with the series resistance of its RF paths and gates, each at the larger of the layout's listing and Magic's high-end extraction (doc/resistance.md), and the loopback, detector, comparator and lna_ctrl, capacitance only. The offset, overdrive and headroom benches also hold lna_bias from its schematic (the first two hold the bias without the core, and the headroom bench reads Vdsat from a schematic copy), so signoff marks those rows "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on commit c281f6e. Both use the off-core inductors tuned for the drawn blocks (Ld 5.2 nH, Lo 3.65 nH), so the schematic's tanks peak away from 5.2 GHz and it reads lower than it would if tuned on its own.
 
 | Row | Limit | tt sch. | tt ext. | ss_hot sch. | ss_hot ext. | ss_cold sch. | ss_cold ext. | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The extracted figures come from `signoff run signoff/bogfern_lna.toml` on commit
 | Bias settling after the ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
 | M1's Vds less Vdsat, project row (mV) | at least 50 at ss_hot | | 88.4 | | |
 | M1's Vds less Vdsat at half ibias, project row (mV) | at least 50 at ss_hot | | 72.7 | | |
-| The same, least of 30 mismatch samples, project row (mV) | at least 30 at ss_hot | | 57.8 | | |
+| The same, least of 30 mismatch samples, project row (mV) | at least 30 at ss_hot | | 58.8 | | |
 | Detector rise, -25 to -15 dBm (mV) | at least 40 | 576 | 219 | 597 | 935 |
 | Self-test pass and done | 1 and 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | Self-test pass, unbiased input (done) | 0 (1) | 0 (1) | 0 (1) | 0 (1) | 0 (1) |
@@ -57,22 +57,22 @@ In the same run the self-test with gain_step held high passed at ss_hot. Drawing
 
 ### Self-test margins
 
-The threshold T is where rep sits above det with no tone, and the comparator trips when the tone lifts det past it. The offset bench measures that trip without RF, mismatch included, and its sigma over 64 samples is held under B = 7 mV. Each nominal margin of the self-test transient must be at least 4.5 B (31.5 mV). The mismatch samples of the full transient must all pass. All figures below are of the run of commit 7b03e72 above, on the drawn blocks.
+The threshold T is where rep sits above det with no tone, and the comparator trips when the tone lifts det past it. The offset bench measures that trip without RF, mismatch included, and its sigma over 64 samples is held under B = 7 mV. Each nominal margin of the self-test transient must be at least 4.5 B (31.5 mV). The mismatch samples of the full transient must all pass. All figures below are of the CI run above, on the drawn blocks.
 
 | Case | Trip sigma, 64 samples (mV) | Low margin (mV) | High margin (mV) | Samples passed | Least low margin in samples (mV) | Least high margin in samples (mV) |
 |---|---|---|---|---|---|---|
-| tt | 5.56 | 143.1 | 429.2 | 16 of 16 | 134.7 | 352.4 |
-| ss_hot | 4.74 | 172.2 | 42.5 | 16 of 16 | 167.3 | 9.4 |
-| ss_hot, ibias 110 uA | 5.44 | 206.0 | 64.6 | 8 of 8 | 202.4 | 40.0 |
+| tt | 4.68 | 143.1 | 429.2 | 16 of 16 | 131.0 | 388.4 |
+| ss_hot | 4.11 | 172.2 | 42.5 | 16 of 16 | 163.6 | 23.9 |
+| ss_hot, ibias 110 uA | 4.77 | 206.0 | 64.6 | 8 of 8 | 196.5 | 45.1 |
 | ss_cold | not run | 139.1 | 448.5 | | | |
-| ff_cold | 6.75 | 53.7 | 879.1 | 16 of 16 | 37.3 | 855.1 |
-| ff_cold, ibias 90 uA | 5.88 | 61.0 | 874.9 | 8 of 8 | 53.1 | 839.3 |
+| ff_cold | 5.76 | 53.7 | 879.1 | 16 of 16 | 35.2 | 864.8 |
+| ff_cold, ibias 90 uA | 4.91 | 61.0 | 874.9 | 8 of 8 | 45.9 | 853.6 |
 
-The comparator must also decide in time. The overdrive bench holds the bias, the detector with its replica and the comparator in test mode, steps det through the detector's own filter 40 ns after level from a settled reading of the other tone, and finds for each mismatch sample the least step beyond that sample's own trip at which cmp is right at the capture, in both directions. Over 16 samples it reads 5 mV for the high decision and 2 mV for the low one at ss_hot, and 1 mV and 4.5 to 5 mV at ff_cold, against the project rows' 5 mV, so two of the four rows sit at their limit (note on the comparator's decision on the drawn comparator). The rows were set so that 5 mV of overdrive and 4.5 trip sigmas fit inside the 31.5 mV margin rows for any sigma under 5.9 mV. On the drawn blocks the trip sigma at ff_cold reads 6.75 mV, so that budget no longer closes at the rows, though the nominal low margin there (53.7 mV) still holds 5 mV and 4.5 sigmas (35.4 mV). With clk at 5 MHz, where the low reading has settled fully before its capture, the low margin at ff_cold is 50.6 mV (doc/crossings.md).
+The comparator must also decide in time. The overdrive bench holds the bias, the detector with its replica and the comparator in test mode, steps det through the detector's own filter 40 ns after level from a settled reading of the other tone, and finds for each mismatch sample the least step beyond that sample's own trip at which cmp is right at the capture, in both directions. Over 16 samples it reads 5 mV for the high decision and 2 mV for the low one at ss_hot, and 1 mV and 4.5 to 5 mV at ff_cold, against the project rows' 5 mV, so two of the four rows sit at their limit (note on the comparator's decision on the drawn comparator). The rows were set so that 5 mV of overdrive and 4.5 trip sigmas fit inside the 31.5 mV margin rows for any sigma under 5.9 mV. The trip sigma at ff_cold reads 5.76 mV here, but 6.75 mV in the sign-off of commit 7b03e72, whose netlists differ only by the dummy fingers that the merged extractions now leave out, which shifts every later mismatch draw. 64 samples tell sigma only to about 9%, so at ff_cold sigma sits at about the 5.9 mV where the budget closes. The nominal low margin there (53.7 mV) holds 5 mV and 4.5 sigmas of either figure (31.8 or 35.4 mV). With clk at 5 MHz, where the low reading has settled fully before its capture, the low margin at ff_cold is 50.6 mV (doc/crossings.md).
 
-The margins are averages of det less rep over the 38 ns before each capture. The sequencer takes cmp into its synchronizer on the clk edge that raises level and on the eighth edge after it, at 230 and 390 ns in the self-test bench at 50 MHz, so the windows are 190 to 228 ns and 350 to 388 ns. A window after a capture would read det after the decision had been taken (note on the high margin window). The transient runs trap at 8 ps, which reads the high margin up to 5 mV low at ss_hot and the low margin at most 1% high (note on the self-test step). The spread of the mismatch samples is wider than the offset bench alone predicts, because mismatch in the RF path also moves the detector's reading, which the offset bench does not see. The tightest cases are the corners themselves, because the threshold follows the detector and not ibias: the high margin is least at ss_hot, where S21 is lowest, and the low margin at ff_cold, where it is highest. The least high margin in the samples at ss_hot, 9.4 mV, still passes, because the comparator decides within 5 mV of its own trip (note on the comparator decision). The trip sigmas read 0.5 to 1 mV higher than on the schematics (4.81, 4.22 and 5.81 mV at tt, ss_hot and ff_cold on commit bbf73e1), partly because the drawn blocks draw other mismatch samples and 64 samples tell sigma only to about 9%.
+The margins are averages of det less rep over the 38 ns before each capture. The sequencer takes cmp into its synchronizer on the clk edge that raises level and on the eighth edge after it, at 230 and 390 ns in the self-test bench at 50 MHz, so the windows are 190 to 228 ns and 350 to 388 ns. A window after a capture would read det after the decision had been taken (note on the high margin window). The transient runs trap at 8 ps, which reads the high margin up to 5 mV low at ss_hot and the low margin at most 1% high (note on the self-test step). The spread of the mismatch samples is wider than the offset bench alone predicts, because mismatch in the RF path also moves the detector's reading, which the offset bench does not see. The tightest cases are the corners themselves, because the threshold follows the detector and not ibias: the high margin is least at ss_hot, where S21 is lowest, and the low margin at ff_cold, where it is highest. The least high margin in the samples at ss_hot, 23.9 mV (9.4 mV in the sample set of commit 7b03e72), still passes, because the comparator decides within 5 mV of its own trip (note on the comparator decision). On the schematics the trip sigmas read 4.81, 4.22 and 5.81 mV at tt, ss_hot and ff_cold (commit bbf73e1), within what different sample sets of 64 can tell apart.
 
-LONG_SENTENCE
+`make long` ran on commit c281f6e (the circuits of the CI run above) as `signoff sim records/long.toml selftest --corner tt,ss_hot,ff_cold --samples 64 --out build/long -j 4`, in 90 minutes of wall time and 17,500 s of CPU. It set pass and done in all 192 samples. Over the 64 samples the low margin read 129.4 to 154.0 mV at tt, 161.9 to 179.5 mV at ss_hot and 35.2 to 75.9 mV at ff_cold, and the high margin 373.1 to 461.6, 17.5 to 59.4 and 864.8 to 891.9 mV.
 
 ### Defect coverage
 
@@ -114,7 +114,7 @@ The detector's divider and its det and rep nets are capacitive and high-impedanc
 
 The project needs the sign-off command `signoff`, which is installed on the chip machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with the XSPICE d_cosim shim for Icarus, xschem, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with venv. `make` builds the xschem netlists, the sequencer for co-simulation, the layouts of lna_core and the four self-test blocks with a LEF abstract of each, their extractions with merged fingers and a Python venv with numpy, scikit-rf, klayout and pytest.
 
-Run the sign-off (about 20 minutes on 8 cores, about 8,100 s of CPU):
+Run the sign-off (about 30 minutes on 8 cores, about 8,000 s of CPU):
 
     make signoff
 
@@ -204,7 +204,7 @@ The measurement code is in `lna_measure/`, with its tests in `tests/`. Design fa
 
 ## Open items
 
-Everything that is not met is listed with its reason in `signoff/pending`, which CI prints. Every row of the specification is built and met, and every row simulates all five drawn cells from their extractions. signoff's own resistance extraction cannot serve the core, so the larger of the layout's resistance listing and Magic's own high-end extraction stands in and the item stays on the list as a tool row (note on the RC extraction). Eleven RF wiring paths are over their budgets, with the cost of each pair in doc/resistance.md (0.02 dB of NF at ss_hot in all, on commit bbf73e1). Two of the overdrive rows sit at their 5 mV limit, and the trip sigma at ff_cold (6.75 mV) is over the 5.9 mV for which 5 mV of overdrive and 4.5 sigmas fit inside the 31.5 mV margin rows, so the margin rows alone no longer promise that budget at ff_cold; the nominal low margin there (53.7 mV) still holds it. The wires between the blocks are still estimates in lna_top, until the macro is assembled. The self-test fails at ss_hot with the board's balun left on the antenna pins, so the tester must leave them open (Ports), and that case stays on the list. The self-test's integration step misses the 1% convergence criterion that we set for it (note on the self-test step), and the output match misses -10 dB at every corner on the drawn blocks (worst S22 -5.7 to -9.6 dB, note on the output match), neither of which is a row.
+Everything that is not met is listed with its reason in `signoff/pending`, which CI prints. Every row of the specification is built and met, and every row simulates all five drawn cells from their extractions. signoff's own resistance extraction cannot serve the core, so the larger of the layout's resistance listing and Magic's own high-end extraction stands in and the item stays on the list as a tool row (note on the RC extraction). Eleven RF wiring paths are over their budgets, with the cost of each pair in doc/resistance.md (0.02 dB of NF at ss_hot in all, on commit bbf73e1). Two of the overdrive rows sit at their 5 mV limit, and the trip sigma at ff_cold (5.76 mV here, 6.75 mV in another sample set) sits at about the 5.9 mV for which 5 mV of overdrive and 4.5 sigmas fit inside the 31.5 mV margin rows, so the margin rows alone do not promise that budget at ff_cold; the nominal low margin there (53.7 mV) holds it. The wires between the blocks are still estimates in lna_top, until the macro is assembled. The self-test fails at ss_hot with the board's balun left on the antenna pins, so the tester must leave them open (Ports), and that case stays on the list. The self-test's integration step misses the 1% convergence criterion that we set for it (note on the self-test step), and the output match misses -10 dB at every corner on the drawn blocks (worst S22 -5.7 to -9.6 dB, note on the output match), neither of which is a row.
 
 ## Source
 
