@@ -292,7 +292,7 @@ The last column says what covers each case and whether that run exists and passe
    * - L-8
      - On the drawn blocks the trip sigma at ff_cold read 6.75 mV in the sign-off of commit 7b03e72 and 5.76 mV in the CI run, whose netlists differ only by dummy fingers left out, which shifts the mismatch draws (5.81 mV on the schematics). Sigma there sits at about the 5.9 mV for which RR-2's 5 mV of overdrive and 4.5 sigmas fit inside the 31.5 mV margin rows.
      - medium
-     - None in the design yet. The nominal low margin at ff_cold, 53.7 mV, holds 5 mV and 4.5 sigmas of either figure (31.8 or 35.4 mV), and every mismatch sample passes there (least 35.2 mV in the CI run, 35.2 mV over 64 samples in ``make long``). The README's open items say so.
+     - None in the design yet. The nominal low margin at ff_cold, 53.7 mV, holds 5 mV and 4.5 sigmas of either figure (30.9 or 35.4 mV), and every mismatch sample passes there (least 35.2 mV in the CI run, 35.2 mV over 64 samples in ``make long``). The README's open items say so.
      - Rows selftest_offset (5.76 mV at ff_cold against 7 mV), selftest_low_margin and selftest_mismatch.
    * - L-9
      - In the defect coverage, C1P open (the detector divider on o2_p) passes the self-test at tt and ss_hot with the rise within 3% of the sound circuit's, while the detector bench with equal drives reads 55% of the rise from one side alone. det therefore reads mostly o2_n in test mode, so a fault on the o2_p side of the detector, or on that drain, is seen only through what it does to the other side.

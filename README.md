@@ -22,7 +22,7 @@ The core (input stage, gain stage and bias) is drawn in Magic as an RF floorplan
 
 ## Results
 
-The extracted figures come from `.ci/run` on a clean clone of commit 1694b86 with an empty HOME, which ended SIGNOFF PASS for all three configurations, with 46 of 46 spec items and the three planted faults caught in the models configuration, in 1859 s of wall time and 7962 s of CPU on 8 cores (beside `make long`, which took four of the cores). The later commits change only documents and records. Every row simulates the merged extractions of all five drawn cells: lna_core, with the series resistance of its RF paths and gates, each at the larger of the layout's listing and Magic's high-end extraction (doc/resistance.md), and the loopback, detector, comparator and lna_ctrl, capacitance only. The offset, overdrive and headroom benches also hold lna_bias from its schematic (the first two hold the bias without the core, and the headroom bench reads Vdsat from a schematic copy), so signoff marks those rows "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on commit c281f6e. Both use the off-core inductors tuned for the drawn blocks (Ld 5.2 nH, Lo 3.65 nH), so the schematic's tanks peak away from 5.2 GHz and it reads lower than it would if tuned on its own.
+The extracted figures come from `.ci/run` on a clean clone of commit 1694b86 with an empty HOME, which ended SIGNOFF PASS for all three configurations, with 46 of 46 spec items and the three planted faults caught in the models configuration, in 1859 s of wall time and 7962 s of CPU on 8 cores (beside `make long`, which took four of the cores). The later commits change only documents, records and the description of one row of the self-test configuration. Every row simulates the merged extractions of all five drawn cells: lna_core, with the series resistance of its RF paths and gates, each at the larger of the layout's listing and Magic's high-end extraction (doc/resistance.md), and the loopback, detector, comparator and lna_ctrl, capacitance only. The offset, overdrive and headroom benches also hold lna_bias from its schematic (the first two hold the bias without the core, and the headroom bench reads Vdsat from a schematic copy), so signoff marks those rows "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on commit 7b03e72, whose schematics are those of the CI run. Both use the off-core inductors tuned for the drawn blocks (Ld 5.2 nH, Lo 3.65 nH), so the schematic's tanks peak away from 5.2 GHz and it reads lower than it would if tuned on its own.
 
 | Row | Limit | tt sch. | tt ext. | ss_hot sch. | ss_hot ext. | ss_cold sch. | ss_cold ext. | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The extracted figures come from `.ci/run` on a clean clone of commit 1694b86 wit
 | NF, stretch (dB) | at most 3.5 at tt | 3.12 | | | |
 | Model IIP3, stretch (dBm) | at least -10 at tt | -9.50 | | | |
 
-In the same run the self-test with gain_step held high passed at ss_hot. Drawing the detector moved the RF rows as well, because its input and the wiring of its divider hang on the gain-stage drains: on the drawn blocks with Lo still at 3.85 nH, S21 at 5.2 GHz read 16.67 dB at tt and 14.48 dB at ss_hot, and the worst S22 -5.9 and -4.5 dB (note on the detector's divider and the output tank). The resistance figures below and doc/resistance.md are of commit bbf73e1, before the self-test blocks were drawn, and `make resistance` has not been rerun since: then the resistances cost 0.18 dB of NF at tt and 0.20 dB at ss_hot, and 0.41 dB of S21. That is more than the 0.15 dB that the plan's budget aims at. Eleven wiring paths are over their budgets on Magic's figure or the listing's (o1, o2, rfin, s3, g3 and vdd_M6), and held at their budgets they gave back 0.02 dB of NF and 0.06 dB of S21 at ss_hot, which doc/resistance.md gives pair by pair. The NF row at ss_hot keeps 0.31 dB in hand.
+In the same run the self-test with gain_step held high passed at ss_hot. Drawing the detector moved the RF rows as well, because its input and the wiring of its divider hang on the gain-stage drains: on the drawn blocks with Lo still at 3.85 nH, S21 at 5.2 GHz read 16.67 dB at tt and 14.48 dB at ss_hot, and the worst S22 -5.9 and -4.5 dB (note on the detector's divider and the output tank). The cost of the resistances and doc/resistance.md are of commit bbf73e1, before the self-test blocks were drawn and Lo moved, and `make resistance` has not been rerun since: then the resistances cost 0.18 dB of NF at tt and 0.20 dB at ss_hot, and 0.41 dB of S21. That is more than the 0.15 dB that the plan's budget aims at. Eleven wiring paths are over their budgets on Magic's figure or the listing's (o1, o2, rfin, s3, g3 and vdd_M6), and held at their budgets they gave back 0.02 dB of NF and 0.06 dB of S21 at ss_hot, which doc/resistance.md gives pair by pair. The NF row at ss_hot keeps 0.31 dB in hand.
 
 ### Self-test margins
 
@@ -68,7 +68,7 @@ The threshold T is where rep sits above det with no tone, and the comparator tri
 | ff_cold | 5.76 | 53.7 | 879.1 | 16 of 16 | 35.2 | 864.8 |
 | ff_cold, ibias 90 uA | 4.91 | 61.0 | 874.9 | 8 of 8 | 45.9 | 853.6 |
 
-The comparator must also decide in time. The overdrive bench holds the bias, the detector with its replica and the comparator in test mode, steps det through the detector's own filter 40 ns after level from a settled reading of the other tone, and finds for each mismatch sample the least step beyond that sample's own trip at which cmp is right at the capture, in both directions. Over 16 samples it reads 5 mV for the high decision and 2 mV for the low one at ss_hot, and 1 mV and 4.5 to 5 mV at ff_cold, against the project rows' 5 mV, so two of the four rows sit at their limit (note on the comparator's decision on the drawn comparator). The rows were set so that 5 mV of overdrive and 4.5 trip sigmas fit inside the 31.5 mV margin rows for any sigma under 5.9 mV. The trip sigma at ff_cold reads 5.76 mV here, but 6.75 mV in the sign-off of commit 7b03e72, whose netlists differ only by the dummy fingers that the merged extractions now leave out, which shifts every later mismatch draw. 64 samples tell sigma only to about 9%, so at ff_cold sigma sits at about the 5.9 mV where the budget closes. The nominal low margin there (53.7 mV) holds 5 mV and 4.5 sigmas of either figure (31.8 or 35.4 mV). With clk at 5 MHz, where the low reading has settled fully before its capture, the low margin at ff_cold is 50.6 mV (doc/crossings.md).
+The comparator must also decide in time. The overdrive bench holds the bias, the detector with its replica and the comparator in test mode, steps det through the detector's own filter 40 ns after level from a settled reading of the other tone, and finds for each mismatch sample the least step beyond that sample's own trip at which cmp is right at the capture, in both directions. Over 16 samples it reads 5 mV for the high decision and 2 mV for the low one at ss_hot, and 1 mV and 4.5 to 5 mV at ff_cold, against the project rows' 5 mV, so two of the four rows sit at their limit (note on the comparator's decision on the drawn comparator). The rows were set so that 5 mV of overdrive and 4.5 trip sigmas fit inside the 31.5 mV margin rows for any sigma under 5.9 mV. The trip sigma at ff_cold reads 5.76 mV here, but 6.75 mV in the sign-off of commit 7b03e72, whose netlists differ only by the dummy fingers that the merged extractions now leave out, which shifts every later mismatch draw. 64 samples tell sigma only to about 9%, so at ff_cold sigma sits at about the 5.9 mV where the budget closes. The nominal low margin there (53.7 mV) holds 5 mV and 4.5 sigmas of either figure (30.9 or 35.4 mV). With clk at 5 MHz, where the low reading has settled fully before its capture, the low margin at ff_cold is 50.6 mV (doc/crossings.md).
 
 The margins are averages of det less rep over the 38 ns before each capture. The sequencer takes cmp into its synchronizer on the clk edge that raises level and on the eighth edge after it, at 230 and 390 ns in the self-test bench at 50 MHz, so the windows are 190 to 228 ns and 350 to 388 ns. A window after a capture would read det after the decision had been taken (note on the high margin window). The transient runs trap at 8 ps, which reads the high margin up to 5 mV low at ss_hot and the low margin at most 1% high (note on the self-test step). The spread of the mismatch samples is wider than the offset bench alone predicts, because mismatch in the RF path also moves the detector's reading, which the offset bench does not see. The tightest cases are the corners themselves, because the threshold follows the detector and not ibias: the high margin is least at ss_hot, where S21 is lowest, and the low margin at ff_cold, where it is highest. The least high margin in the samples at ss_hot, 23.9 mV (9.4 mV in the sample set of commit 7b03e72), still passes, because the comparator decides within 5 mV of its own trip (note on the comparator decision). On the schematics the trip sigmas read 4.81, 4.22 and 5.81 mV at tt, ss_hot and ff_cold (commit bbf73e1), within what different sample sets of 64 can tell apart.
 
@@ -204,7 +204,7 @@ The measurement code is in `lna_measure/`, with its tests in `tests/`. Design fa
 
 ## Open items
 
-Everything that is not met is listed with its reason in `signoff/pending`, which CI prints. Every row of the specification is built and met, and every row simulates all five drawn cells from their extractions. signoff's own resistance extraction cannot serve the core, so the larger of the layout's resistance listing and Magic's own high-end extraction stands in and the item stays on the list as a tool row (note on the RC extraction). Eleven RF wiring paths are over their budgets, with the cost of each pair in doc/resistance.md (0.02 dB of NF at ss_hot in all, on commit bbf73e1). Two of the overdrive rows sit at their 5 mV limit, and the trip sigma at ff_cold (5.76 mV here, 6.75 mV in another sample set) sits at about the 5.9 mV for which 5 mV of overdrive and 4.5 sigmas fit inside the 31.5 mV margin rows, so the margin rows alone do not promise that budget at ff_cold; the nominal low margin there (53.7 mV) holds it. The wires between the blocks are still estimates in lna_top, until the macro is assembled. The self-test fails at ss_hot with the board's balun left on the antenna pins, so the tester must leave them open (Ports), and that case stays on the list. The self-test's integration step misses the 1% convergence criterion that we set for it (note on the self-test step), and the output match misses -10 dB at every corner on the drawn blocks (worst S22 -5.7 to -9.6 dB, note on the output match), neither of which is a row.
+Everything that is not met is listed with its reason in `signoff/pending`, which CI prints. Every row of the specification is built and met, and every row simulates all five drawn cells from their extractions. signoff's own resistance extraction cannot serve the core, so the larger of the layout's resistance listing and Magic's own high-end extraction stands in and the item stays on the list as a tool row (note on the RC extraction). Eleven RF wiring paths are over their budgets, with the cost of each pair in doc/resistance.md (0.02 dB of NF at ss_hot in all, on commit bbf73e1). Two of the overdrive rows sit at their 5 mV limit, and the trip sigma at ff_cold (5.76 mV here, 6.75 mV in another sample set) sits at about the 5.9 mV for which 5 mV of overdrive and 4.5 sigmas fit inside the 31.5 mV margin rows, so the margin rows alone do not promise that budget at ff_cold; the nominal low margin there (53.7 mV) holds it. The wires between the blocks are still estimates in lna_top, until the macro is assembled. `make gain-step`, `make noise-parts`, `make iip3`, `make resistance` and `make cc-sweep` were not rerun on the drawn blocks with Lo at 3.65 nH, so their pages are of the earlier commits that each names. The self-test fails at ss_hot with the board's balun left on the antenna pins, so the tester must leave them open (Ports), and that case stays on the list. The self-test's integration step misses the 1% convergence criterion that we set for it (note on the self-test step), and the output match misses -10 dB at every corner on the drawn blocks (worst S22 -5.7 to -9.6 dB, note on the output match), neither of which is a row.
 
 ## Source
 
