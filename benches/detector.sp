@@ -4,7 +4,8 @@
 .lib cornerCAP.lib cap_typ
 .include ../spice/lna_cells.spice
 .param vdd=1.2 ibias=100e-6
-* drain swing a side at the high tone, from an AC run of lna_top at tt (274 mV differential)
+* a fixed drive: the drain swing a side at the high tone in an AC run of lna_top at tt
+* with the detector from its schematic and Lo at 3.85 nH (274 mV differential)
 .param swing=137e-3
 
 vdd vdd 0 {vdd}
