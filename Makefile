@@ -129,10 +129,10 @@ symmetry: extracted
 	$(PYTHON) scripts/resistance.py --check
 
 layout-png: doc/lna_core_layout.png doc/selftest_layout.png
-doc/lna_core_layout.png: build/layout/lna_core.gds layout/lna_core_png.py
-	klayout -zz -rd gds=$< -rd png=$@ -r layout/lna_core_png.py
-doc/selftest_layout.png: $(SELFTEST:%=build/layout/%.gds) layout/selftest_png.py
-	klayout -zz -rd gds="$(SELFTEST:%=build/layout/%.gds)" -rd png=$@ -r layout/selftest_png.py
+doc/lna_core_layout.png: build/layout/lna_core.gds layout/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd size=640x1000 -r layout/layout_png.py
+doc/selftest_layout.png: $(SELFTEST:%=build/layout/%.gds) layout/layout_png.py
+	klayout -zz -rd gds="$(SELFTEST:%=build/layout/%.gds)" -rd png=$@ -rd size=1000x400 -r layout/layout_png.py
 
 # records outside CI, written into doc/
 gain-step: all

@@ -1,4 +1,5 @@
-# PNG of the four self-test blocks side by side, on one scale, for the docs
+# PNG of one or more drawn blocks for the docs: given several GDS, side by side on one scale,
+# bottoms aligned; size is the image's width and height in pixels
 import os
 import tempfile
 
@@ -23,7 +24,7 @@ gap = 10.0
 # blocks left to right, bottoms aligned
 sheet = db.Layout()
 sheet.dbu = 0.001
-top = sheet.create_cell("lna_selftest_sheet")
+top = sheet.create_cell("sheet")
 x = 0.0
 for path in gds.split():
     block = db.Layout()
@@ -53,4 +54,5 @@ with tempfile.TemporaryDirectory() as folder:
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(png, 1000, 400, 0, 0, 0, db.DBox(), False)
+    width, height = (int(n) for n in size.split("x"))
+    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
