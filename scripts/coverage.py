@@ -18,7 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-from records import commit, provenance, write_page  # noqa: E402
+from records import commit, parse, provenance, write_page  # noqa: E402
 
 CONFIG = "records/long.toml"
 CORNERS = ("tt", "ss_hot")
@@ -133,9 +133,10 @@ def find_device(lines, device):
         orders = [have]
         if model.endswith("mos") and len(have) == 3:
             orders.append([have[2], have[1], have[0]])
-        if any(all(want is None or want == got for want, got in zip(nets, order)) for order in orders):
-            found.append((index, orders.index(next(o for o in orders if all(
-                w is None or w == g for w, g in zip(nets, o))))))
+        for swapped, order in enumerate(orders):
+            if all(want is None or want == got for want, got in zip(nets, order)):
+                found.append((index, swapped))
+                break
     if len(found) != 1:
         raise DefectError(f"{model} on {nets} matches {len(found)} devices")
     return found[0]
@@ -258,11 +259,11 @@ def read(name):
     """Figures at each corner and the netlist line, from the sim.log of a case's run."""
     path = ROOT / "build" / "coverage" / name / "sim.log"
     text = path.read_text() if path.exists() else ""
+    printed = parse(text, ["selftest"])
     figures = {}
     for corner in CORNERS:
-        line = re.search(rf"^selftest {corner}: (.*)$", text, re.MULTILINE)
-        values = dict(item.split("=", 1) for item in line.group(1).split(", ")) if line else {}
-        figures[corner] = {key: float(values[key]) for key in
+        values = printed.get(("selftest", corner, ()), {})
+        figures[corner] = {key: values[key] for key in
                            ("pass", "done", "low_margin_mv", "high_margin_mv", "det_rise_mv")
                            if key in values}
     lines = [line for line in text.strip().splitlines() if line.startswith("Not a sign-off")]

@@ -23,8 +23,15 @@ def simulate(config, benches, corners, out, *options):
     if "SIGNOFF ERROR" in result.stdout + result.stderr:
         sys.exit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
 
+    netlist = result.stdout.strip().splitlines()[-1] if result.stdout.strip() else ""
+    return parse(result.stdout, benches), netlist
+
+
+def parse(text, benches):
+    """{(bench, corner, ((param, value), ...)): {figure: value}} from the lines that
+    `signoff sim` prints; a line with a figure that is not a number is left out."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = LINE.match(line)
         if not match or match.group(1) not in benches:
             continue
@@ -34,8 +41,7 @@ def simulate(config, benches, corners, out, *options):
         if all(items):
             figures[(match.group(1), match.group(2), point)] = {
                 item.group(1): float(item.group(2)) for item in items}
-    netlist = result.stdout.strip().splitlines()[-1] if result.stdout.strip() else ""
-    return figures, netlist
+    return figures
 
 
 def figure(figures, bench, corner, name, **point):
