@@ -22,7 +22,7 @@ The core (input stage, gain stage and bias) is drawn in Magic as an RF floorplan
 
 ## Results
 
-The extracted figures come from `.ci/run` on a clean clone of commit 1694b86 with an empty HOME, which ended SIGNOFF PASS for all three configurations, with 46 of 46 spec items and the three planted faults caught in the models configuration, in 1859 s of wall time and 7962 s of CPU on 8 cores (beside `make long`, which took four of the cores). The later commits change only documents, records, the description of one row of the self-test configuration and comments in two schematics and a bench. Every row simulates the merged extractions of all five drawn cells: lna_core, with the series resistance of its RF paths and gates, each at the larger of the layout's listing and Magic's high-end extraction (doc/resistance.md), and the loopback, detector, comparator and lna_ctrl, capacitance only. The offset, overdrive and headroom benches also hold lna_bias from its schematic (the first two hold the bias without the core, and the headroom bench reads Vdsat from a schematic copy), so signoff marks those rows "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on commit 7b03e72, whose schematics are those of the CI run. Both use the off-core inductors tuned for the drawn blocks (Ld 5.2 nH, Lo 3.65 nH), so the schematic's tanks peak away from 5.2 GHz and it reads lower than it would if tuned on its own.
+The extracted figures come from `.ci/run` on a clean clone of commit 1694b86 with an empty HOME, which ended SIGNOFF PASS for all three configurations, with 46 of 46 spec items and the three planted faults caught in the models configuration, in 1859 s of wall time and 7962 s of CPU on 8 cores (beside `make long`, which took four of the cores). The later commits change only documents, records and the scripts that write them, the description of one row of the self-test configuration and comments in two schematics and a bench. Every row simulates the merged extractions of all five drawn cells: lna_core, with the series resistance of its RF paths and gates, each at the larger of the layout's listing and Magic's high-end extraction (doc/resistance.md), and the loopback, detector, comparator and lna_ctrl, capacitance only. The offset, overdrive and headroom benches also hold lna_bias from its schematic (the first two hold the bias without the core, and the headroom bench reads Vdsat from a schematic copy), so signoff marks those rows "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on commit 7b03e72, whose schematics are those of the CI run. Both use the off-core inductors tuned for the drawn blocks (Ld 5.2 nH, Lo 3.65 nH), so the schematic's tanks peak away from 5.2 GHz and it reads lower than it would if tuned on its own.
 
 | Row | Limit | tt sch. | tt ext. | ss_hot sch. | ss_hot ext. | ss_cold sch. | ss_cold ext. | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|
