@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had only the specification and the plan. They worked concrete cases through it by hand, and every fix below was folded into the plan before the first circuit. A second reading of the plan added the cases R2-1 to R2-4, and building the first cut added B-1 and B-2. A review of the first cut added C-1 to C-5, the review of the gain step, the CPU budget and the drawn core added GS-1 to GS-5, and drawing the core added L-1 to L-3. Building the model, the sequencer's testbench and flow, the Cc/Cgs sweep and the IIP3 record added M-1 to M-5. A review of the landed core found R3-1 to R3-5, the review of the resistance budget, the drawn self-test blocks and the modes found RB-1 to RB-5 (of which RB-1, RB-2, RB-3 and RB-5 are built here, and RB-4 waits for the modes), and redrawing the core added L-4. The review of the redrawn core found RD-1 to RD-4 and, reading the repairs before they were built, RR-1 to RR-5, and the repairs added L-5. Drawing the self-test blocks added L-6 to L-8.
 
-The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the rows up to M-5 quote the CI run of commit c8a042f, on the first drawn core. Rows R3-1 to L-4 quote the redrawn core with the series resistance of its RF paths, in the sign-off of commit 9213ca4, which the clean-clone CI run of commit d767141 repeated figure for figure, except where a row names a later run. Rows RD-1 onwards, RB-2 and L-4 quote the ``signoff run`` of commit bbf73e1 (SIGNOFF PASS, 46 of 46 spec items), in which every path resistance is the larger of the listing's and Magic's. RB-3 and L-6 to L-9 quote the clean-clone CI run of commit 1694b86, the first with all five cells drawn (SIGNOFF PASS for all three configurations), except where a row names another run.
+The last column says what covers each case and whether that run exists and passes. Rows DR-1 to B-2 quote the first cut, judged on the schematic in the ``signoff run`` of commit 07465c9. Since then the core has been drawn and every RF row simulates its extraction, and the rows up to M-5 quote the CI run of commit c8a042f, on the first drawn core. Rows R3-1 to L-4 quote the redrawn core with the series resistance of its RF paths, in the sign-off of commit 9213ca4, which the clean-clone CI run of commit d767141 repeated figure for figure, except where a row names a later run. Rows RD-1 onwards, RB-2 and L-4 quote the ``signoff run`` of commit bbf73e1 (SIGNOFF PASS, 46 of 46 spec items), in which every path resistance is the larger of the listing's and Magic's. RB-3 and L-6 to L-9 quote the clean-clone CI runs of commits 1694b86 and ab42ff1, the first with all five cells drawn (SIGNOFF PASS for all three configurations, the same figure in every row), except where a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,7 @@ The last column says what covers each case and whether that run exists and passe
      - Only lna_core's fingers were merged. Magic writes the 57 MOS of the self-test blocks as about 223 devices, which would take a self-test run from about 90 to 220 s and the 77 self-test runs of a sign-off to about 17,000 CPU s against the hard 10,000.
      - high
      - The four blocks' extractions are merged by the same script as the core's and reach every row through their ``extracted`` keys. One self-test at tt was timed on them before the rows ran there: 183 s of CPU a run, not from the device count but because the detector's coupling capacitances filled in the default solver's matrix. The whole-macro transients and the overdrive bench use KLU, about 102 s a run, and the merged extractions leave out dummy fingers with every terminal on one net (note on the self-test step).
-     - The timed self-test in the note on the self-test step. The CI run printed 7962 s of CPU (1859 s of wall time on 8 cores, beside other runs).
+     - The timed self-test in the note on the self-test step. The CI run of commit ab42ff1 printed 7339 s of CPU and 1102 s of wall time on 8 cores.
    * - L-6
      - As first drawn, the detector put about 15.5 fF of wiring on each of gp and gn and 7 to 8 fF on each gain-stage drain. The divider passed about 0.86 of the swing instead of 0.9, the o2 tank moved down, and the self-test's high margin at ss_hot fell from 50.2 to 20.2 mV, under its row; S21 at ss_hot fell from 15.08 to 14.48 dB.
      - high

@@ -22,7 +22,7 @@ The core (input stage, gain stage and bias) is drawn in Magic as an RF floorplan
 
 ## Results
 
-The extracted figures come from `.ci/run` on a clean clone of commit 1694b86 with an empty HOME, which ended SIGNOFF PASS for all three configurations, with 46 of 46 spec items and the three planted faults caught in the models configuration, in 1859 s of wall time and 7962 s of CPU on 8 cores (beside `make long`, which took four of the cores). The later commits change only documents, records and the scripts that write them, the description of one row of the self-test configuration and comments in two schematics and a bench. Every row simulates the merged extractions of all five drawn cells: lna_core, with the series resistance of its RF paths and gates, each at the larger of the layout's listing and Magic's high-end extraction (doc/resistance.md), and the loopback, detector, comparator and lna_ctrl, capacitance only. The offset, overdrive and headroom benches also hold lna_bias from its schematic (the first two hold the bias without the core, and the headroom bench reads Vdsat from a schematic copy), so signoff marks those rows "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on commit 7b03e72, whose schematics are those of the CI run. Both use the off-core inductors tuned for the drawn blocks (Ld 5.2 nH, Lo 3.65 nH), so the schematic's tanks peak away from 5.2 GHz and it reads lower than it would if tuned on its own.
+The extracted figures come from `.ci/run` on a clean clone of commit ab42ff1 with an empty HOME, which ended SIGNOFF PASS for all three configurations, with 46 of 46 spec items and the three planted faults caught in the models configuration, in 1102 s of wall time and 7339 s of CPU on 8 cores. The same run on commit 1694b86, beside `make long`, gave the same figure in every row. The later commits change only documents. Every row simulates the merged extractions of all five drawn cells: lna_core, with the series resistance of its RF paths and gates, each at the larger of the layout's listing and Magic's high-end extraction (doc/resistance.md), and the loopback, detector, comparator and lna_ctrl, capacitance only. The offset, overdrive and headroom benches also hold lna_bias from its schematic (the first two hold the bias without the core, and the headroom bench reads Vdsat from a schematic copy), so signoff marks those rows "met on the schematic". The schematic columns come from `signoff sim signoff/bogfern_lna.toml sparam noise --schematic` on commit 7b03e72, whose schematics are those of the CI run. Both use the off-core inductors tuned for the drawn blocks (Ld 5.2 nH, Lo 3.65 nH), so the schematic's tanks peak away from 5.2 GHz and it reads lower than it would if tuned on its own.
 
 | Row | Limit | tt sch. | tt ext. | ss_hot sch. | ss_hot ext. | ss_cold sch. | ss_cold ext. | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The detector's divider and its det and rep nets are capacitive and high-impedanc
 
 The project needs the sign-off command `signoff`, which is installed on the chip machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with the XSPICE d_cosim shim for Icarus, xschem, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with venv. `make` builds the xschem netlists, the sequencer for co-simulation, the layouts of lna_core and the four self-test blocks with a LEF abstract of each, their extractions with merged fingers and a Python venv with numpy, scikit-rf, klayout and pytest.
 
-Run the sign-off (about 30 minutes on 8 cores, about 8,000 s of CPU):
+Run the sign-off (about 20 minutes on 8 cores, about 7,300 s of CPU):
 
     make signoff
 
