@@ -299,3 +299,8 @@ The last column says what covers each case and whether that run exists and passe
      - medium
      - None yet. The coverage page lists it as an escape with that reason; why the two drains swing unequally with the tone on rfin_p alone has not been looked into.
      - doc/coverage.md (``make coverage`` on commit c281f6e).
+   * - P-1
+     - rfout at 50 ohm a pin to ground fails the self-test at ff_cold; a bond-wire vdd without decoupling makes the macro oscillate in common mode there.
+     - medium
+     - The Ports and Pins tables name both conditions.
+     - No sign-off row.

@@ -86,7 +86,7 @@ doc/noise_parts.md lists each device group's share of the noise factor at tt and
 
 ![lna_core](doc/lna_core_layout.png)
 
-lna_core is 25,857 um² (about 126 by 206 um, `make layout`), drawn as an RF floorplan. The input stage sits at the bottom beside the rfin ports, with its cascodes right above the input pair so that d1 is a few microns long, and Cc1 and Cc2 cross between the halves. The gain stage is above it in the same form, with o2 and rfout at the top. The decoupling capacitors are on the right and the bias is in two rows underneath, on its own DC tracks. M1, M2 and M3, M4 are each split into two 8-finger halves in A B B A order with one-finger dummies at the ends, and so are their cascodes. Cc2 is the mirror image of Cc1, and every group has substrate ties beside it. Every RF gate is contacted at both ends with two poly contacts a finger end, and drains leave upwards and sources downwards on Metal2, with Metal1 kept only on the half of each finger strip that holds its vias, so that a cascode's drain and source never run side by side (design review, L-1). doc/resistance.md (`make resistance`) lists the resistance of every RF path from the listing and from Magic against its budget (o1 and o2 at 2.6 to 3.0 ohm against 2 ohm, rfin at 1.44 and 1.33 ohm against 1 ohm, s3, g3 and vdd_M6 a little over, together worth 0.02 dB of NF at ss_hot), the p and n capacitance of every RF net (within 6.0%, which `make symmetry` holds within 10% in CI), and what the resistances cost. `signoff run signoff/bogfern_lna_core.toml` passes DRC, LVS, extraction and the core's two rows on its own extraction with each finger apart (Gm,eff 20.9 to 26.5 mS a side against the input stage's budget of 18 to 28 mS, and a differential input resistance of 67 to 78 ohm, over tt, ss_hot and ff_cold), and its planted fault (Cc1 on its own side in the layout) is caught by LVS. `make kit-rules` runs our own check of LU.b and the wide-metal spacing rules on the GDS, which found no violation. We kept o1 and o2 over their budgets on purpose. Layouts that met them with wider risers and plates added 5 to 12 fF to the tanks, which cost more S21 at ss_hot than the resistance did and took the self-test's high margin there below its row (note on the wider output risers). rfin cannot reach 1 ohm on Magic's figure, because the ten source strips of each input half alone cost about 0.87 ohm. layout/lna_core.tcl is 584 lines, longer than we would like, because the hand-drawn wiring of both stages and the bias rows is written out.
+lna_core is 25,857 um² (about 126 by 206 um, `make layout`), drawn as an RF floorplan. The input stage sits at the bottom beside the rfin ports, with its cascodes right above the input pair so that d1 is a few microns long, and Cc1 and Cc2 cross between the halves. The gain stage is above it in the same form, with o2 and rfout at the top. The bias decoupling capacitors are on the right and the bias is in two rows underneath, on its own DC tracks. M1, M2 and M3, M4 are each split into two 8-finger halves in A B B A order with one-finger dummies at the ends, and so are their cascodes. Cc2 is the mirror image of Cc1, and every group has substrate ties beside it. Every RF gate is contacted at both ends with two poly contacts a finger end, and drains leave upwards and sources downwards on Metal2, with Metal1 kept only on the half of each finger strip that holds its vias, so that a cascode's drain and source never run side by side (design review, L-1). doc/resistance.md (`make resistance`) lists the resistance of every RF path from the listing and from Magic against its budget (o1 and o2 at 2.6 to 3.0 ohm against 2 ohm, rfin at 1.44 and 1.33 ohm against 1 ohm, s3, g3 and vdd_M6 a little over, together worth 0.02 dB of NF at ss_hot), the p and n capacitance of every RF net (within 6.0%, which `make symmetry` holds within 10% in CI), and what the resistances cost. `signoff run signoff/bogfern_lna_core.toml` passes DRC, LVS, extraction and the core's two rows on its own extraction with each finger apart (Gm,eff 20.9 to 26.5 mS a side against the input stage's budget of 18 to 28 mS, and a differential input resistance of 67 to 78 ohm, over tt, ss_hot and ff_cold), and its planted fault (Cc1 on its own side in the layout) is caught by LVS. `make kit-rules` runs our own check of LU.b and the wide-metal spacing rules on the GDS, which found no violation. We kept o1 and o2 over their budgets on purpose. Layouts that met them with wider risers and plates added 5 to 12 fF to the tanks, which cost more S21 at ss_hot than the resistance did and took the self-test's high margin there below its row (note on the wider output risers). rfin cannot reach 1 ohm on Magic's figure, because the ten source strips of each input half alone cost about 0.87 ohm. layout/lna_core.tcl is 584 lines, longer than we would like, because the hand-drawn wiring of both stages and the bias rows is written out.
 
 ![self-test blocks](doc/selftest_layout.png)
 
@@ -143,7 +143,7 @@ While designing, one bench at one corner is quicker, for example `signoff sim si
 | Pin | Direction | Description |
 |---|---|---|
 | rfin_p, rfin_n | input | antenna, 100 ohm differential from an off-chip balun, 150 fF of pad and ESD on each pin |
-| rfout_p, rfout_n | output | 100 ohm differential into the mixer, AC coupled |
+| rfout_p, rfout_n | output | 100 ohm differential into the mixer, AC coupled. The self-test holds with 100 ohm across the pins and no common-mode path to ground. With each pin terminated to ground (50 ohm a pin) it fails at ff_cold. |
 | tone | input | 5.2 GHz tester CW tone from 50 ohm, -25 and -15 dBm, terminated on chip by 50 ohm |
 | ibias | input | 100 uA within 10%, sunk into the macro |
 | gain_step | input | low gain when high, 1.2 V CMOS; ignored while test_en is high |
@@ -153,7 +153,7 @@ While designing, one bench at one corner is quicker, for example `signoff sim si
 | level | output | tone level that the tester must apply, 0 for -25 dBm and 1 for -15 dBm |
 | pass, done | output | self-test result and completion |
 | vb_cg | analog test | the CG gate bias, for probing only; the self-test bench pulls it to vss to check that an unbiased input stage fails |
-| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground |
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground. vdd must be decoupled to vss at the macro, which holds no supply decoupling of its own. Fed through a bond wire with no decoupling, the macro oscillates in common mode at ff_cold. |
 
 The tester must apply the level that `level` asks for within six clk periods less 120 ns. The sequencer captures the comparator on the eighth clk edge after level changes and the detector needs 120 ns, so the sequencer testbench finds the true limit at eight periods less 120 ns, and the rule keeps two periods in hand. At 50 MHz the rule leaves no time for the generator, so a generator that needs 1 us to settle needs clk of 5.3 MHz or slower. The antenna pins must be left open during the self-test, as on a tester without RF probing. With the board's balun left on them (50 ohm a pin) the injected tone is shared with the balun, and in `make crossings` on the drawn blocks (doc/crossings.md) the rise at ss_hot fell from 219 to 104 mV and the self-test failed (high margin -82 mV). At tt it still passed, with a rise of 300 mV against 576 mV open.
 

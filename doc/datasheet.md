@@ -27,7 +27,7 @@ Ls (2.7 nH), Ld (5.2 nH) and Lo (3.65 nH) are placed outside lna_core, which hol
 | Pin | Direction | Description |
 |---|---|---|
 | rfin_p, rfin_n | input | antenna, 100 ohm differential from an off-chip balun, with 150 fF of pad and ESD on each pin |
-| rfout_p, rfout_n | output | 100 ohm differential into the mixer, AC coupled |
+| rfout_p, rfout_n | output | 100 ohm differential into the mixer, AC coupled. The self-test holds with 100 ohm across the pins and no common-mode path to ground. With each pin terminated to ground (50 ohm a pin) it fails at ff_cold. |
 | tone | input | 5.2 GHz CW tone of the tester from 50 ohm, at -25 and -15 dBm, terminated on chip in 50 ohm |
 | ibias | input | bias current, sunk into the macro |
 | gain_step | input | low gain when high, 1.2 V CMOS |
@@ -37,7 +37,7 @@ Ls (2.7 nH), Ld (5.2 nH) and Lo (3.65 nH) are placed outside lna_core, which hol
 | level | output | tone level that the tester must apply, 0 for -25 dBm and 1 for -15 dBm |
 | pass, done | output | self-test result and completion |
 | vb_cg | analog test | gate bias of the CG pair, for probing only |
-| vdd, vss | supply | 1.2 V supply and ground |
+| vdd, vss | supply | 1.2 V supply and ground. vdd must be decoupled to vss at the macro, which holds no supply decoupling of its own. Fed through a bond wire with no decoupling, the macro oscillates in common mode at ff_cold. |
 
 ## Operating conditions
 
@@ -144,7 +144,7 @@ doc/gain_step.md (`make gain-step`) lists S21, NF, S11 and the output 1 dB point
 
 ## Layout
 
-lna_core is 25,857 um² (about 126 by 206 um), as the sign-off of the core measures it on the GDS (`signoff run signoff/bogfern_lna_core.toml`). The input stage sits at the bottom beside the rfin ports, with Cc1 and Cc2 crossing between the halves and the cascodes right above the input pair. The gain stage is above it with rfout at the top, the decoupling capacitors are on the right and the bias is in two rows underneath on its own tracks. The inductors, the pads and the self-test blocks are outside this area.
+lna_core is 25,857 um² (about 126 by 206 um), as the sign-off of the core measures it on the GDS (`signoff run signoff/bogfern_lna_core.toml`). The input stage sits at the bottom beside the rfin ports, with Cc1 and Cc2 crossing between the halves and the cascodes right above the input pair. The gain stage is above it with rfout at the top, the bias decoupling capacitors are on the right and the bias is in two rows underneath on its own tracks. The inductors, the pads and the self-test blocks are outside this area.
 
 ![lna_core layout](lna_core_layout.png)
 
