@@ -56,9 +56,10 @@ long: all
 flow:
 	SIGNOFF_DIR= python3 flow/run.py
 
-# our own check of the kit's rules LU.b and the wide-line spaces on the drawn core
-kit-rules:
-	$(PYTHON) layout/kit_rules.py build/layout/lna_core.gds lna_core
+# our own check of the kit's rules LU.b and the wide-line spaces on every drawn block
+kit-rules: layout
+	@status=0; for cell in lna_core $(SELFTEST); do \
+	  $(PYTHON) layout/kit_rules.py build/layout/$$cell.gds $$cell || status=1; done; exit $$status
 
 # lna_core from the kit's Magic generators; Magic leaves EXTBlock off rppd, so KLayout adds it.
 # The resistance listing counts the cuts that Magic wrote under each RF path the script recorded.

@@ -144,14 +144,15 @@ foreach {net x y} {dsum 0 13.87 rsum 1.26 13.2} {
     rect m5 $x-0.2 -39.8 $x+0.2 $y+0.18
 }
 
-# gate tracks, p side right and n side left
+# gate tracks, p side right and n side left; 0.38 um wide, under the 0.39 um that asks 0.24 um
+# beside a line (M3.e), with 0.29 um between them
 foreach s {1 -1} {
-    rect m3 -$s*0.6 $s*0.335-0.23 $s*12.8 $s*0.335+0.23
-    rect m3 -$s*11.0 $s*1.005-0.23 $s*21.0 $s*1.005+0.23
+    rect m3 -$s*0.6 $s*0.335-0.19 $s*12.8 $s*0.335+0.19
+    rect m3 -$s*11.0 $s*1.005-0.19 $s*21.0 $s*1.005+0.19
 }
 
 # divider: C1 of each side, its C2 and the replica's caps in a column outside it, mirrored.
-# C1 is 24 um tall for the 15 fF that the drawn wiring puts on gp and gn.
+# C1 is 24 um tall for the 16 fF that the drawn wiring puts on gp and gn.
 foreach s {1 -1} gate {gp gn} replica {grp grn} {
     put [capacitor 14 24] $s*9.0 28.5
     put [capacitor 1.2] $s*19.0 30.0

@@ -86,7 +86,7 @@ doc/noise_parts.md lists each device group's share of the noise factor at tt and
 
 ![lna_core](doc/lna_core_layout.png)
 
-lna_core is 25,857 um² (about 126 by 206 um, `make layout`), drawn as an RF floorplan. The input stage sits at the bottom beside the rfin ports, with its cascodes right above the input pair so that d1 is a few microns long, and Cc1 and Cc2 cross between the halves. The gain stage is above it in the same form, with o2 and rfout at the top. The bias decoupling capacitors are on the right and the bias is in two rows underneath, on its own DC tracks. M1, M2 and M3, M4 are each split into two 8-finger halves in A B B A order with one-finger dummies at the ends, and so are their cascodes. Cc2 is the mirror image of Cc1, and every group has substrate ties beside it. Every RF gate is contacted at both ends with two poly contacts a finger end, and drains leave upwards and sources downwards on Metal2, with Metal1 kept only on the half of each finger strip that holds its vias, so that a cascode's drain and source never run side by side (design review, L-1). doc/resistance.md (`make resistance`) lists the resistance of every RF path from the listing and from Magic against its budget (o1 and o2 at 2.6 to 3.0 ohm against 2 ohm, rfin at 1.44 and 1.33 ohm against 1 ohm, s3, g3 and vdd_M6 a little over, together worth 0.02 dB of NF at ss_hot), the p and n capacitance of every RF net (within 6.0%, which `make symmetry` holds within 10% in CI), and what the resistances cost. `signoff run signoff/bogfern_lna_core.toml` passes DRC, LVS, extraction and the core's two rows on its own extraction with each finger apart (Gm,eff 20.9 to 26.5 mS a side against the input stage's budget of 18 to 28 mS, and a differential input resistance of 67 to 78 ohm, over tt, ss_hot and ff_cold), and its planted fault (Cc1 on its own side in the layout) is caught by LVS. `make kit-rules` runs our own check of LU.b and the wide-metal spacing rules on the GDS, which found no violation. We kept o1 and o2 over their budgets on purpose. Layouts that met them with wider risers and plates added 5 to 12 fF to the tanks, which cost more S21 at ss_hot than the resistance did and took the self-test's high margin there below its row (note on the wider output risers). rfin cannot reach 1 ohm on Magic's figure, because the ten source strips of each input half alone cost about 0.87 ohm. layout/lna_core.tcl is 584 lines, longer than we would like, because the hand-drawn wiring of both stages and the bias rows is written out.
+lna_core is 25,857 um² (about 126 by 206 um, `make layout`), drawn as an RF floorplan. The input stage sits at the bottom beside the rfin ports, with its cascodes right above the input pair so that d1 is a few microns long, and Cc1 and Cc2 cross between the halves. The gain stage is above it in the same form, with o2 and rfout at the top. The bias decoupling capacitors are on the right and the bias is in two rows underneath, on its own DC tracks. M1, M2 and M3, M4 are each split into two 8-finger halves in A B B A order with one-finger dummies at the ends, and so are their cascodes. Cc2 is the mirror image of Cc1, and every group has substrate ties beside it. Every RF gate is contacted at both ends with two poly contacts a finger end, and drains leave upwards and sources downwards on Metal2, with Metal1 kept only on the half of each finger strip that holds its vias, so that a cascode's drain and source never run side by side (design review, L-1). doc/resistance.md (`make resistance`) lists the resistance of every RF path from the listing and from Magic against its budget (o1 and o2 at 2.6 to 3.0 ohm against 2 ohm, rfin at 1.44 and 1.33 ohm against 1 ohm, s3, g3 and vdd_M6 a little over, together worth 0.02 dB of NF at ss_hot), the p and n capacitance of every RF net (within 6.0%, which `make symmetry` holds within 10% in CI), and what the resistances cost. `signoff run signoff/bogfern_lna_core.toml` passes DRC, LVS, extraction and the core's two rows on its own extraction with each finger apart (Gm,eff 20.9 to 26.5 mS a side against the input stage's budget of 18 to 28 mS, and a differential input resistance of 67 to 78 ohm, over tt, ss_hot and ff_cold), and its planted fault (Cc1 on its own side in the layout) is caught by LVS. `make kit-rules`, which CI runs, is our own check of LU.b and the wide-metal spacing rules on the GDS of lna_core and of each self-test block. We kept o1 and o2 over their budgets on purpose. Layouts that met them with wider risers and plates added 5 to 12 fF to the tanks, which cost more S21 at ss_hot than the resistance did and took the self-test's high margin there below its row (note on the wider output risers). rfin cannot reach 1 ohm on Magic's figure, because the ten source strips of each input half alone cost about 0.87 ohm. layout/lna_core.tcl is 584 lines, longer than we would like, because the hand-drawn wiring of both stages and the bias rows is written out.
 
 ![self-test blocks](doc/selftest_layout.png)
 
@@ -131,7 +131,7 @@ While designing, one bench at one corner is quicker, for example `signoff sim si
 | `make noise-parts` | doc/noise_parts.md | the noise factor by device group |
 | `make long` | build/long | 64 mismatch samples of the self-test at tt, ss_hot and ff_cold (192 runs) |
 | `make coverage` | doc/coverage.md | the self-test at tt and ss_hot on copies of the netlists, each with one manufacturing defect of the plan's list; `scripts/coverage.py --page COMMIT` writes the page again from those runs |
-| `make kit-rules` | | LU.b and the wide-metal spacing rules on the GDS of lna_core |
+| `make kit-rules` | | LU.b and the wide-metal spacing rules on the GDS of lna_core and of each self-test block |
 | `make iip3` | doc/iip3.md | two-tone IIP3 of the extracted core at every corner beside the model's, the output 1 dB point at tt, and the output level of the self-test's high step |
 | `make cc-sweep` | doc/cc_sweep.md, doc/cc_sweep.png | A and Gm,eff of lna_input against Cc/Cgs and both equations |
 | `make resistance` | doc/resistance.md | the resistance of the RF paths from the listing and from Magic, the p and n capacitance of each RF net, NF and S21 at tt and ss_hot with and without the resistances, and what each pair over its budget costs at ss_hot |
