@@ -90,7 +90,7 @@ lna_core is 25,857 um² (about 126 by 206 um, `make layout`), drawn as an RF flo
 
 ![self-test blocks](doc/selftest_layout.png)
 
-The four self-test blocks are drawn one short script each (above, left to right at one scale, `make layout-png`), each with explicit positions and wires and placed as the macro will place it. `signoff run signoff/bogfern_lna_selftest.toml` passes DRC, LVS, extraction and the LEF check on all four, and one row on each block alone, each on that block's extraction with a device a finger (commit c281f6e, SIGNOFF PASS). The areas are its figures.
+The four self-test blocks are drawn one short script each (above, left to right at one scale, `make layout-png`), each with explicit positions and wires and placed as the macro will place it. `signoff run signoff/bogfern_lna_selftest.toml` passes DRC, LVS, extraction and the LEF check on all four, and one row on each block alone, each on that block's extraction with a device a finger (commit c281f6e, SIGNOFF PASS). The areas and the rows below are its figures, but for the detector's rise, which comes from `signoff sim signoff/bogfern_lna_selftest.toml detector` at each corner on commit e1e3cbe.
 
 | Block | Size (um) | Area (um²) | Place in the macro | Matching |
 |---|---|---|---|---|
@@ -102,7 +102,7 @@ The four self-test blocks are drawn one short script each (above, left to right 
 | Row of the self-test configuration | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Comparator trip, det less rep (mV) | -3 to 3 | 1.19 | 2.69 | 0.98 |
-| Detector rise at 137 mV a side (mV) | 418 to 837 | 580 | 440 | 793 |
+| Detector rise at 137 mV a side (mV) | 418 to 837 | 582 | 442 | 796 |
 | Loopback current into 50 ohm at the high tone (uA) | 248 to 300 | 273 | 258 | 282 |
 | Off-state capacitance at rfin_p (fF) | at most 20 | 18.7 | 19.0 | 18.5 |
 | Off-state capacitance, rfin_p less rfin_n (fF) | -1 to 1 | 0.010 | 0.010 | 0.010 |
